@@ -1,0 +1,137 @@
+Design review
+=============
+
+This is our record of the design review of the plan. Each finding has the case that fails, the fix now in the design and the test or run that covers it. Where the cover is not built yet, the row of ``signoff/pending`` that tracks it is named instead, so a finding can be closed by removing that row once its cover passes.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - R1
+     - With cells routed on the 0.42 and 0.48 um router tracks, no track lies where a poly contact can sit 0.14 um from active (Cnt.e). The contacted gate pitch is 0.51 um, not 0.48 um.
+     - serious
+     - The synthesiser works on its own grid, derived from the rule table. Router tracks serve only the LEF and OpenROAD, and rails are 0.30 um wide.
+     - ``tests/test_template.py``: a contact on every in-cell row and column, and a copied rule table with Cnt.e raised to 0.235 um fails naming Cnt.e. Signoff drc and abutment on the inverter and dcarry are not built yet (``snarl:drc:snarl_inv_1``, ``snarl:drc:snarl_dcarry_1``).
+   * - R2
+     - N2 and P2 share a poly column, so the A and A_N diffusions (P and P_N in the slice) end up 0.62 um apart. The narrowest placement leaves xp and xpn 0.64 um apart.
+     - serious
+     - The 1.0 um bound applies between an NMOS diffusion on one rail and a PMOS diffusion on the other. It is a hard placement constraint ranked ahead of width, and a gate pair may split into two columns.
+     - Placer: ``tests/test_place.py`` and ``tests/test_layout.py`` (opposite-type diffusions at least 1.0 um apart on the drawn dxor2, a case at 0.99 um refused). Deck: not built yet (``snarl:spec:rail_drain_spacing``).
+   * - R3
+     - Characterisation with 10-step searches needs about 42 minutes on 2 cores, against the 15 minutes planned.
+     - serious
+     - Constraint searches start from the neighbouring point and bisect in 6 steps, with a 10 ps step from 0.5 ns before the edge. The fast corner leaves CI if that is still too slow.
+     - Not built yet (``snarl:arcs``, ``ci:two_core_budget``).
+   * - R4
+     - The first injection campaign needs some 37,800 transients, 2 to 3 hours on 2 cores, and one adder run exceeds signoff's 30-minute limit.
+     - serious
+     - Critical charge at ss only, bracketed from the net's capacitance and bisected in 6 steps, one polarity, one ngspice process per net and one bench per cell. The planted fault gets its own cheap undriven bench.
+     - Not built yet (``snarl:spec:adder_undetected``, ``ci:two_core_budget``).
+   * - R5
+     - The planned block leaves some row cells unused and ORFS deletes or resizes spare buffers and inverters, so signoff's routed check fails.
+     - serious
+     - Bit 0 is built from leaf cells, the scan-out passes every buffer and inverter drive, instances are dont_touch before the floorplan, and the flow stops if a listed cell is missing.
+     - Not built yet (``snarl:routed``).
+   * - R6
+     - A verdict taken at one instant depends on that instant, because the checker's own delay appears as a short undetected interval in every correct slice.
+     - serious
+     - Strikes are classified from the whole waveform. Flagged and undetected must last longer than the capturing flip-flop's setup plus hold, and both durations are printed.
+     - Not built yet (``snarl:spec:adder_undetected``).
+   * - R7
+     - Inner nodes of series stacks and weak pass levels stay where a push leaves them, so adder_undriven fails on a correct slice.
+     - serious
+     - Only nets that drive a gate or are cell outputs are judged, and stack nets are listed. A net counts as undriven if it is still on the wrong side 1 ns after a push past mid-rail.
+     - Not built yet (``snarl:spec:adder_undriven``).
+   * - R8
+     - With N2 removed, the checker flags the fault in every word, so a fault entry on adder_undetected is never caught. A PMOS with no NMOS partner also crashed the planned placer.
+     - serious
+     - The patch edits the schematic, so layout and schematic lose N2 together. The placer leaves an empty slot, and the fault is caught by adder_undriven and table1_misses.
+     - Placer: ``tests/test_place.py`` (dxor2 without N2 places with an empty slot). Fault entries: not built yet (``fault:dxor2_no_n2:adder_undriven``, ``fault:dxor2_no_n2:table1_misses``).
+   * - R9
+     - With ``legal`` on the cells, signoff's logic check applies no non-code word, so a model written as Z = A xor B passes although the transistors give Z = Z_N = 1 for A = A_N = 0.
+     - serious
+     - Functions are written in rail form over every input, and no cell carries ``legal``.
+     - Model: ``tests/test_verilog.py`` (Verilog generated from the rail-form functions). The logic check itself is signoff's. The fault that writes Z = A ^ B into library.toml is not built yet (``fault:dxor2_xor_model:logic``).
+   * - R10
+     - The kit platform draws 0.44 um Metal1 follow-pins, which over our 0.30 um rails leave 0.14 um to rail-side drains, short of M1.b. Its config.mk also names kit cells.
+     - serious
+     - The platform writer takes the follow-pin width from the template and replaces every kit cell name.
+     - Not built yet (``snarl:routed``).
+   * - R11
+     - The checker tree read the error pairs before the result registers, so an upset in a result register leaves the error pair a code word.
+     - serious
+     - The tree reads the registered pairs, and the error arrives one cycle later.
+     - Not built yet (``snarl:routed``).
+   * - R12
+     - The kit's rule file holds LBE_h as "No value", so a reader that checks every entry refuses the real kit.
+     - minor
+     - Only the rules SNARL uses are read and checked.
+     - ``tests/test_rules.py``: a copy with M1_b set to "No value" fails naming M1.b, and the real file loads.
+   * - R13
+     - A bisection whose answer lies outside its bracket prints one of its ends as a result, for example x1.xp under the planted fault, which is wrong at zero charge.
+     - minor
+     - Both ends are simulated first, and a failed bracket is reported in words instead of a number.
+     - Not built yet (``snarl:arcs``, ``snarl:spec:adder_undetected``).
+   * - R14
+     - Sums registered in enable flip-flops cannot be scanned.
+     - minor
+     - Results are registered in scan flip-flops and operands in enable flip-flops.
+     - Not built yet (``snarl:routed``).
+   * - R15
+     - At 1.5 times a node-referred critical charge, S_N never crosses mid-rail, so every row reads masked.
+     - minor
+     - The critical charge is output-referred, and the strike is classified at 1.5 times that charge.
+     - Not built yet (``snarl:spec:adder_undetected``).
+   * - R16
+     - Brute force over 8 pairs means about 2.6e9 placements, far too many for a test.
+     - minor
+     - An exact dynamic programme over (subset of pairs, last pair, orientation) is the reference.
+     - ``tests/test_place.py``: the programme against brute force on 5 pairs and against CP-SAT on dxor2. The comparison on dcarry and trc is not built yet (``snarl:lvs:snarl_dcarry_1``, ``snarl:lvs:snarl_trc_1``).
+   * - R17
+     - Dropping the ties frees only about 0.05 um per rail, and a transmission gate needs 0.92 um of band to contact a split gate, so the flip-flop's fit on 3.36 um is unproven.
+     - minor
+     - The band holds two contact rows, the one-row band is built for comparison, and snarl_sdfrq_1 is placed and routed first as the feasibility case.
+     - ``doc/template.rst`` records the band comparison in the next issue. Not built yet (``doc:template_bands``).
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. They come from reading only, and nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - S1
+     - At 1.5 times the critical charge every adder strike can be masked, even with a dead checker, so adder_undetected passes without judging anything.
+     - serious
+     - Each net and word is classified at rising charges until the output stays wrong for longer than the window plus the checker's delay, and a strike counts as undetected at any charge.
+     - Not built yet (``study:inject_charge_sweep``).
+   * - S2
+     - The two flip-flops of a dual-rail pair may abut in the block, which puts an NMOS diffusion of one rail about 0.94 um from a PMOS diffusion of the other.
+     - serious
+     - The rail-spacing deck runs on the routed block with the register pairs listed, and placement keeps the flip-flops of a pair apart.
+     - Not built yet (``block:pair_spacing``).
+   * - S3
+     - The undriven bench can count a driven static latch node as undriven, because the push flips the forward inverter and the clocked feedback then holds the wrong value.
+     - serious
+     - A source holds the loop's other node at its stored level during the push and the 1 ns wait.
+     - Not built yet (``study:undriven_latch_hold``).
+   * - S4
+     - One strike can meet both the flagged and the undetected condition, so its verdict depends on which is tested first.
+     - serious
+     - Undetected is tested before flagged, a strike that fits no outcome is an error, and snarl_trc_1 gets a delay target below the window at the slow corner.
+     - Not built yet (``study:inject_outcome_order``).

@@ -1,0 +1,1 @@
+"""SNARL: cell layout synthesiser for IHP SG13G2."""

@@ -1,0 +1,68 @@
+"""Command line: snarl build CELL... writes the GDS, LEF and Verilog of each cell."""
+
+import argparse
+from pathlib import Path
+import sys
+
+from snarl.layout import synthesise, write_gds
+from snarl.lef import write_lef
+from snarl.netlist import read_cell, read_library
+from snarl.physical import draw_fill, draw_tap
+from snarl.template import load_template, site_lef
+from snarl.verilog import write_verilog
+
+
+def build(names, out, library_path="cells/library.toml", cells_dir="cells"):
+    template = load_template()
+    library = read_library(library_path)
+    out = Path(out)
+    for folder in ("gds", "lef", "verilog"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    (out / "lef" / "snarl_site.lef").write_text(site_lef(template))
+
+    for name in names:
+        cell = read_cell(name, cells_dir=cells_dir, library=library, limits=template)
+        print(f"{name}: read {len(cell.devices)} devices", flush=True)
+        if cell.kind == "tap":
+            drawing = draw_tap(cell, template)
+        elif cell.kind == "fill":
+            drawing = draw_fill(cell, template)
+        else:
+            drawing = synthesise(cell, template, progress=lambda text: print(f"{name}: {text}", flush=True))
+            print(f"{name}: place {len(drawing.placement.units)} columns", flush=True)
+            print(f"{name}: route with {drawing.gaps} gaps opened", flush=True)
+        write_gds(drawing, template, out / "gds" / f"{name}.gds")
+        area = drawing.width * template.height
+        print(f"{name}: draw {drawing.width:.2f} x {template.height:.2f} um, {area:.2f} um2", flush=True)
+        (out / "lef" / f"{name}.lef").write_text(write_lef(drawing, template))
+        print(f"{name}: lef", flush=True)
+        (out / "verilog" / f"{name}.v").write_text(write_verilog(cell))
+        print(f"{name}: verilog", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="snarl")
+    commands = parser.add_subparsers(dest="command", required=True)
+    builder = commands.add_parser("build", help="synthesise cells into build/")
+    builder.add_argument("cells", nargs="*")
+    builder.add_argument("--all", action="store_true", help="every cell of cells/library.toml")
+    builder.add_argument("--out", default="build")
+    builder.add_argument("--library", default="cells/library.toml")
+    builder.add_argument("--cells-dir", default="cells")
+    args = parser.parse_args(argv)
+
+    names = list(args.cells)
+    if args.all:
+        names += [n for n in read_library(args.library) if n not in names]
+    if not names:
+        parser.error("name at least one cell, or --all")
+    try:
+        build(names, args.out, args.library, args.cells_dir)
+    except ValueError as error:
+        print(f"snarl: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,271 @@
+"""Drawing of a synthesised cell: placement, routing and the shapes of the GDS.
+
+A cell is placed, its diffusions and gate band are turned into a routing grid, and the
+router runs. When it cannot finish, a contact-pitch gap is opened at the unit boundary
+nearest the congestion and the cell is routed again, up to a fixed count. The routed
+shapes are merged per net, notches and gaps under a net's own spacing are filled, and
+any Metal1 piece under the area rule is lengthened where it has room.
+"""
+
+from dataclasses import dataclass, field, replace
+import statistics
+
+import klayout.db as db
+
+from snarl import layers
+from snarl.place import place, diffusions, check_rail_spacing
+from snarl.route import build_grid, route, net_shapes, RoutingError, distance
+
+DBU = 0.001
+MAX_GAPS = 16
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Drawing:
+    cell: object
+    width: float
+    nets: dict            # net -> layer name -> db.Region
+    active: db.Region
+    placement: object
+    gaps: int
+    implant_holes: list = field(default_factory=list)
+    implant_islands: list = field(default_factory=list)
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def to_box(shape):
+    x0, y0, x1, y1 = shape
+    return db.Box(um(x0), um(y0), um(x1), um(y1))
+
+
+# gap insertion
+
+def _shared(side):
+    return side in ("series", "contacted")
+
+
+def widen(placement, hot_x, template):
+    """Open one contact-pitch gap at the free boundary nearest the congestion."""
+    step = template.gate_to_contact
+    target = statistics.median(hot_x) if hot_x else placement.width / 2
+    xs = placement.x
+    candidates = [(abs(target - (xs[0] - template.end_margin)), 0)]
+    for i, side in enumerate(placement.sides):
+        if not _shared(side["nmos"]) and not _shared(side["pmos"]):
+            candidates.append((abs(target - (xs[i] + xs[i + 1]) / 2), i + 1))
+    candidates.append((abs(target - (xs[-1] + template.end_margin)), len(xs)))
+    _, boundary = min(candidates)
+    x = [value + (step if k >= boundary else 0.0) for k, value in enumerate(xs)]
+    return _recentre(replace(placement, x=x), template)
+
+
+def _recentre(placement, template):
+    left = placement.x[0] - template.end_margin
+    x = [template.snap(value - left) for value in placement.x]
+    used = x[-1] + template.end_margin
+    width = template.sites(used) * template.site_width
+    shift = template.snap((width - used) / 2)
+    x = [template.snap(value + shift) for value in x]
+    return replace(placement, x=x, width=round(width, 6))
+
+
+# placing and routing
+
+def synthesise(cell, template, progress=None):
+    placement = _recentre(place(cell, template), template)
+    for gaps in range(MAX_GAPS + 1):
+        regions = diffusions(placement, cell, template)
+        grid = build_grid(cell, placement, regions, template)
+        try:
+            routes = route(grid)
+        except RoutingError as error:
+            if progress:
+                progress(f"route: {error}; opening a gap")
+            placement = widen(placement, error.hot_x, template)
+            continue
+        check_rail_spacing(placement, cell, template)
+        return _draw(cell, placement, regions, grid, routes, template, gaps)
+    raise LayoutError(f"{cell.name}: no routing after {MAX_GAPS} gaps")
+
+
+# shapes
+
+def _draw(cell, placement, regions, grid, routes, template, gaps):
+    nets = {}
+    for net, shapes in net_shapes(grid, routes).items():
+        for layer, shape in shapes:
+            nets.setdefault(net, {}).setdefault(layer, db.Region()).insert(to_box(shape))
+
+    # rails
+    half = template.rail_width / 2
+    for net, y in ((cell.ground, 0.0), (cell.power, template.height)):
+        rail = to_box((0.0, y - half, placement.width, y + half))
+        nets.setdefault(net, {}).setdefault("metal1", db.Region()).insert(rail)
+
+    # actives
+    active = db.Region()
+    for x, unit in zip(placement.x, placement.units):
+        for finger in (unit.nmos, unit.pmos):
+            if finger is not None:
+                low, high = _finger_span(finger, template)
+                active.insert(to_box((x - template.gate_length / 2, low,
+                                      x + template.gate_length / 2, high)))
+    for region in regions:
+        for shape in region.boxes:
+            active.insert(to_box(shape))
+    active.merge()
+
+    # per-net clean-up
+    for layer, spacing in (("metal1", template.metal_space), ("poly", template.poly_space)):
+        for net in nets:
+            if layer in nets[net]:
+                nets[net][layer] = close_gaps(nets[net][layer], spacing)
+    fix_metal_area(nets, placement.width, template, protect={cell.power, cell.ground})
+    check_spacing(nets, "metal1", template.metal_space)
+    check_spacing(nets, "poly", template.poly_space)
+    return Drawing(cell, placement.width, nets, active, placement, gaps)
+
+
+def _finger_span(finger, template):
+    if finger.kind == "nmos":
+        return template.n_active_bottom, template.n_active_bottom + finger.w
+    return template.p_active_top - finger.w, template.p_active_top
+
+
+def close_gaps(region, spacing):
+    """Fill gaps and notches narrower than the spacing rule inside one net."""
+    size = um(spacing / 2) - 1
+    return region.merged().sized(size, size, 2).sized(-size, -size, 2).merged()
+
+
+def fix_metal_area(nets, width, template, protect=()):
+    least = template.metal_area
+    others_of = {}
+    for net in nets:
+        metal = nets[net].get("metal1")
+        if metal is None or net in protect:
+            continue
+        others = db.Region()
+        for other, layers_of in nets.items():
+            if other != net and "metal1" in layers_of:
+                others += layers_of["metal1"]
+        others_of[net] = others
+        for polygon in list(metal.each()):
+            area = polygon.area() * DBU * DBU
+            if area >= least - 1e-9:
+                continue
+            grown = _lengthen(polygon, area, least, others, width, template)
+            if grown is None:
+                raise LayoutError(f"Metal1 of net {net} at {polygon.bbox().to_dtype(DBU)} "
+                                  f"has {area:.4f} um2, under M1.d, and no room to grow")
+            metal.insert(grown)
+        nets[net]["metal1"] = metal.merged()
+
+
+def _lengthen(polygon, area, least, others, width, template):
+    bbox = polygon.bbox()
+    need_x = um((least - area) / (bbox.height() * DBU)) + 10
+    need_y = um((least - area) / (bbox.width() * DBU)) + 10
+    need_x = (need_x + 4) // 5 * 5
+    need_y = (need_y + 4) // 5 * 5
+    keep = um(template.edge_keepout_metal)
+    space = um(template.metal_space)
+    options = [
+        db.Box(bbox.right, bbox.bottom, bbox.right + need_x, bbox.top),
+        db.Box(bbox.left - need_x, bbox.bottom, bbox.left, bbox.top),
+        db.Box(bbox.left, bbox.top, bbox.right, bbox.top + need_y),
+        db.Box(bbox.left, bbox.bottom - need_y, bbox.right, bbox.bottom),
+    ]
+    for option in options:
+        if option.left < keep or option.right > um(width) - keep:
+            continue
+        probe = db.Region(option).sized(space - 1)
+        if (probe & others).is_empty():
+            return option
+    return None
+
+
+def check_spacing(nets, layer, spacing):
+    """Own sanity check of the router's result before anything is written."""
+    names = sorted(n for n in nets if layer in nets[n])
+    for i, first in enumerate(names):
+        grown = nets[first][layer].sized(um(spacing) - 1)
+        for second in names[i + 1:]:
+            if not (grown & nets[second][layer]).is_empty():
+                raise LayoutError(f"{layer} of {first} and {second} closer than {spacing} um")
+
+
+# GDS
+
+def write_gds(drawing, template, path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(drawing.cell.name)
+    index = {name: layout.layer(*spec) for name, spec in (
+        ("activ", layers.ACTIV), ("poly", layers.GATPOLY), ("cont", layers.CONT),
+        ("metal1", layers.METAL1), ("pin", layers.METAL1_PIN), ("text", layers.METAL1_TEXT),
+        ("psd", layers.PSD), ("nwell", layers.NWELL), ("boundary", layers.PRBOUNDARY))}
+    cell = drawing.cell
+    width = drawing.width
+
+    top.shapes(index["activ"]).insert(drawing.active)
+    for net in sorted(drawing.nets):
+        for layer in ("poly", "cont", "metal1"):
+            if layer in drawing.nets[net]:
+                top.shapes(index[layer]).insert(drawing.nets[net][layer])
+
+    # wells and implant
+    overhang = template.well_overhang
+    top.shapes(index["nwell"]).insert(to_box((-overhang, template.well_edge,
+                                              width + overhang, template.height)))
+    implant = template.psd_enclosure - template.edge_keepout_active
+    psd = db.Region(to_box((-implant, template.well_edge, width + implant, template.height)))
+    for hole in drawing.implant_holes:
+        psd -= db.Region(to_box(hole))
+    for island in drawing.implant_islands:
+        psd += db.Region(to_box(island))
+    top.shapes(index["psd"]).insert(psd.merged())
+    top.shapes(index["boundary"]).insert(to_box((0.0, 0.0, width, template.height)))
+
+    # pins and labels
+    for net in pin_nets(cell):
+        metal = drawing.nets[net]["metal1"]
+        top.shapes(index["pin"]).insert(metal)
+        x, y = label_point(metal)
+        top.shapes(index["text"]).insert(db.Text(net, db.Trans(db.Point(x, y))))
+    for net in cell.labels:
+        if net in drawing.nets and "metal1" in drawing.nets[net]:
+            x, y = label_point(drawing.nets[net]["metal1"])
+            top.shapes(index["text"]).insert(db.Text(net, db.Trans(db.Point(x, y))))
+
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
+def pin_nets(cell):
+    return list(cell.inputs) + list(cell.outputs) + [cell.power, cell.ground]
+
+
+def label_point(region):
+    boxes = sorted((b for b in region.decompose_trapezoids_to_region().each()),
+                   key=lambda p: (-p.area(), p.bbox().left, p.bbox().bottom))
+    centre = boxes[0].bbox().center()
+    return centre.x, centre.y
+
+
+def rectangles(region):
+    """A region as rectangles in um, in a fixed order."""
+    result = []
+    for polygon in region.merged().decompose_trapezoids_to_region().each():
+        b = polygon.bbox()
+        result.append((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU))
+    return sorted(result)

@@ -1,0 +1,55 @@
+"""LEF abstracts of the cells, one file per cell."""
+
+from snarl.layout import rectangles, pin_nets
+
+CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+
+def _rect(box):
+    return "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*box)
+
+
+def write_lef(drawing, template):
+    cell = drawing.cell
+    lines = [
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell.name}",
+        f"  CLASS {CLASSES[cell.kind]} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {drawing.width:.3f} BY {template.height:.3f} ;",
+        "  SYMMETRY X Y ;",
+        "  SITE SnarlSite ;",
+    ]
+
+    # pins
+    for net in pin_nets(cell):
+        if net == cell.power:
+            direction, use = "INOUT", "POWER"
+        elif net == cell.ground:
+            direction, use = "INOUT", "GROUND"
+        elif net in cell.inputs:
+            direction, use = "INPUT", "SIGNAL"
+        else:
+            direction, use = "OUTPUT", "SIGNAL"
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [_rect(box) for box in rectangles(drawing.nets[net]["metal1"])]
+        lines += ["    END", f"  END {net}"]
+
+    # everything else on Metal1
+    pins = set(pin_nets(cell))
+    other = [box for net in sorted(drawing.nets) if net not in pins
+             and "metal1" in drawing.nets[net] for box in rectangles(drawing.nets[net]["metal1"])]
+    if other:
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += [_rect(box).replace("        ", "      ", 1) for box in sorted(other)]
+        lines.append("  END")
+
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
