@@ -28,8 +28,9 @@ def build(names, out, library_path="cells/library.toml", cells_dir="cells"):
         elif cell.kind == "fill":
             drawing = draw_fill(cell, template)
         else:
-            drawing = synthesise(cell, template, progress=lambda text: print(f"{name}: {text}", flush=True))
-            print(f"{name}: place {len(drawing.placement.units)} columns", flush=True)
+            drawing = synthesise(cell, template)
+            print(f"{name}: place {len(drawing.placement.units)} columns, "
+                  f"placement {drawing.attempt + 1}", flush=True)
             print(f"{name}: route with {drawing.gaps} gaps opened", flush=True)
         write_gds(drawing, template, out / "gds" / f"{name}.gds")
         area = drawing.width * template.height

@@ -13,11 +13,12 @@ import statistics
 import klayout.db as db
 
 from snarl import layers
-from snarl.place import place, diffusions, check_rail_spacing
+from snarl.place import place, diffusions, check_rail_spacing, signature
 from snarl.route import build_grid, route, net_shapes, RoutingError, distance
 
 DBU = 0.001
-MAX_GAPS = 16
+MAX_GAPS = 4
+MAX_PLACEMENTS = 24
 
 
 class LayoutError(ValueError):
@@ -32,6 +33,7 @@ class Drawing:
     active: db.Region
     placement: object
     gaps: int
+    attempt: int = 0
     implant_holes: list = field(default_factory=list)
     implant_islands: list = field(default_factory=list)
 
@@ -47,21 +49,19 @@ def to_box(shape):
 
 # gap insertion
 
-def _shared(side):
-    return side in ("series", "contacted")
-
-
 def widen(placement, hot_x, template):
-    """Open one contact-pitch gap at the free boundary nearest the congestion."""
+    """Open one contact-pitch gap at the unit boundary nearest the congestion.
+
+    A gap at a shared boundary lengthens that diffusion, which is legal and gives the
+    band a free column beside each gate.
+    """
     step = template.gate_to_contact
     target = statistics.median(hot_x) if hot_x else placement.width / 2
     xs = placement.x
-    candidates = [(abs(target - (xs[0] - template.end_margin)), 0)]
-    for i, side in enumerate(placement.sides):
-        if not _shared(side["nmos"]) and not _shared(side["pmos"]):
-            candidates.append((abs(target - (xs[i] + xs[i + 1]) / 2), i + 1))
-    candidates.append((abs(target - (xs[-1] + template.end_margin)), len(xs)))
-    _, boundary = min(candidates)
+    boundaries = [xs[0] - template.end_margin]
+    boundaries += [(a + b) / 2 for a, b in zip(xs, xs[1:])]
+    boundaries.append(xs[-1] + template.end_margin)
+    _, boundary = min((abs(target - b), k) for k, b in enumerate(boundaries))
     x = [value + (step if k >= boundary else 0.0) for k, value in enumerate(xs)]
     return _recentre(replace(placement, x=x), template)
 
@@ -79,25 +79,36 @@ def _recentre(placement, template):
 # placing and routing
 
 def synthesise(cell, template, progress=None):
-    placement = _recentre(place(cell, template), template)
-    for gaps in range(MAX_GAPS + 1):
-        regions = diffusions(placement, cell, template)
-        grid = build_grid(cell, placement, regions, template)
-        try:
-            routes = route(grid)
-        except RoutingError as error:
-            if progress:
-                progress(f"route: {error}; opening a gap")
-            placement = widen(placement, error.hot_x, template)
-            continue
-        check_rail_spacing(placement, cell, template)
-        return _draw(cell, placement, regions, grid, routes, template, gaps)
-    raise LayoutError(f"{cell.name}: no routing after {MAX_GAPS} gaps")
+    """Place and route a cell, trying the next placement when gaps do not help."""
+    exclude = []
+    for attempt in range(MAX_PLACEMENTS):
+        placement = _recentre(place(cell, template, exclude=exclude), template)
+        for gaps in range(MAX_GAPS + 1):
+            regions = diffusions(placement, cell, template)
+            grid = build_grid(cell, placement, regions, template)
+            try:
+                routes = route(grid)
+            except RoutingError as error:
+                if progress:
+                    progress(f"route: {error}")
+                placement = widen(placement, error.hot_x, template)
+                continue
+            check_rail_spacing(placement, cell, template)
+            return _draw(cell, placement, regions, grid, routes, template, gaps, attempt)
+        exclude += [signature(placement), mirrored(signature(placement))]
+    raise LayoutError(f"{cell.name}: no routing in {MAX_PLACEMENTS} placements "
+                      f"with up to {MAX_GAPS} gaps each")
+
+
+def mirrored(key):
+    """Signature of the same placement seen from the other side."""
+    return tuple(tuple(None if f is None else (f[0], f[2], f[1]) for f in unit)
+                 for unit in reversed(key))
 
 
 # shapes
 
-def _draw(cell, placement, regions, grid, routes, template, gaps):
+def _draw(cell, placement, regions, grid, routes, template, gaps, attempt):
     nets = {}
     for net, shapes in net_shapes(grid, routes).items():
         for layer, shape in shapes:
@@ -130,7 +141,7 @@ def _draw(cell, placement, regions, grid, routes, template, gaps):
     fix_metal_area(nets, placement.width, template, protect={cell.power, cell.ground})
     check_spacing(nets, "metal1", template.metal_space)
     check_spacing(nets, "poly", template.poly_space)
-    return Drawing(cell, placement.width, nets, active, placement, gaps)
+    return Drawing(cell, placement.width, nets, active, placement, gaps, attempt)
 
 
 def _finger_span(finger, template):

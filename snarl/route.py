@@ -364,6 +364,9 @@ def _route_net(grid, net, users, history, present):
             raise RoutingError(f"net {net} cannot reach all of its terminals",
                                [grid.resources[i].x for i in tree])
         tree |= path
+        for terminal in remaining:
+            if terminal & tree and "pin" not in terminal:
+                tree |= terminal
         remaining = [t for t in remaining if not (t & tree) and not ("pin" in t and _has_metal(grid, tree))]
     return tree
 
@@ -433,6 +436,5 @@ def net_shapes(grid, routes):
     for net, terminals in grid.terminals.items():
         for terminal in terminals:
             for index in terminal:
-                if grid.resources[index].kind == "strip":
-                    shapes.setdefault(net, []).extend(grid.resources[index].shapes)
+                shapes.setdefault(net, []).extend(grid.resources[index].shapes)
     return shapes

@@ -1,0 +1,32 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO snarl_fill_4
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN snarl_fill_4 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE SnarlSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.210 1.920 3.510 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.150 1.920 0.150 ;
+    END
+  END VSS
+END snarl_fill_4
+
+END LIBRARY

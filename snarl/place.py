@@ -1,0 +1,763 @@
+"""Placement of a cell's transistors in one row of gate columns.
+
+Devices are folded into fingers, and each PMOS finger shares a column (a unit) with an
+NMOS finger on its gate net where there is one. CP-SAT orders and flips the units so that
+no NMOS diffusion on one rail of a listed pair comes within RAIL_SPACING of a PMOS
+diffusion on the other, then proves the least width and, with the width fixed, spreads
+the nets over as few columns as it can. exact_width is a dynamic programme over the same
+units and rules, against which the tests hold CP-SAT.
+"""
+
+from dataclasses import dataclass
+import math
+
+from ortools.sat.python import cp_model
+
+from snarl.netlist import fingers
+
+RAIL_SPACING = 1.0
+RANDOM_SEED = 1
+WIDTH_LIMIT = 60.0
+DENSITY_LIMIT = 5.0
+EXACT_UNITS = 8
+
+SHARED = ("series", "contacted")
+ROWS = ("nmos", "pmos")
+
+
+class PlacementError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    kind: str
+    gate: str
+    left: str
+    right: str
+    w: float
+
+
+@dataclass(frozen=True)
+class Unit:
+    nmos: Finger | None
+    pmos: Finger | None
+
+
+@dataclass
+class Placement:
+    """Units in order from the left, each with its fingers already oriented.
+
+    x holds the gate centre of every unit from the cell's left edge, and width is a
+    whole number of sites. sides[i] names the kind of the boundary between units i and
+    i + 1 on each row ("series", "contacted", "break", "empty" or "none"). Every gap
+    x[i + 1] - x[i] must be at least the boundary's pitch. The placer leaves every gap at
+    exactly its pitch. A gap can be opened later, after which diffusions() and
+    check_rail_spacing() follow the new x. Opening a boundary with a shared side (series
+    or contacted on either row) lengthens that diffusion rather than splitting it.
+    """
+    cell: str
+    units: list
+    x: list
+    width: float
+    sides: list
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    """One diffusion region on one row, in um.
+
+    A region shared by two neighbouring fingers is one record. Its boxes hold the two
+    fingers' rectangles, which span the same x and share the bottom (NMOS) or top (PMOS)
+    edge, so x0, y0, x1, y1 is their union. contact_x is None for an uncontacted series
+    node.
+    """
+    net: str
+    kind: str
+    units: tuple
+    devices: tuple
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    boxes: tuple
+    contacted: bool
+    contact_x: float | None
+
+
+@dataclass(frozen=True)
+class Spacing:
+    nmos_net: str
+    pmos_net: str
+    distance: float
+    nmos_devices: tuple
+    pmos_devices: tuple
+
+
+# integer geometry
+
+def _nm(value):
+    return int(round(value * 1000))
+
+
+def _um(value):
+    return round(value / 1000, 6)
+
+
+@dataclass(frozen=True)
+class _Rules:
+    series: int
+    contacted: int
+    brk: int
+    empty: int
+    margin: int
+    half_gate: int
+    to_contact: int
+    diffusion_end: int
+    n_bottom: int
+    p_top: int
+    grid: int
+
+
+def _rules(template):
+    return _Rules(
+        series=_nm(template.pitch_series), contacted=_nm(template.pitch_contacted),
+        brk=_nm(template.pitch_break), empty=_nm(template.pitch_empty),
+        margin=_nm(template.end_margin), half_gate=_nm(template.gate_length) // 2,
+        to_contact=_nm(template.gate_to_contact), diffusion_end=_nm(template.diffusion_end),
+        n_bottom=_nm(template.n_active_bottom), p_top=_nm(template.p_active_top),
+        grid=_nm(template.grid))
+
+
+def _snap(value, grid):
+    return grid * ((2 * value + grid) // (2 * grid))
+
+
+@dataclass(frozen=True)
+class _Nets:
+    terminals: dict
+    gates: frozenset
+    fixed: frozenset
+    pairs: frozenset
+    listed: frozenset
+
+
+def _nets(cell, folded):
+    terminals = {}
+    for finger in folded:
+        for net in (finger.left, finger.right):
+            terminals[net] = terminals.get(net, 0) + 1
+    gates = frozenset(finger.gate for finger in folded)
+    rails = frozenset((cell.power, cell.ground))
+    known = set(terminals) | gates | set(cell.ports) | rails
+
+    pairs = set()
+    for pair in cell.rail_pairs:
+        if len(pair) != 2 or pair[0] == pair[1]:
+            raise PlacementError(f"cell {cell.name}: rail pair {pair!r} is not two nets")
+        for net in pair:
+            if net not in known:
+                raise PlacementError(f"cell {cell.name}: rail pair {pair!r} names net {net}, "
+                                     "which no device or port of the cell has")
+        pairs.add((pair[0], pair[1]))
+        pairs.add((pair[1], pair[0]))
+
+    return _Nets(terminals=terminals, gates=gates, fixed=frozenset(cell.ports) | rails,
+                 pairs=frozenset(pairs),
+                 listed=frozenset(net for pair in pairs for net in pair))
+
+
+# fingers and units
+
+def _fold(cell, template):
+    folded = []
+    for device in cell.devices:
+        if device.kind not in ROWS:
+            raise PlacementError(f"cell {cell.name}: device {device.name} is of kind "
+                                 f"{device.kind!r}, not nmos or pmos")
+        for k, w in enumerate(fingers(device, template)):
+            if not w > 0:
+                raise PlacementError(f"cell {cell.name}: device {device.name} has a finger "
+                                     f"{w} um wide")
+            left, right = (device.source, device.drain) if k % 2 == 0 else \
+                (device.drain, device.source)
+            folded.append(Finger(device.name, device.kind, device.gate, left, right, w))
+    if not folded:
+        raise PlacementError(f"cell {cell.name} has no devices to place")
+    return folded
+
+
+def _flip(finger):
+    return Finger(finger.device, finger.kind, finger.gate, finger.right, finger.left, finger.w)
+
+
+def orientations(unit):
+    """Every distinct orientation of a unit, the unflipped one first."""
+    def both(finger):
+        if finger is None or finger.left == finger.right:
+            return [finger]
+        return [finger, _flip(finger)]
+    return [Unit(n, p) for n in both(unit.nmos) for p in both(unit.pmos)]
+
+
+def _pair(folded):
+    partner = {}
+    for p, finger in enumerate(folded):
+        if finger.kind != "pmos":
+            continue
+        for n, candidate in enumerate(folded):
+            if candidate.kind == "nmos" and n not in partner.values() \
+                    and candidate.gate == finger.gate:
+                partner[p] = n
+                break
+    of_nmos = {n: p for p, n in partner.items()}
+
+    units = []
+    placed = set()
+    for index, finger in enumerate(folded):
+        if index in placed:
+            continue
+        if finger.kind == "nmos":
+            other = of_nmos.get(index)
+            units.append(Unit(finger, None if other is None else folded[other]))
+        else:
+            other = partner.get(index)
+            units.append(Unit(None if other is None else folded[other], finger))
+        placed.update((index, other))
+    return units
+
+
+def _split(units, nets, rules, listed):
+    result = []
+    for unit in units:
+        if unit.nmos is None or unit.pmos is None:
+            result.append(unit)
+            continue
+        on_listed = listed and nets.listed & {unit.nmos.left, unit.nmos.right,
+                                              unit.pmos.left, unit.pmos.right}
+        if on_listed or not any(_fits([state], nets, rules) for state in orientations(unit)):
+            result.append(Unit(unit.nmos, None))
+            result.append(Unit(None, unit.pmos))
+        else:
+            result.append(unit)
+    return result
+
+
+def _unit_lists(cell, template):
+    rules = _rules(template)
+    folded = _fold(cell, template)
+    nets = _nets(cell, folded)
+    paired = _pair(folded)
+    first = _split(paired, nets, rules, listed=False)
+    lists = [first]
+    second = _split(first, nets, rules, listed=True)
+    if len(second) != len(first):
+        lists.append(second)
+    return lists, nets, rules
+
+
+def build_units(cell, template):
+    """Units in netlist order, paired and split as the placer first tries them."""
+    lists, _, _ = _unit_lists(cell, template)
+    return lists[0]
+
+
+# pitch rule
+
+def _side(left, right, nets, rules):
+    if left is None and right is None:
+        return "none", 0
+    if left is None or right is None:
+        return "empty", rules.empty
+    if left.right != right.left:
+        return "break", rules.brk
+    net = left.right
+    if nets.terminals.get(net) == 2 and net not in nets.gates and net not in nets.fixed:
+        return "series", rules.series
+    return "contacted", rules.contacted
+
+
+def _boundary(left, right, nets, rules):
+    n_kind, n_pitch = _side(left.nmos, right.nmos, nets, rules)
+    p_kind, p_pitch = _side(left.pmos, right.pmos, nets, rules)
+    return max(n_pitch, p_pitch, rules.series), {"nmos": n_kind, "pmos": p_kind}
+
+
+def boundary(left, right, cell, template):
+    """Pitch (um) and side kinds between two oriented units placed side by side."""
+    pitch, sides = _boundary(left, right, _nets(cell, _fold(cell, template)), _rules(template))
+    return _um(pitch), sides
+
+
+def _unit_fingers(units):
+    return [f for unit in units for f in (unit.nmos, unit.pmos) if f is not None]
+
+
+# diffusion regions
+
+def _rect(x0, x1, finger, rules):
+    w = _nm(finger.w)
+    if finger.kind == "nmos":
+        return (x0, rules.n_bottom, x1, rules.n_bottom + w)
+    return (x0, rules.p_top - w, x1, rules.p_top)
+
+
+def _regions(units, x, sides, nets, rules):
+    regions = []
+    h = rules.half_gate
+    for row in ROWS:
+        for gap in range(-1, len(units)):
+            left = getattr(units[gap], row) if gap >= 0 else None
+            right = getattr(units[gap + 1], row) if gap + 1 < len(units) else None
+            shared = 0 <= gap < len(units) - 1 and sides[gap][row] in SHARED
+
+            if shared:
+                x0, x1 = x[gap] + h, x[gap + 1] - h
+                boxes = tuple(_rect(x0, x1, f, rules) for f in (left, right))
+                contacted = sides[gap][row] == "contacted"
+                contact = _snap(x[gap] + x[gap + 1], 2 * rules.grid) // 2 if contacted else None
+                regions.append((left.right, row, (gap, gap + 1), (left.device, right.device),
+                                boxes, contacted, contact))
+                continue
+
+            if left is not None:
+                x0, x1 = x[gap] + h, x[gap] + rules.diffusion_end
+                regions.append((left.right, row, (gap,), (left.device,),
+                                (_rect(x0, x1, left, rules),), True, x[gap] + rules.to_contact))
+            if right is not None:
+                x0, x1 = x[gap + 1] - rules.diffusion_end, x[gap + 1] - h
+                regions.append((right.left, row, (gap + 1,), (right.device,),
+                                (_rect(x0, x1, right, rules),), True,
+                                x[gap + 1] - rules.to_contact))
+    return [_Region(*r) for r in regions]
+
+
+@dataclass(frozen=True)
+class _Region:
+    net: str
+    kind: str
+    units: tuple
+    devices: tuple
+    boxes: tuple
+    contacted: bool
+    contact_x: int | None
+
+    @property
+    def box(self):
+        return (min(b[0] for b in self.boxes), min(b[1] for b in self.boxes),
+                max(b[2] for b in self.boxes), max(b[3] for b in self.boxes))
+
+
+def _distance2(a, b):
+    ax0, ay0, ax1, ay1 = a
+    bx0, by0, bx1, by1 = b
+    dx = max(0, bx0 - ax1, ax0 - bx1)
+    dy = max(0, by0 - ay1, ay0 - by1)
+    return dx * dx + dy * dy
+
+
+def _fits(units, nets, rules):
+    """Rail spacing of one unit alone or of neighbours at their least pitch."""
+    x = [0]
+    sides = []
+    for left, right in zip(units, units[1:]):
+        pitch, side = _boundary(left, right, nets, rules)
+        x.append(x[-1] + pitch)
+        sides.append(side)
+    regions = _regions(units, x, sides, nets, rules)
+    bound = _nm(RAIL_SPACING) ** 2
+    return not any(_distance2(n.box, p.box) < bound
+                   for n in regions if n.kind == "nmos"
+                   for p in regions if p.kind == "pmos" and (n.net, p.net) in nets.pairs)
+
+
+def _checked(placement, cell, template):
+    """Integer x and the facts of a placement, refusing one that breaks its own rules."""
+    rules = _rules(template)
+    units = list(placement.units)
+    if not units:
+        raise PlacementError(f"placement of {placement.cell} holds no units")
+    if len(placement.x) != len(units) or len(placement.sides) != len(units) - 1:
+        raise PlacementError(f"placement of {placement.cell} has {len(units)} units, "
+                             f"{len(placement.x)} gate positions and {len(placement.sides)} sides")
+    for i, unit in enumerate(units):
+        if unit.nmos is None and unit.pmos is None:
+            raise PlacementError(f"placement of {placement.cell}: unit {i} is empty")
+        for row in ROWS:
+            finger = getattr(unit, row)
+            if finger is not None and finger.kind != row:
+                raise PlacementError(f"placement of {placement.cell}: {finger.device} "
+                                     f"({finger.kind}) sits in the {row} slot of unit {i}")
+
+    nets = _nets(cell, _unit_fingers(units))
+    try:
+        x = [_nm(float(value)) for value in placement.x]
+    except (TypeError, ValueError, OverflowError):
+        raise PlacementError(f"placement of {placement.cell}: gate positions {placement.x!r} "
+                             "are not all numbers") from None
+    for i, (left, right) in enumerate(zip(units, units[1:])):
+        pitch, sides = _boundary(left, right, nets, rules)
+        given = placement.sides[i]
+        if not isinstance(given, dict) or {row: given.get(row) for row in ROWS} != sides:
+            raise PlacementError(f"placement of {placement.cell}: boundary {i} is given as "
+                                 f"{given}, but its units make it {sides}")
+        gap = x[i + 1] - x[i]
+        if gap < pitch:
+            raise PlacementError(f"placement of {placement.cell}: units {i} and {i + 1} are "
+                                 f"{_um(gap)} um apart, under their pitch of {_um(pitch)} um")
+    return units, x, nets, rules
+
+
+def diffusions(placement, cell, template):
+    units, x, nets, rules = _checked(placement, cell, template)
+    result = []
+    for region in _regions(units, x, placement.sides, nets, rules):
+        x0, y0, x1, y1 = region.box
+        result.append(Diffusion(
+            net=region.net, kind=region.kind, units=region.units, devices=region.devices,
+            x0=_um(x0), y0=_um(y0), x1=_um(x1), y1=_um(y1),
+            boxes=tuple(tuple(_um(v) for v in b) for b in region.boxes),
+            contacted=region.contacted,
+            contact_x=None if region.contact_x is None else _um(region.contact_x)))
+    return result
+
+
+def check_rail_spacing(placement, cell, template, limit=RAIL_SPACING):
+    """Closest approach of every bounded rail pair, or PlacementError if one is short."""
+    if not limit > 0:
+        raise PlacementError(f"rail spacing limit {limit!r} is not a length above 0 um")
+    units, x, nets, rules = _checked(placement, cell, template)
+    regions = _regions(units, x, placement.sides, nets, rules)
+
+    closest = {}
+    for n in regions:
+        for p in regions:
+            if n.kind == "nmos" and p.kind == "pmos" and (n.net, p.net) in nets.pairs:
+                d2 = _distance2(n.box, p.box)
+                key = (n.net, p.net)
+                if key not in closest or d2 < closest[key][0]:
+                    closest[key] = (d2, n, p)
+
+    measured = [Spacing(n.net, p.net, _um(math.sqrt(d2)), n.devices, p.devices)
+                for key, (d2, n, p) in sorted(closest.items())]
+    bound = _nm(limit)
+    short = [(d2, n, p) for d2, n, p in closest.values() if d2 < bound * bound]
+    if short:
+        text = "; ".join(
+            f"NMOS {n.net} ({', '.join(n.devices)}) to PMOS {p.net} ({', '.join(p.devices)}) "
+            f"is {math.sqrt(d2) / 1000:.3f} um"
+            for d2, n, p in sorted(short, key=lambda s: (s[0], s[1].net, s[2].net)))
+        raise PlacementError(f"cell {placement.cell}: rail pairs closer than {limit} um: {text}")
+    return measured
+
+
+# tables shared by CP-SAT and the exact programme
+
+class _Tables:
+    """Orientations that meet the rail spacing alone, and allowed neighbours with pitch."""
+
+    def __init__(self, units, nets, rules):
+        self.units = units
+        self.nodes = []
+        for i, unit in enumerate(units):
+            for state in orientations(unit):
+                if _fits([state], nets, rules):
+                    self.nodes.append((i, state))
+        self.arcs = {}
+        for a, (i, left) in enumerate(self.nodes):
+            for b, (j, right) in enumerate(self.nodes):
+                if i != j and _fits([left, right], nets, rules):
+                    self.arcs[a, b] = _boundary(left, right, nets, rules)[0]
+
+    def placeable(self):
+        return {i for i, _ in self.nodes} == set(range(len(self.units)))
+
+
+def arrange(cell, units, template):
+    """Placement of oriented units in the given order, each gap at its least pitch."""
+    rules = _rules(template)
+    nets = _nets(cell, _unit_fingers(units))
+    x = [rules.margin]
+    sides = []
+    for left, right in zip(units, units[1:]):
+        pitch, side = _boundary(left, right, nets, rules)
+        x.append(x[-1] + pitch)
+        sides.append(side)
+    used = _um(x[-1] + rules.margin)
+    width = round(template.sites(used) * template.site_width, 6)
+    return Placement(cell=cell.name, units=list(units), x=[_um(v) for v in x],
+                     width=width, sides=sides)
+
+
+def signature(placement):
+    key = []
+    for unit in placement.units:
+        key.append(tuple(None if f is None else (f.device, f.left, f.right)
+                         for f in (unit.nmos, unit.pmos)))
+    return tuple(key)
+
+
+# CP-SAT
+
+def _solver(limit, linearization=1):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = RANDOM_SEED
+    solver.parameters.max_deterministic_time = limit
+    solver.parameters.linearization_level = linearization
+    return solver
+
+
+def _solve(cell, tables, exclude):
+    """Ordered oriented units of least width, or None if no placement exists."""
+    nodes = tables.nodes
+
+    # width, on the circuit alone unless placements are excluded
+    model, _, _, _, arc_literals, total = _model(tables, exclude, positions=bool(exclude))
+    model.Minimize(total)
+
+    # The circuit's LP relaxation only comes in at linearization level 2, and without it
+    # the proof of a 16-unit cell takes about twenty times longer. The density stage runs
+    # better at the default level.
+    solver = _solver(WIDTH_LIMIT, linearization=2)
+    status = solver.Solve(model)
+    if status == cp_model.INFEASIBLE:
+        return None
+    if status != cp_model.OPTIMAL:
+        raise PlacementError(f"cell {cell.name}: least width not proven within "
+                             f"{WIDTH_LIMIT} deterministic seconds "
+                             f"(status {solver.StatusName(status)})")
+    best = round(solver.ObjectiveValue())
+    first = _order(solver, arc_literals)
+
+    # routing density at that width
+    model, active, at, place_of, arc_literals, total = _model(tables, exclude, positions=True)
+    model.Add(total == best)
+    density = _density(model, cell, tables, place_of)
+    if density is None:
+        return [nodes[k][1] for k in first]
+    _hint(model, tables, first, active, at, arc_literals)
+    model.Minimize(density)
+    solver = _solver(DENSITY_LIMIT)
+    status = solver.Solve(model)
+
+    # Fall back to the width solution when no better one is found in the limit, which
+    # stays reproducible because the limit is deterministic.
+    order = _order(solver, arc_literals) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) \
+        else first
+    return [nodes[k][1] for k in order]
+
+
+def _model(tables, exclude, positions):
+    model = cp_model.CpModel()
+    count = len(tables.units)
+    nodes = tables.nodes
+
+    # order as a circuit through a depot
+    active = [model.NewBoolVar(f"active{k}") for k in range(len(nodes))]
+    arcs = []
+    terms = []
+    arc_literals = {}
+    for k in range(len(nodes)):
+        start = model.NewBoolVar(f"start{k}")
+        arcs.append((0, k + 1, start))
+        arcs.append((k + 1, 0, model.NewBoolVar(f"end{k}")))
+        arcs.append((k + 1, k + 1, active[k].Not()))
+        arc_literals["start", k] = start
+    for (a, b), pitch in sorted(tables.arcs.items()):
+        literal = model.NewBoolVar(f"arc{a}_{b}")
+        arcs.append((a + 1, b + 1, literal))
+        arc_literals[a, b] = literal
+        terms.append(pitch * literal)
+    model.AddCircuit(arcs)
+    for i in range(count):
+        model.AddExactlyOne(active[k] for k, (j, _) in enumerate(nodes) if j == i)
+    total = sum(terms) if terms else 0
+    if not positions:
+        return model, active, None, None, arc_literals, total
+
+    # unit positions along the circuit
+    at = {(i, p): model.NewBoolVar(f"at{i}_{p}") for i in range(count) for p in range(count)}
+    for i in range(count):
+        model.AddExactlyOne(at[i, p] for p in range(count))
+    for p in range(count):
+        model.AddExactlyOne(at[i, p] for i in range(count))
+    for key, literal in arc_literals.items():
+        if key[0] == "start":
+            model.AddImplication(literal, at[nodes[key[1]][0], 0])
+            continue
+        i, j = nodes[key[0]][0], nodes[key[1]][0]
+        for p in range(count - 1):
+            model.AddBoolOr([literal.Not(), at[i, p].Not(), at[j, p + 1]])
+        model.AddBoolOr([literal.Not(), at[i, count - 1].Not()])
+    place_of = [model.NewIntVar(0, count - 1, f"unit{i}") for i in range(count)]
+    for i in range(count):
+        model.Add(place_of[i] == sum(p * at[i, p] for p in range(count)))
+    model.AddAllDifferent(place_of)
+
+    # excluded placements
+    entries = [signature(Placement("", [state], [0.0], 0.0, []))[0] for _, state in nodes]
+    for number, key in enumerate(exclude):
+        if len(key) != count:
+            continue
+        matches = [[k for k, entry in enumerate(entries) if entry == key[p]] for p in range(count)]
+        if not all(matches):
+            continue
+        held = []
+        for p in range(count):
+            literal = model.NewBoolVar(f"held{number}_{p}")
+            for k in matches[p]:
+                model.AddBoolOr([active[k].Not(), at[nodes[k][0], p].Not(), literal])
+            held.append(literal.Not())
+        model.AddBoolOr(held)
+
+    return model, active, at, place_of, arc_literals, total
+
+
+def _order(solver, arc_literals):
+    """Node indices in circuit order."""
+    following = {}
+    first = None
+    for key, literal in arc_literals.items():
+        if solver.Value(literal):
+            if key[0] == "start":
+                first = key[1]
+            else:
+                following[key[0]] = key[1]
+    order = [first]
+    while order[-1] in following:
+        order.append(following[order[-1]])
+    return order
+
+
+def _hint(model, tables, order, active, at, arc_literals):
+    used = set(zip(order, order[1:])) | {("start", order[0])}
+    for k in range(len(tables.nodes)):
+        model.AddHint(active[k], k in order)
+    where = {tables.nodes[k][0]: p for p, k in enumerate(order)}
+    for (i, p), literal in at.items():
+        model.AddHint(literal, where[i] == p)
+    for key, literal in arc_literals.items():
+        model.AddHint(literal, key in used)
+
+
+def _density(model, cell, tables, place_of):
+    """Net spans, weighted above the spread of same-type diffusions of listed pairs."""
+    count = len(tables.units)
+    rails = {cell.power, cell.ground}
+
+    # net spans in columns
+    touching = {}
+    for i, unit in enumerate(tables.units):
+        for finger in _unit_fingers([unit]):
+            for net in (finger.gate, finger.left, finger.right):
+                if net not in rails:
+                    touching.setdefault(net, set()).add(i)
+    spans = []
+    for net in sorted(touching):
+        members = sorted(touching[net])
+        if len(members) < 2:
+            continue
+        high = model.NewIntVar(0, count - 1, f"high_{net}")
+        low = model.NewIntVar(0, count - 1, f"low_{net}")
+        for i in members:
+            model.Add(high >= place_of[i])
+            model.Add(low <= place_of[i])
+        model.Add(high - low >= len(members) - 1)
+        spans.append(high - low)
+
+    # same-type spread of listed pairs
+    spreads = []
+    seen = set()
+    for a, b in cell.rail_pairs:
+        if (b, a) in seen:
+            continue
+        seen.add((a, b))
+        for row in ROWS:
+            apart = [(i, j) for i in _on_row(tables.units, row, a)
+                     for j in _on_row(tables.units, row, b) if i != j]
+            if not apart:
+                continue
+            spread = model.NewIntVar(0, count, f"spread_{row}_{a}_{b}")
+            for i, j in apart:
+                distance = model.NewIntVar(0, count, f"apart_{row}_{i}_{j}")
+                model.AddAbsEquality(distance, place_of[i] - place_of[j])
+                model.Add(spread <= distance)
+            spreads.append(spread)
+
+    if not spans and not spreads:
+        return None
+    weight = count * len(spreads) + 1
+    return weight * sum(spans) - sum(spreads)
+
+
+def _on_row(units, row, net):
+    return [i for i, unit in enumerate(units)
+            if getattr(unit, row) is not None and net in (getattr(unit, row).left,
+                                                          getattr(unit, row).right)]
+
+
+def place(cell, template, exclude=()):
+    lists, nets, rules = _unit_lists(cell, template)
+    exclude = [tuple(key) for key in exclude]
+
+    order = None
+    for units in lists:
+        tables = _Tables(units, nets, rules)
+        if not tables.placeable():
+            continue
+        order = _solve(cell, tables, exclude)
+        if order is not None:
+            break
+        if exclude and _solve(cell, tables, ()) is not None:
+            raise PlacementError(f"cell {cell.name}: every placement is excluded")
+    if order is None:
+        raise PlacementError(f"cell {cell.name}: no placement keeps listed rail pairs "
+                             f"{RAIL_SPACING} um apart")
+
+    placement = arrange(cell, order, template)
+    check_rail_spacing(placement, cell, template)
+    return placement
+
+
+# exact reference
+
+def _programme(tables):
+    """Least sum of pitches over every order and orientation, or None."""
+    count = len(tables.units)
+    following = {}
+    for (a, b), pitch in tables.arcs.items():
+        following.setdefault(a, []).append((b, pitch))
+
+    cost = [dict() for _ in range(1 << count)]
+    for k, (i, _) in enumerate(tables.nodes):
+        cost[1 << i][k] = 0
+    for mask in range(1, 1 << count):
+        for k, value in cost[mask].items():
+            for b, pitch in following.get(k, ()):
+                bit = 1 << tables.nodes[b][0]
+                if mask & bit:
+                    continue
+                old = cost[mask | bit].get(b)
+                if old is None or value + pitch < old:
+                    cost[mask | bit][b] = value + pitch
+    full = cost[(1 << count) - 1]
+    return min(full.values()) if full else None
+
+
+def exact_width(cell, template):
+    """Least cell width in um, before rounding to sites, by a dynamic programme."""
+    lists, nets, rules = _unit_lists(cell, template)
+    for units in lists:
+        if len(units) > EXACT_UNITS:
+            raise PlacementError(f"cell {cell.name} has {len(units)} units, more than the "
+                                 f"{EXACT_UNITS} the exact programme takes")
+        tables = _Tables(units, nets, rules)
+        if not tables.placeable():
+            continue
+        best = _programme(tables)
+        if best is not None:
+            return _um(2 * rules.margin + best)
+    raise PlacementError(f"cell {cell.name}: no placement keeps listed rail pairs "
+                         f"{RAIL_SPACING} um apart")

@@ -1,0 +1,145 @@
+import math
+from pathlib import Path
+import shutil
+
+import klayout.db as db
+import pytest
+
+from snarl.cli import main
+from snarl.layout import DBU, synthesise, um
+from snarl.netlist import read_cell, read_library
+from snarl.place import RAIL_SPACING
+from snarl.template import load_template
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def template():
+    return load_template()
+
+
+@pytest.fixture(scope="module")
+def dxor2(template):
+    return synthesise(read_cell("snarl_dxor2_1", cells_dir=ROOT / "cells",
+                                library=read_library(ROOT / "cells" / "library.toml")), template)
+
+
+def drawn_diffusions(drawing, template):
+    """Diffusion pieces of the drawing (active less gate poly), each with its net and type."""
+    poly = db.Region()
+    for layers in drawing.nets.values():
+        poly += layers.get("poly", db.Region())
+    pieces = []
+    for polygon in (drawing.active - poly).each():
+        box = polygon.bbox()
+        kind = "pmos" if box.bottom * DBU > template.well_edge else "nmos"
+        net = None
+        for name, layers in drawing.nets.items():
+            if not (layers.get("cont", db.Region()) & db.Region(polygon)).is_empty():
+                net = name
+        pieces.append((net, kind, box))
+    return pieces
+
+
+def box_distance(a, b):
+    dx = max(a.left - b.right, b.left - a.right, 0)
+    dy = max(a.bottom - b.top, b.bottom - a.top, 0)
+    return math.hypot(dx, dy) * DBU
+
+
+def shortest_opposite(pieces, pairs):
+    least = math.inf
+    for a, b in pairs:
+        for first, second in ((a, b), (b, a)):
+            for net, kind, box in pieces:
+                if net != first or kind != "nmos":
+                    continue
+                for other_net, other_kind, other in pieces:
+                    if other_net == second and other_kind == "pmos":
+                        least = min(least, box_distance(box, other))
+    return least
+
+
+def test_rail_pairs_apart_on_drawn_geometry(dxor2, template):
+    cell = dxor2.cell
+    pieces = drawn_diffusions(dxor2, template)
+    nets = {net for net, _, _ in pieces}
+    for a, b in cell.rail_pairs:
+        assert a in nets and b in nets
+    assert shortest_opposite(pieces, cell.rail_pairs) >= RAIL_SPACING - 1e-9
+
+
+def test_drawn_check_refuses_just_short(template):
+    nmos = db.Box(0, 0, um(0.3), um(1.01))
+    near = db.Box(0, um(1.01 + 0.99), um(0.3), um(3.05))
+    far = db.Box(0, um(1.01 + 1.00), um(0.3), um(3.05))
+    assert shortest_opposite([("a", "nmos", nmos), ("b", "pmos", near)], [("a", "b")]) < RAIL_SPACING
+    assert shortest_opposite([("a", "nmos", nmos), ("b", "pmos", far)], [("a", "b")]) >= RAIL_SPACING - 1e-9
+    assert shortest_opposite([("b", "nmos", nmos), ("a", "pmos", near)], [("a", "b")]) < RAIL_SPACING
+
+
+def test_area_under_goal(dxor2, template):
+    assert dxor2.width * template.height <= 29.0304
+    assert round(dxor2.width / template.site_width, 6) == round(dxor2.width / template.site_width)
+
+
+def test_every_port_has_metal(dxor2):
+    cell = dxor2.cell
+    for net in list(cell.inputs) + list(cell.outputs) + [cell.power, cell.ground]:
+        assert not dxor2.nets[net]["metal1"].is_empty(), net
+
+
+def test_metal_area_rule(dxor2, template):
+    for net, layers in dxor2.nets.items():
+        for polygon in layers.get("metal1", db.Region()).each():
+            assert polygon.area() * DBU * DBU >= template.metal_area - 1e-9, net
+
+
+def test_build_is_byte_identical(tmp_path):
+    for out in ("one", "two"):
+        assert main(["build", "snarl_dxor2_1", "snarl_tap", "--out", str(tmp_path / out),
+                     "--library", str(ROOT / "cells" / "library.toml"),
+                     "--cells-dir", str(ROOT / "cells")]) == 0
+    for folder, suffix in (("gds", ".gds"), ("lef", ".lef"), ("verilog", ".v")):
+        for name in ("snarl_dxor2_1", "snarl_tap"):
+            first = (tmp_path / "one" / folder / f"{name}{suffix}").read_bytes()
+            second = (tmp_path / "two" / folder / f"{name}{suffix}").read_bytes()
+            assert first == second, f"{folder}/{name}"
+
+
+def _copy_cells(tmp_path):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    return cells
+
+
+def test_build_without_n2(tmp_path, template):
+    cells = _copy_cells(tmp_path)
+    netlist = cells / "snarl_dxor2_1.sp"
+    lines = [line for line in netlist.read_text().splitlines() if not line.startswith("XN2 ")]
+    assert len(lines) == len(netlist.read_text().splitlines()) - 1
+    netlist.write_text("\n".join(lines) + "\n")
+    cell = read_cell("snarl_dxor2_1", cells_dir=cells, library=read_library(cells / "library.toml"))
+    drawing = synthesise(cell, template)
+    empty = [u for u in drawing.placement.units if u.pmos and u.pmos.device == "P2"]
+    assert empty and empty[0].nmos is None
+
+
+def test_garbled_netlist_fails(tmp_path, capsys):
+    cells = _copy_cells(tmp_path)
+    (cells / "snarl_dxor2_1.sp").write_text(".subckt snarl_dxor2_1 A A_N\nXN1 xpn B\n")
+    status = main(["build", "snarl_dxor2_1", "--out", str(tmp_path / "out"),
+                   "--library", str(cells / "library.toml"), "--cells-dir", str(cells)])
+    assert status == 1
+    assert "snarl_dxor2_1" in capsys.readouterr().err
+
+
+def test_unknown_model_fails(tmp_path, capsys):
+    cells = _copy_cells(tmp_path)
+    netlist = cells / "snarl_dxor2_1.sp"
+    netlist.write_text(netlist.read_text().replace("sg13_lv_nmos", "sg13_hv_nmos", 1))
+    status = main(["build", "snarl_dxor2_1", "--out", str(tmp_path / "out"),
+                   "--library", str(cells / "library.toml"), "--cells-dir", str(cells)])
+    assert status == 1
+    assert "sg13_hv_nmos" in capsys.readouterr().err
