@@ -181,19 +181,27 @@ def fix_metal_area(nets, width, template, protect=()):
 
 
 def _lengthen(polygon, area, least, others, width, template):
+    """A box that brings a small piece of Metal1 up to the area rule without new conflicts."""
     bbox = polygon.bbox()
-    need_x = um((least - area) / (bbox.height() * DBU)) + 10
-    need_y = um((least - area) / (bbox.width() * DBU)) + 10
-    need_x = (need_x + 4) // 5 * 5
-    need_y = (need_y + 4) // 5 * 5
+    grid = um(template.grid)
+
+    def rounded(value):
+        return (int(value) + grid) // grid * grid
+
+    along_x = rounded((least - area) / (bbox.height() * DBU) / DBU)
+    along_y = rounded((least - area) / (bbox.width() * DBU) / DBU)
+    half_x = rounded(along_x / 2)
+    half_y = rounded(along_y / 2)
+    options = [
+        db.Box(bbox.left, bbox.bottom, bbox.right + along_x, bbox.top),
+        db.Box(bbox.left - along_x, bbox.bottom, bbox.right, bbox.top),
+        db.Box(bbox.left, bbox.bottom, bbox.right, bbox.top + along_y),
+        db.Box(bbox.left, bbox.bottom - along_y, bbox.right, bbox.top),
+        db.Box(bbox.left - half_x, bbox.bottom, bbox.right + half_x, bbox.top),
+        db.Box(bbox.left, bbox.bottom - half_y, bbox.right, bbox.top + half_y),
+    ]
     keep = um(template.edge_keepout_metal)
     space = um(template.metal_space)
-    options = [
-        db.Box(bbox.right, bbox.bottom, bbox.right + need_x, bbox.top),
-        db.Box(bbox.left - need_x, bbox.bottom, bbox.left, bbox.top),
-        db.Box(bbox.left, bbox.top, bbox.right, bbox.top + need_y),
-        db.Box(bbox.left, bbox.bottom - need_y, bbox.right, bbox.bottom),
-    ]
     for option in options:
         if option.left < keep or option.right > um(width) - keep:
             continue

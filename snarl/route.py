@@ -129,9 +129,14 @@ def strip_extent(diffusion, template):
     if not centres:
         raise RoutingError(f"diffusion of {diffusion.net} at x = {diffusion.contact_x:.3f} "
                            "holds no contact")
-    low = centres[0] - template.contact / 2 - template.metal_endcap
-    high = centres[-1] + template.contact / 2 + template.metal_endcap
-    return centres, low, high
+
+    # The strip always spans the whole stack, so that it meets the Metal1 area rule
+    # and gives a pin its full height even over a narrow device.
+    if diffusion.kind == "nmos":
+        low, high = template.n_contact_bottom, template.n_contact_top
+    else:
+        low, high = template.p_contact_bottom, template.p_contact_top
+    return centres, low - template.metal_endcap, high + template.metal_endcap
 
 
 def build_grid(cell, placement, diffusions, template):
