@@ -14,7 +14,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.445 0.480 2.805 0.740 ;
+        RECT 2.445 0.330 2.605 0.970 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.445 2.170 2.605 3.030 ;
+        RECT 2.445 1.970 2.605 3.030 ;
     END
   END A_N
   PIN B
@@ -30,7 +30,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.140 1.150 2.400 1.510 ;
+        RECT 2.140 1.150 2.400 1.500 ;
     END
   END B
   PIN B_N
@@ -38,7 +38,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.650 1.150 2.910 1.510 ;
+        RECT 2.650 1.150 2.910 1.500 ;
     END
   END B_N
   PIN Z
@@ -84,9 +84,9 @@ MACRO snarl_dxor2_1
   OBS
     LAYER Metal1 ;
       RECT 1.375 1.150 1.840 1.310 ;
-      RECT 1.680 0.480 1.840 1.150 ;
+      RECT 1.680 0.330 1.840 1.150 ;
       RECT 1.680 1.310 1.840 3.030 ;
-      RECT 3.210 0.480 3.370 1.150 ;
+      RECT 3.210 0.330 3.370 1.150 ;
       RECT 3.210 1.150 3.930 1.310 ;
       RECT 3.210 1.310 3.370 3.030 ;
   END

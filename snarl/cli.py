@@ -54,7 +54,7 @@ def main(argv=None):
 
     names = list(args.cells)
     if args.all:
-        names += [n for n in read_library(args.library) if n not in names]
+        names += [n for n in read_library(args.library)["cell"] if n not in names]
     if not names:
         parser.error("name at least one cell, or --all")
     try:
