@@ -1,5 +1,7 @@
 PYTHON ?= python3
-SNARL ?= snarl
+# the synthesiser of this tree, also in the copies that signoff's faults build
+export PYTHONPATH := $(CURDIR)
+SNARL ?= $(PYTHON) -m snarl.cli
 SIGNOFF ?= signoff
 CONFIG := signoff/snarl.toml
 
