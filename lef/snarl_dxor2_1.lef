@@ -14,7 +14,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.445 0.330 2.605 0.970 ;
+        RECT 2.420 0.330 2.630 0.970 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.445 1.970 2.605 3.030 ;
+        RECT 2.420 1.970 2.630 3.030 ;
     END
   END A_N
   PIN B
@@ -46,7 +46,9 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.915 0.330 1.075 3.030 ;
+        RECT 0.890 0.330 1.100 0.970 ;
+        RECT 0.890 1.970 1.100 3.030 ;
+        RECT 0.915 0.970 1.075 1.970 ;
     END
   END Z
   PIN Z_N
@@ -54,9 +56,11 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 3.695 1.970 3.905 3.030 ;
         RECT 3.720 1.630 4.390 1.790 ;
-        RECT 3.720 1.790 3.880 3.030 ;
-        RECT 4.230 0.330 4.390 1.630 ;
+        RECT 3.720 1.790 3.880 1.970 ;
+        RECT 4.205 0.330 4.415 0.970 ;
+        RECT 4.230 0.970 4.390 1.630 ;
     END
   END Z_N
   PIN VDD

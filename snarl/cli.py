@@ -8,6 +8,7 @@ from snarl.layout import synthesise, write_gds
 from snarl.lef import write_lef
 from snarl.netlist import read_cell, read_library
 from snarl.physical import draw_fill, draw_tap
+from snarl.pins import access, required_tracks
 from snarl.template import load_template, site_lef
 from snarl.verilog import write_verilog
 
@@ -35,6 +36,13 @@ def build(names, out, library_path="cells/library.toml", cells_dir="cells"):
         write_gds(drawing, template, out / "gds" / f"{name}.gds")
         area = drawing.width * template.height
         print(f"{name}: draw {drawing.width:.2f} x {template.height:.2f} um, {area:.2f} um2", flush=True)
+        if cell.kind == "logic":
+            reach = access(drawing, template)
+            landed = sum(1 for _, lands in reach.values() if lands)
+            need = required_tracks(drawing.width, template)
+            tracked = sum(1 for found, _ in reach.values() if len(found) >= need)
+            print(f"{name}: pins {landed} of {len(reach)} take a Via1, "
+                  f"{tracked} of {len(reach)} reach {need} Metal2 tracks", flush=True)
         (out / "lef" / f"{name}.lef").write_text(write_lef(drawing, template))
         print(f"{name}: lef", flush=True)
         (out / "verilog" / f"{name}.v").write_text(write_verilog(cell))

@@ -175,12 +175,18 @@ def build_grid(cell, placement, diffusions, template):
                      x=(left + right) / 2)
 
     # diffusion strips
+    pins = set(cell.inputs) | set(cell.outputs)
     for d in diffusions:
         if not d.contacted:
             continue
         centres, low, high = strip_extent(d, template)
         c = d.contact_x
-        strip = [("metal1", box(c - half_metal, low, c + half_metal, high))]
+
+        # A pin's strip is wide enough to hold a Via1 with its enclosure.
+        half = half_metal
+        if d.net in pins:
+            half = max(half_metal, template.via1 / 2 + template.via1_enclosure)
+        strip = [("metal1", box(c - half, low, c + half, high))]
         strip += [("cont", centred(c, y, template.contact, template.contact)) for y in centres]
         if d.net in rails:
             rail = box(c - half_metal, 0.0 if rails[d.net] < 0 else high,
