@@ -59,7 +59,7 @@ Findings
      - With ``legal`` on the cells, signoff's logic check applies no non-code word, so a model written as Z = A xor B passes although the transistors give Z = Z_N = 1 for A = A_N = 0.
      - serious
      - Functions are written in rail form over every input, and no cell carries ``legal``.
-     - Model: ``tests/test_verilog.py`` (Verilog generated from the rail-form functions). The logic check itself is signoff's. The fault that writes Z = A ^ B into library.toml is not built yet (``fault:dxor2_xor_model:logic``).
+     - Model: ``tests/test_verilog.py`` (Verilog generated from the rail-form functions). The logic check itself is signoff's. The [[fault]] ``dxor2_xor_model`` writes Z = A ^ B into library.toml and fails signoff's item ``logic:snarl_dxor2_1/tt_1p20V_25C/verilog/Z``. The Liberty half is not built yet (``snarl:liberty``).
    * - R10
      - The kit platform draws 0.44 um Metal1 follow-pins, which over our 0.30 um rails leave 0.14 um to rail-side drains, short of M1.b. Its config.mk also names kit cells.
      - serious

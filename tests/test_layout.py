@@ -143,3 +143,42 @@ def test_unknown_model_fails(tmp_path, capsys):
                    "--library", str(cells / "library.toml"), "--cells-dir", str(cells)])
     assert status == 1
     assert "sg13_hv_nmos" in capsys.readouterr().err
+
+
+def _region(*boxes):
+    return db.Region([db.Box(um(a), um(b), um(c), um(d)) for a, b, c, d in boxes])
+
+
+def test_spacing_check_just_past_limit(template):
+    from snarl.layout import LayoutError, check_spacing
+    close = {"a": {"metal1": _region((0, 0, 0.16, 1))}, "b": {"metal1": _region((0.335, 0, 0.495, 1))}}
+    apart = {"a": {"metal1": _region((0, 0, 0.16, 1))}, "b": {"metal1": _region((0.34, 0, 0.5, 1))}}
+    with pytest.raises(LayoutError, match="a and b"):
+        check_spacing(close, "metal1", template.metal_space)
+    check_spacing(apart, "metal1", template.metal_space)
+    swapped = {"b": close["a"], "a": close["b"]}
+    with pytest.raises(LayoutError):
+        check_spacing(swapped, "metal1", template.metal_space)
+
+
+def test_close_gaps_fills_only_under_spacing(template):
+    from snarl.layout import close_gaps
+    narrow = close_gaps(_region((0, 0, 0.16, 1), (0.335, 0, 0.495, 1)), template.metal_space)
+    wide = close_gaps(_region((0, 0, 0.16, 1), (0.34, 0, 0.5, 1)), template.metal_space)
+    assert narrow.count() == 1
+    assert wide.count() == 2
+
+
+def test_metal_area_grown_or_refused(template):
+    from snarl.layout import LayoutError, fix_metal_area
+    small = {"a": {"metal1": _region((1.0, 1.0, 1.26, 1.16))}}
+    fix_metal_area(small, 3.0, template)
+    assert small["a"]["metal1"].area() * DBU * DBU >= template.metal_area - 1e-9
+    enough = {"a": {"metal1": _region((1.0, 1.0, 1.2, 1.45))}}
+    fix_metal_area(enough, 3.0, template)
+    assert enough["a"]["metal1"].area() == _region((1.0, 1.0, 1.2, 1.45)).area()
+    boxed = {"a": {"metal1": _region((1.0, 1.0, 1.26, 1.16))},
+             "b": {"metal1": _region((0.5, 0.5, 1.76, 0.84), (0.5, 1.32, 1.76, 1.66),
+                                     (0.5, 0.5, 0.82, 1.66), (1.44, 0.5, 1.76, 1.66))}}
+    with pytest.raises(LayoutError, match="M1.d"):
+        fix_metal_area(boxed, 3.0, template)
