@@ -6,7 +6,7 @@ MACRO snarl_dxor2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN snarl_dxor2_1 0 0 ;
-  SIZE 4.800 BY 3.360 ;
+  SIZE 4.320 BY 3.360 ;
   SYMMETRY X Y ;
   SITE SnarlSite ;
   PIN A
@@ -14,7 +14,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.420 0.330 2.630 0.970 ;
+        RECT 2.055 0.330 2.265 0.970 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.420 1.970 2.630 3.030 ;
+        RECT 2.055 1.970 2.265 3.030 ;
     END
   END A_N
   PIN B
@@ -30,7 +30,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.140 1.150 2.400 1.500 ;
+        RECT 1.010 1.490 1.335 1.790 ;
     END
   END B
   PIN B_N
@@ -38,7 +38,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.650 1.150 2.910 1.500 ;
+        RECT 3.050 1.150 3.375 1.450 ;
     END
   END B_N
   PIN Z
@@ -46,9 +46,9 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.890 0.330 1.100 0.970 ;
-        RECT 0.890 1.970 1.100 3.030 ;
-        RECT 0.915 0.970 1.075 1.970 ;
+        RECT 0.270 0.330 0.480 0.970 ;
+        RECT 0.270 1.970 0.480 3.030 ;
+        RECT 0.295 0.970 0.455 1.970 ;
     END
   END Z
   PIN Z_N
@@ -56,11 +56,13 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.695 1.970 3.905 3.030 ;
-        RECT 3.720 1.630 4.390 1.790 ;
-        RECT 3.720 1.790 3.880 1.970 ;
-        RECT 4.205 0.330 4.415 0.970 ;
-        RECT 4.230 0.970 4.390 1.630 ;
+        RECT 3.330 1.970 3.540 3.030 ;
+        RECT 3.355 1.630 3.770 1.790 ;
+        RECT 3.355 1.790 3.515 1.970 ;
+        RECT 3.610 1.150 4.025 1.310 ;
+        RECT 3.610 1.310 3.770 1.630 ;
+        RECT 3.840 0.330 4.050 0.970 ;
+        RECT 3.865 0.970 4.025 1.150 ;
     END
   END Z_N
   PIN VDD
@@ -69,9 +71,9 @@ MACRO snarl_dxor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.210 4.800 3.510 ;
-        RECT 0.405 1.970 0.565 3.210 ;
-        RECT 4.230 1.970 4.390 3.210 ;
+        RECT 0.000 3.210 4.320 3.510 ;
+        RECT 0.805 1.970 0.965 3.210 ;
+        RECT 3.865 1.970 4.025 3.210 ;
     END
   END VDD
   PIN VSS
@@ -80,19 +82,19 @@ MACRO snarl_dxor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.150 4.800 0.150 ;
-        RECT 0.405 0.150 0.565 0.970 ;
-        RECT 3.720 0.150 3.880 0.970 ;
+        RECT 0.000 -0.150 4.320 0.150 ;
+        RECT 0.805 0.150 0.965 0.970 ;
+        RECT 3.355 0.150 3.515 0.970 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.375 1.150 1.840 1.310 ;
-      RECT 1.680 0.330 1.840 1.150 ;
-      RECT 1.680 1.310 1.840 3.030 ;
-      RECT 3.210 0.330 3.370 1.150 ;
-      RECT 3.210 1.150 3.930 1.310 ;
-      RECT 3.210 1.310 3.370 3.030 ;
+      RECT 0.755 1.150 1.730 1.310 ;
+      RECT 1.570 0.330 1.730 1.150 ;
+      RECT 1.570 1.310 1.730 3.030 ;
+      RECT 2.590 0.330 2.750 1.630 ;
+      RECT 2.590 1.630 3.055 1.790 ;
+      RECT 2.590 1.790 2.750 3.030 ;
   END
 END snarl_dxor2_1
 

@@ -13,7 +13,7 @@ import statistics
 import klayout.db as db
 
 from snarl import layers
-from snarl.place import place, diffusions, check_rail_spacing, signature
+from snarl.place import PlacementError, check_rail_spacing, diffusions, place, signature
 from snarl.route import build_grid, route, net_shapes, RoutingError, distance
 
 DBU = 0.001
@@ -22,7 +22,9 @@ MAX_PLACEMENTS = 24
 
 
 class LayoutError(ValueError):
-    pass
+    def __init__(self, message, hot_x=()):
+        super().__init__(message)
+        self.hot_x = list(hot_x)
 
 
 @dataclass
@@ -78,26 +80,51 @@ def _recentre(placement, template):
 
 # placing and routing
 
-def synthesise(cell, template, progress=None):
-    """Place and route a cell, trying the next placement when gaps do not help."""
+def synthesise(cell, template):
+    """Place and route a cell, keeping the narrowest routed placement.
+
+    Placements come from CP-SAT in order of width, each tried with up to MAX_GAPS
+    gaps. The search stops once the next placement is no narrower than the best
+    routed one, or after MAX_PLACEMENTS placements.
+    """
     exclude = []
+    best = None
     for attempt in range(MAX_PLACEMENTS):
-        placement = _recentre(place(cell, template, exclude=exclude), template)
+        try:
+            placement = _recentre(place(cell, template, exclude=exclude), template)
+        except PlacementError:
+            if best is None or not exclude:
+                raise
+            break
+        if best is not None and placement.width >= best.width - 1e-9:
+            break
+        key = signature(placement)
         for gaps in range(MAX_GAPS + 1):
+            if best is not None and placement.width >= best.width - 1e-9:
+                break
             regions = diffusions(placement, cell, template)
             grid = build_grid(cell, placement, regions, template)
             try:
                 routes = route(grid)
             except RoutingError as error:
-                if progress:
-                    progress(f"route: {error}")
                 placement = widen(placement, error.hot_x, template)
                 continue
             check_rail_spacing(placement, cell, template)
-            return _draw(cell, placement, regions, grid, routes, template, gaps, attempt)
-        exclude += [signature(placement), mirrored(signature(placement))]
-    raise LayoutError(f"{cell.name}: no routing in {MAX_PLACEMENTS} placements "
-                      f"with up to {MAX_GAPS} gaps each")
+            try:
+                drawing = _draw(cell, placement, regions, grid, routes, template, gaps, attempt)
+            except LayoutError as error:
+                if not error.hot_x:
+                    raise
+                placement = widen(placement, error.hot_x, template)
+                continue
+            if best is None or placement.width < best.width - 1e-9:
+                best = drawing
+            break
+        exclude += [key, mirrored(key)]
+    if best is None:
+        raise LayoutError(f"{cell.name}: no routing in {MAX_PLACEMENTS} placements "
+                          f"with up to {MAX_GAPS} gaps each")
+    return best
 
 
 def mirrored(key):
@@ -138,6 +165,7 @@ def _draw(cell, placement, regions, grid, routes, template, gaps, attempt):
         for net in nets:
             if layer in nets[net]:
                 nets[net][layer] = close_gaps(nets[net][layer], spacing)
+    add_via_pads(nets, list(cell.inputs) + list(cell.outputs), placement.width, template)
     fix_metal_area(nets, placement.width, template, protect={cell.power, cell.ground})
     check_spacing(nets, "metal1", template.metal_space)
     check_spacing(nets, "poly", template.poly_space)
@@ -154,6 +182,57 @@ def close_gaps(region, spacing):
     """Fill gaps and notches narrower than the spacing rule inside one net."""
     size = um(spacing / 2) - 1
     return region.merged().sized(size, size, 2).sized(-size, -size, 2).merged()
+
+
+def via_pad_sizes(template):
+    """Metal1 that holds a Via1 with its enclosure, in both orientations (x, y)."""
+    side = template.via1 + 2 * template.via1_enclosure
+    long = template.via1 + 2 * template.via1_endcap
+    return [(side, long), (long, side)]
+
+
+def holds_via(region, template):
+    for x, y in via_pad_sizes(template):
+        # one nanometre less, so that an exact fit still counts
+        if not region.merged().sized(1 - um(x / 2), 1 - um(y / 2), 2).is_empty():
+            return True
+    return False
+
+
+def add_via_pads(nets, pins, width, template):
+    """Give every pin somewhere a Via1 can land, where the pin has room for it."""
+    keep = um(template.edge_keepout_metal)
+    space = um(template.metal_space)
+    steps = [0, 25, -25, 50, -50, 75, -75, 100, -100]
+    for net in pins:
+        metal = nets[net]["metal1"]
+        if holds_via(metal, template):
+            continue
+        others = db.Region()
+        for other, layers_of in nets.items():
+            if other != net and "metal1" in layers_of:
+                others += layers_of["metal1"]
+        pad = _via_pad(metal, others, width, template, keep, space, steps)
+        if pad is not None:
+            nets[net]["metal1"] = (metal + db.Region(pad)).merged()
+
+
+def _via_pad(metal, others, width, template, keep, space, steps):
+    for polygon in metal.each():
+        centre = polygon.bbox().center()
+        for x, y in via_pad_sizes(template):
+            half_x, half_y = um(x / 2), um(y / 2)
+            for dy in steps:
+                for dx in steps:
+                    pad = db.Box(centre.x + dx - half_x, centre.y + dy - half_y,
+                                 centre.x + dx + half_x, centre.y + dy + half_y)
+                    if pad.left < keep or pad.right > um(width) - keep:
+                        continue
+                    if (db.Region(pad) & metal).is_empty():
+                        continue
+                    if (db.Region(pad).sized(space - 1) & others).is_empty():
+                        return pad
+    return None
 
 
 def fix_metal_area(nets, width, template, protect=()):
@@ -175,7 +254,8 @@ def fix_metal_area(nets, width, template, protect=()):
             grown = _lengthen(polygon, area, least, others, width, template)
             if grown is None:
                 raise LayoutError(f"Metal1 of net {net} at {polygon.bbox().to_dtype(DBU)} "
-                                  f"has {area:.4f} um2, under M1.d, and no room to grow")
+                                  f"has {area:.4f} um2, under M1.d, and no room to grow",
+                                  [polygon.bbox().center().x * DBU])
             metal.insert(grown)
         nets[net]["metal1"] = metal.merged()
 

@@ -27,13 +27,17 @@ def draw_tap(cell, template):
     implant = template.psd_enclosure - template.edge_keepout_active
     margin = template.snap(template.psd_width - implant + template.psd_tie_space)
     left, right = margin, width - margin
-    centre = round(width / 2, 6)
     half = template.metal_width / 2
 
+    # The NWell tie stops a pSD width under the top edge, so that its pSD hole stays
+    # closed. A hole open at the edge leaves 0.01 um slivers (pSD.b) against the
+    # same hole in a row above that is shifted by a site.
+    hole_top = template.height - template.psd_width
+    ntap_top = template.snap(hole_top - template.psd_tie_space)
     ties = ((cell.ground, template.n_active_bottom, template.n_active_top,
              template.n_contact_bottom, template.n_contact_top),
-            (cell.power, template.p_active_bottom, template.p_active_top,
-             template.p_contact_bottom, template.p_contact_top))
+            (cell.power, template.p_active_bottom, ntap_top,
+             template.p_contact_bottom, ntap_top - template.active_enclosure))
     for net, low, high, contact_low, contact_high in ties:
         active.insert(to_box((left, low, right, high)))
         centres = template.contacts(contact_low, contact_high)
@@ -53,7 +57,7 @@ def draw_tap(cell, template):
     drawing = Drawing(cell, width, nets, active.merged(), None, 0)
     space, enclosure = template.psd_tie_space, template.psd_tie_enclosure
     drawing.implant_holes = [(left - space, template.p_active_bottom - space,
-                              right + space, template.height)]
+                              right + space, hole_top)]
     drawing.implant_islands = [(left - enclosure, template.n_active_bottom - enclosure,
                                 right + enclosure, template.n_active_top + enclosure)]
     return drawing

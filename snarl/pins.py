@@ -2,20 +2,13 @@
 
 import klayout.db as db
 
-from snarl.layout import DBU, um
-
-
-def via_footprints(template):
-    """Metal1 a Via1 needs around it, as (x, y) sizes in both orientations."""
-    side = template.via1 + 2 * template.via1_enclosure
-    long = template.via1 + 2 * template.via1_endcap
-    return [(side, long), (long, side)]
+from snarl.layout import um, via_pad_sizes
 
 
 def landing(metal, template):
     """The region of via centres whose Via1 and enclosure lie inside the Metal1."""
     centres = db.Region()
-    for x, y in via_footprints(template):
+    for x, y in via_pad_sizes(template):
         # one nanometre less, so that an exact fit leaves a thin line of centres
         centres += metal.merged().sized(1 - um(x / 2), 1 - um(y / 2), 2)
     return centres.merged()

@@ -20,9 +20,8 @@ def template():
 
 
 @pytest.fixture(scope="module")
-def dxor2(template):
-    return synthesise(read_cell("snarl_dxor2_1", cells_dir=ROOT / "cells",
-                                library=read_library(ROOT / "cells" / "library.toml")), template)
+def dxor2(dxor2_drawing):
+    return dxor2_drawing
 
 
 def drawn_diffusions(drawing, template):

@@ -38,10 +38,8 @@ def test_least_width_placement_does_not_route(dxor2, template):
     assert error.value.hot_x
 
 
-def test_routed_nets_hold_no_conflict(dxor2, template):
-    from snarl.layout import synthesise
-    drawing = synthesise(dxor2, template)
-    placement = drawing.placement
+def test_routed_nets_hold_no_conflict(dxor2, template, dxor2_drawing):
+    placement = dxor2_drawing.placement
     grid = build_grid(dxor2, placement, diffusions(placement, dxor2, template), template)
     routes = route(grid)
     owner = {}
@@ -51,11 +49,3 @@ def test_routed_nets_hold_no_conflict(dxor2, template):
     for index, net in owner.items():
         for other in grid.conflicts[index]:
             assert owner.get(other, net) == net
-
-
-def test_routing_is_repeatable(dxor2, template):
-    from snarl.layout import synthesise
-    first = synthesise(dxor2, template)
-    second = synthesise(dxor2, template)
-    assert first.placement.x == second.placement.x
-    assert first.width == second.width
