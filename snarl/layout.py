@@ -191,12 +191,17 @@ def via_pad_sizes(template):
     return [(side, long), (long, side)]
 
 
-def holds_via(region, template):
+def via_landing(region, template):
+    """The region of via centres whose Via1 and enclosure lie inside the Metal1."""
+    centres = db.Region()
     for x, y in via_pad_sizes(template):
-        # one nanometre less, so that an exact fit still counts
-        if not region.merged().sized(1 - um(x / 2), 1 - um(y / 2), 2).is_empty():
-            return True
-    return False
+        # one nanometre less, so that an exact fit leaves a thin line of centres
+        centres += region.merged().sized(1 - um(x / 2), 1 - um(y / 2), 2)
+    return centres.merged()
+
+
+def holds_via(region, template):
+    return not via_landing(region, template).is_empty()
 
 
 def add_via_pads(nets, pins, width, template):

@@ -2,16 +2,7 @@
 
 import klayout.db as db
 
-from snarl.layout import um, via_pad_sizes
-
-
-def landing(metal, template):
-    """The region of via centres whose Via1 and enclosure lie inside the Metal1."""
-    centres = db.Region()
-    for x, y in via_pad_sizes(template):
-        # one nanometre less, so that an exact fit leaves a thin line of centres
-        centres += metal.merged().sized(1 - um(x / 2), 1 - um(y / 2), 2)
-    return centres.merged()
+from snarl.layout import um, via_landing as landing
 
 
 def tracks(metal, width, template):
