@@ -135,3 +135,62 @@ A second reading of the plan found four more cases. They come from reading only,
      - serious
      - Undetected is tested before flagged, a strike that fits no outcome is an error, and snarl_trc_1 gets a delay target below the window at the slow corner.
      - Not built yet (``study:inject_outcome_order``).
+
+Review of the routing retry
+---------------------------
+
+The synthesiser does not stop at the first placement any more. When the router
+cannot finish, it opens 0.255 um gaps between columns and then asks CP-SAT for
+the next placement, and it keeps the narrowest placement that routes. A fresh
+reviewer was given the requirements and this change and looked for failing
+cases. Its runs used the code before the fixes named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - G1
+     - The loop returned the first placement that routed, 4.80 um wide, although a placement it had not finished with routes snarl_dxor2_1 at 4.32 um.
+     - serious
+     - The loop goes on through the placements in order of width and keeps the narrowest routed one. It stops when the next placement is no narrower than the best.
+     - ``snarl build snarl_dxor2_1`` gives 4.32 um, checked by the area figure in signoff's goals. The reviewer's search found nothing that routes at 3.84 um or less.
+   * - G2
+     - An AOI22 (one rail of the carry gate) does not route at all. The PMOS node between the two parallel pairs must cross the output's vertical Metal1, and a crossing in poly needs about 0.785 um from the gate to the contact. Even routed it would miss the 10.89 um2 of sg13g2_a22oi_1.
+     - serious
+     - Still open. The router needs Metal1 crossings over the diffusion rows (strips that hold fewer contacts and leave a track free) or a third band row, before snarl_dcarry_1 and snarl_trc_1 are built.
+     - ``tests/test_route.py::test_aoi22_routes_within_the_kit_area``, a listed miss (``synth:aoi22_routing``).
+   * - G3
+     - Excluding placements one at a time does not raise the width of a 16-device cell within 24 attempts, halves swapped between complementary inputs count as new placements, and a 32-device cell needs 18 to 33 s per placement.
+     - serious
+     - Still open. Attempts need a cap per width before CP-SAT is asked for a wider cell, signatures that are equal under the rail-pair swap, and a fall-through to the split unit list.
+     - Listed (``synth:placement_search``).
+   * - G4
+     - A gap opened at the cell's edge was centred away again, so the same failing grid was routed once more.
+     - minor
+     - Gaps are opened only at inner boundaries, and a single column stops the gap loop.
+     - ``tests/test_layout.py::test_widen_opens_an_inner_boundary``.
+   * - G5
+     - The Metal1 area fix can grow a pad to 0.045 um from a piece of its own net, which M1.b catches and the own spacing check did not.
+     - minor
+     - Gaps within a net are closed again after the area fix, and the own check looks for notches and gaps inside each net too.
+     - ``tests/test_layout.py::test_spacing_check_finds_a_notch_in_one_net``.
+   * - G6
+     - Only a routing failure started a retry. A pad under the area rule with no room to grow ended the build.
+     - minor
+     - Such a pad now opens a gap or moves to the next placement like a routing failure. Pin access on Metal2 tracks is measured and printed, not used to accept a layout.
+     - ``snarl build snarl_dxor2_1`` reaches the retry on its way to 4.32 um. Track access is listed (``pins:via1_tracks``).
+   * - G7
+     - A long search prints nothing between the read and the draw lines.
+     - minor
+     - None for now. ``snarl build`` prints one line per cell and step, and the line after the search says which placement was kept.
+     - None.
+   * - G8
+     - The first placement, and with it the whole layout, depends on the OR-Tools version, which pyproject left open.
+     - minor
+     - pyproject pins the versions of OR-Tools and KLayout.
+     - ``tests/test_layout.py::test_build_is_byte_identical`` and signoff's rebuilt check on the committed LEF.

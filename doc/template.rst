@@ -82,8 +82,9 @@ column can hold a poly contact in either row, and poly may run along a row to
 reach a contact away from the gate. A column whose NMOS and PMOS gates are on
 different nets is split in the band, with the NMOS contact in the lower row and
 the PMOS contact in the upper one. When a cell does not route at its least
-width, the synthesiser opens 0.255 um gaps between columns, and then tries the
-next placement, so a cell can come out wider than its least width.
+width, the synthesiser opens 0.255 um gaps between columns and tries the next
+placements in order of width, keeping the narrowest one that routes, so a cell
+can come out wider than its least width.
 
 Metal1 strips over diffusion contacts span the whole contact stack (0.33 to
 0.97 um and 1.97 to 3.03 um), which meets the Metal1 area rule (M1.d). A strip

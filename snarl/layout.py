@@ -52,18 +52,19 @@ def to_box(shape):
 # gap insertion
 
 def widen(placement, hot_x, template):
-    """Open one contact-pitch gap at the unit boundary nearest the congestion.
+    """Open one contact-pitch gap at the inner unit boundary nearest the congestion.
 
     A gap at a shared boundary lengthens that diffusion, which is legal and gives the
-    band a free column beside each gate.
+    band a free column beside each gate. Gaps at the cell's edges would only be
+    centred away again, so a single column has nothing to open and None is returned.
     """
     step = template.gate_to_contact
-    target = statistics.median(hot_x) if hot_x else placement.width / 2
     xs = placement.x
-    boundaries = [xs[0] - template.end_margin]
-    boundaries += [(a + b) / 2 for a, b in zip(xs, xs[1:])]
-    boundaries.append(xs[-1] + template.end_margin)
-    _, boundary = min((abs(target - b), k) for k, b in enumerate(boundaries))
+    if len(xs) < 2:
+        return None
+    target = statistics.median(hot_x) if hot_x else placement.width / 2
+    middles = [(a + b) / 2 for a, b in zip(xs, xs[1:])]
+    _, boundary = min((abs(target - m), k + 1) for k, m in enumerate(middles))
     x = [value + (step if k >= boundary else 0.0) for k, value in enumerate(xs)]
     return _recentre(replace(placement, x=x), template)
 
@@ -108,6 +109,8 @@ def synthesise(cell, template):
                 routes = route(grid)
             except RoutingError as error:
                 placement = widen(placement, error.hot_x, template)
+                if placement is None:
+                    break
                 continue
             check_rail_spacing(placement, cell, template)
             try:
@@ -116,6 +119,8 @@ def synthesise(cell, template):
                 if not error.hot_x:
                     raise
                 placement = widen(placement, error.hot_x, template)
+                if placement is None:
+                    break
                 continue
             if best is None or placement.width < best.width - 1e-9:
                 best = drawing
@@ -167,6 +172,9 @@ def _draw(cell, placement, regions, grid, routes, template, gaps, attempt):
                 nets[net][layer] = close_gaps(nets[net][layer], spacing)
     add_via_pads(nets, list(cell.inputs) + list(cell.outputs), placement.width, template)
     fix_metal_area(nets, placement.width, template, protect={cell.power, cell.ground})
+    for net in nets:
+        if "metal1" in nets[net]:
+            nets[net]["metal1"] = close_gaps(nets[net]["metal1"], template.metal_space)
     check_spacing(nets, "metal1", template.metal_space)
     check_spacing(nets, "poly", template.poly_space)
     return Drawing(cell, placement.width, nets, active, placement, gaps, attempt)
@@ -299,6 +307,9 @@ def _lengthen(polygon, area, least, others, width, template):
 def check_spacing(nets, layer, spacing):
     """Own sanity check of the router's result before anything is written."""
     names = sorted(n for n in nets if layer in nets[n])
+    for name in names:
+        if not nets[name][layer].space_check(um(spacing)).is_empty():
+            raise LayoutError(f"{layer} of {name} has a gap or notch under {spacing} um")
     for i, first in enumerate(names):
         grown = nets[first][layer].sized(um(spacing) - 1)
         for second in names[i + 1:]:

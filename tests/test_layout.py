@@ -181,3 +181,25 @@ def test_metal_area_grown_or_refused(template):
                                      (0.5, 0.5, 0.82, 1.66), (1.44, 0.5, 1.76, 1.66))}}
     with pytest.raises(LayoutError, match="M1.d"):
         fix_metal_area(boxed, 3.0, template)
+
+
+def test_spacing_check_finds_a_notch_in_one_net(template):
+    from snarl.layout import LayoutError, check_spacing
+    notched = {"a": {"metal1": _region((0, 0, 0.5, 0.16), (0, 0, 0.16, 1), (0.335, 0, 0.5, 1))}}
+    with pytest.raises(LayoutError, match="notch"):
+        check_spacing(notched, "metal1", template.metal_space)
+    open_u = {"a": {"metal1": _region((0, 0, 0.5, 0.16), (0, 0, 0.16, 1), (0.34, 0, 0.5, 1))}}
+    check_spacing(open_u, "metal1", template.metal_space)
+
+
+def test_widen_opens_an_inner_boundary(dxor2, template):
+    from dataclasses import replace
+    from snarl.layout import widen
+    placement = dxor2.placement
+    left = widen(placement, [0.0], template)
+    right = widen(placement, [placement.width], template)
+    assert left.x != placement.x and right.x != placement.x
+    assert left.x[1] - left.x[0] == pytest.approx(placement.x[1] - placement.x[0] + template.gate_to_contact)
+    assert right.x[-1] - right.x[-2] == pytest.approx(placement.x[-1] - placement.x[-2] + template.gate_to_contact)
+    single = replace(placement, units=placement.units[:1], x=placement.x[:1], sides=[])
+    assert widen(single, [0.0], template) is None

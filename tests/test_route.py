@@ -49,3 +49,13 @@ def test_routed_nets_hold_no_conflict(dxor2, template, dxor2_drawing):
     for index, net in owner.items():
         for other in grid.conflicts[index]:
             assert owner.get(other, net) == net
+
+
+@pytest.mark.xfail(strict=True, reason="known miss, listed in signoff/pending as synth:aoi22_routing")
+def test_aoi22_routes_within_the_kit_area(template):
+    from snarl.layout import synthesise
+    cases = ROOT / "tests" / "cases" / "route"
+    cell = read_cell("snarl_aoi22", cells_dir=cases, library=read_library(cases / "library.toml"))
+    drawing = synthesise(cell, template)
+    # sg13g2_a22oi_1 is 2.88 x 3.78 um
+    assert drawing.width * template.height <= 2.88 * 3.78
