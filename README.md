@@ -25,7 +25,7 @@ Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN m
 
 The area is the figure `snarl_dxor2_1.area_um2 = 14.515` of `signoff run signoff/snarl.toml` at commit 9e98875. The cell is 4.32 um wide against 7.68 um for the two kit cells side by side, at 0.89 of their height, so it lies well under the height ratio that the library aims for. It is the sixth placement that the synthesiser tried, and the narrowest one that routed (`snarl build` prints which).
 
-`.ci/run` on a clean clone of commit 9e98875, on this machine with 8 cores, took 7 s to install and 138 s for `make check`. Within the check, `snarl build --all` took 20 to 28 s in earlier runs, the unit tests 81 s (195 tests and one listed miss) and signoff about 45 s, the spread coming from other jobs on the machine. No step has been timed on 2 cores.
+`.ci/run` on a clean clone of commit 9e98875, on this machine with 8 cores, took 7 s to install and 138 s for `make check`. Within the check, `snarl build --all` took 20 to 28 s in earlier runs, the unit tests 81 s (195 tests and one listed miss), and signoff most of the remaining 35 to 40 s. No step has been timed on 2 cores.
 
 ## Tools
 
