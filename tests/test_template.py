@@ -96,6 +96,8 @@ def test_cnt_e_raised_fails_naming_it(rules):
 
 def test_cnt_e_just_inside_holds(rules):
     build_template(rules.with_values({"Cnt.e": 0.14}))
+    with pytest.raises(TemplateError, match=r"Cnt\.e"):
+        build_template(rules.with_values({"Cnt.e": 0.145}))
 
 
 def test_wide_rail_rule_fails(rules):
