@@ -194,9 +194,8 @@ def close_gaps(region, spacing):
 
 def via_pad_sizes(template):
     """Metal1 that holds a Via1 with its enclosure, in both orientations (x, y)."""
-    side = template.via1 + 2 * template.via1_enclosure
-    long = template.via1 + 2 * template.via1_endcap
-    return [(side, long), (long, side)]
+    return [(template.via1_pad, template.via1_pad_long),
+            (template.via1_pad_long, template.via1_pad)]
 
 
 def via_landing(region, template):

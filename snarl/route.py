@@ -49,6 +49,7 @@ class Grid:
     metal: dict = field(default_factory=dict)     # (column, row) -> node
     poly: dict = field(default_factory=dict)
     fixed: dict = field(default_factory=dict)     # net -> list of shapes drawn anyway
+    owned: dict = field(default_factory=dict)     # net -> shapes of its diffusion strips
     terminals: dict = field(default_factory=dict) # net -> list of node sets
     pins: set = field(default_factory=set)        # nets that need Metal1 of their own
     conflicts: list = field(default_factory=list)
@@ -185,7 +186,7 @@ def build_grid(cell, placement, diffusions, template):
         # A pin's strip is wide enough to hold a Via1 with its enclosure.
         half = half_metal
         if d.net in pins:
-            half = max(half_metal, template.via1 / 2 + template.via1_enclosure)
+            half = max(half_metal, template.via1_pad / 2)
         strip = [("metal1", box(c - half, low, c + half, high))]
         strip += [("cont", centred(c, y, template.contact, template.contact)) for y in centres]
         if d.net in rails:
@@ -194,6 +195,7 @@ def build_grid(cell, placement, diffusions, template):
             grid.fixed.setdefault(d.net, []).extend(strip + [("metal1", rail)])
             continue
         node = grid.add("strip", strip, 0.0, x=c, owner=d.net)
+        grid.owned.setdefault(d.net, []).extend(strip)
         row = 0 if d.kind == "nmos" else 1
         y = rows[row]
         reach = box(c - half_metal, high, c + half_metal, y) if row == 0 else \
@@ -262,12 +264,8 @@ def _restrict(grid, template):
     for resource in resources:
         if resource.allowed == "":
             continue
-        blockers = {net for net, shapes in grid.fixed.items()
+        blockers = {net for drawn in (grid.fixed, grid.owned) for net, shapes in drawn.items()
                     if _shapes_conflict(resource.shapes, shapes, spacing)}
-        blockers |= {other.owner for other in resources
-                     if other.owner and other.index != resource.index
-                     and other.kind in ("strip",) and _near(resource, other)
-                     and _shapes_conflict(resource.shapes, other.shapes, spacing)}
         if resource.owner:
             blockers.add(resource.owner)
         if len(blockers) > 1:
@@ -296,10 +294,6 @@ def _restrict(grid, template):
 
 def _span(resource):
     return (min(s[1][0] for s in resource.shapes), max(s[1][2] for s in resource.shapes))
-
-
-def _near(a, b):
-    return abs(_span(a)[0] - _span(b)[0]) < 2.0
 
 
 # negotiated congestion
@@ -389,10 +383,8 @@ def _has_metal(grid, tree):
 def _search(grid, net, sources, targets, users, history, present):
     """A* from a tree to the nearest target; 'pin' stands for any Metal1 node."""
     want_pin = "pin" in targets
-    target_x = [grid.resources[t].x for t in targets if t != "pin"]
+    target_x = [] if want_pin else [grid.resources[t].x for t in targets]
     nodes = [s for s in sources if not grid.resources[s].ends]
-    if want_pin:
-        target_x = []
 
     def estimate(node):
         if not target_x:

@@ -94,6 +94,8 @@ class Template:
     via1: float
     via1_enclosure: float
     via1_endcap: float
+    via1_pad: float
+    via1_pad_long: float
 
     def snap(self, value):
         return snap(value, self.grid)
@@ -229,6 +231,8 @@ def build_template(rules):
         tap_distance=TAP_DISTANCE,
         metal1_pitch=METAL1_PITCH, metal2_pitch=METAL2_PITCH, metal2_offset=METAL2_OFFSET,
         via1=r("V1.a"), via1_enclosure=r("V1.c"), via1_endcap=r("V1.c1"),
+        via1_pad=snap(r("V1.a") + 2 * r("V1.c"), grid),
+        via1_pad_long=snap(r("V1.a") + 2 * r("V1.c1"), grid),
     )
 
 
