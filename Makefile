@@ -4,8 +4,12 @@ export PYTHONPATH := $(CURDIR)
 SNARL ?= $(PYTHON) -m snarl.cli
 SIGNOFF ?= signoff
 CONFIG := signoff/snarl.toml
+CASES := signoff/cases.toml
+# The gate cases have no Liberty and no block, and signoff cannot leave liberty,
+# arcs and routed out of a cells configuration, so the suite runs the drawn checks.
+CASE_CHECKS := lock,drc,abutment,lvs,pex,lef,original,logic
 
-.PHONY: all cells views test signoff check clean
+.PHONY: all cells views cases test signoff check clean
 .NOTPARALLEL:
 
 all: cells views
@@ -18,6 +22,13 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
+# gate test cases, built past any cell that fails
+cases:
+	$(SNARL) build --keep-going --all --out build/cases \
+		--library tests/cases/gates/library.toml --cells-dir tests/cases/gates
+	$(SNARL) build --keep-going --all --out build/cases \
+		--library tests/cases/route/library.toml --cells-dir tests/cases/route
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -26,9 +37,10 @@ signoff:
 
 # check builds the GDS but never copies views, so that the rebuilt check
 # compares what is committed with what was just built
-check: cells
+check: cells cases
 	@status=0; \
 	$(PYTHON) -m pytest -q && $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run $(CASES) --only $(CASE_CHECKS) || status=$$?; \
 	echo; \
 	echo "signoff/pending:"; \
 	cat signoff/pending; \

@@ -16,7 +16,7 @@ MACRO snarl_tap
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.210 0.960 3.510 ;
-        RECT 0.400 1.970 0.560 3.210 ;
+        RECT 0.400 2.090 0.560 3.210 ;
     END
   END VDD
   PIN VSS
@@ -26,7 +26,7 @@ MACRO snarl_tap
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 0.960 0.150 ;
-        RECT 0.400 0.150 0.560 0.970 ;
+        RECT 0.400 0.150 0.560 0.930 ;
     END
   END VSS
 END snarl_tap

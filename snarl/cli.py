@@ -13,7 +13,7 @@ from snarl.template import load_template, site_lef
 from snarl.verilog import write_verilog
 
 
-def build(names, out, library_path="cells/library.toml", cells_dir="cells"):
+def build(names, out, library_path="cells/library.toml", cells_dir="cells", keep_going=False):
     template = load_template()
     library = read_library(library_path)
     out = Path(out)
@@ -21,32 +21,55 @@ def build(names, out, library_path="cells/library.toml", cells_dir="cells"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "lef" / "snarl_site.lef").write_text(site_lef(template))
 
+    failed = []
     for name in names:
-        cell = read_cell(name, cells_dir=cells_dir, library=library, limits=template)
-        print(f"{name}: read {len(cell.devices)} devices", flush=True)
-        if cell.kind == "tap":
-            drawing = draw_tap(cell, template)
-        elif cell.kind == "fill":
-            drawing = draw_fill(cell, template)
-        else:
-            drawing = synthesise(cell, template)
-            print(f"{name}: place {len(drawing.placement.units)} columns, "
-                  f"placement {drawing.attempt + 1}", flush=True)
-            print(f"{name}: route with {drawing.gaps} gaps opened", flush=True)
-        write_gds(drawing, template, out / "gds" / f"{name}.gds")
-        area = drawing.width * template.height
-        print(f"{name}: draw {drawing.width:.2f} x {template.height:.2f} um, {area:.2f} um2", flush=True)
-        if cell.kind == "logic":
-            reach = access(drawing, template)
-            landed = sum(1 for _, lands in reach.values() if lands)
-            need = required_tracks(drawing.width, template)
-            tracked = sum(1 for found, _ in reach.values() if len(found) >= need)
-            print(f"{name}: pins {landed} of {len(reach)} take a Via1, "
-                  f"{tracked} of {len(reach)} reach {need} Metal2 tracks", flush=True)
-        (out / "lef" / f"{name}.lef").write_text(write_lef(drawing, template))
-        print(f"{name}: lef", flush=True)
-        (out / "verilog" / f"{name}.v").write_text(write_verilog(cell))
-        print(f"{name}: verilog", flush=True)
+        try:
+            _build_cell(name, out, template, library, cells_dir)
+        except ValueError as error:
+            if not keep_going:
+                raise
+            print(f"snarl: {error}", file=sys.stderr, flush=True)
+            print(f"{name}: failed", flush=True)
+            failed.append(name)
+    if failed:
+        print(f"snarl: {len(failed)} of {len(names)} cells not built: {' '.join(failed)}",
+              file=sys.stderr, flush=True)
+    return failed
+
+
+def _progress(line):
+    print(line, flush=True)
+
+
+def _build_cell(name, out, template, library, cells_dir):
+    for suffix, folder in ((".gds", "gds"), (".lef", "lef"), (".v", "verilog")):
+        (out / folder / f"{name}{suffix}").unlink(missing_ok=True)
+    cell = read_cell(name, cells_dir=cells_dir, library=library, limits=template)
+    print(f"{name}: read {len(cell.devices)} devices", flush=True)
+    if cell.kind == "tap":
+        drawing = draw_tap(cell, template)
+    elif cell.kind == "fill":
+        drawing = draw_fill(cell, template)
+    else:
+        drawing = synthesise(cell, template, report=_progress)
+        print(f"{name}: place {len(drawing.placement.units)} columns, "
+              f"placement {drawing.attempt}", flush=True)
+        print(f"{name}: route with {drawing.gaps} gaps opened, "
+              f"Metal2 {drawing.metal2_um2:.3f} um2", flush=True)
+    write_gds(drawing, template, out / "gds" / f"{name}.gds")
+    area = drawing.width * template.height
+    print(f"{name}: draw {drawing.width:.2f} x {template.height:.2f} um, {area:.2f} um2", flush=True)
+    if cell.kind == "logic":
+        reach = access(drawing, template)
+        landed = sum(1 for _, lands in reach.values() if lands)
+        need = required_tracks(drawing.width, template)
+        tracked = sum(1 for found, _ in reach.values() if len(found) >= need)
+        print(f"{name}: pins {landed} of {len(reach)} take a Via1, "
+              f"{tracked} of {len(reach)} reach {need} Metal2 tracks", flush=True)
+    (out / "lef" / f"{name}.lef").write_text(write_lef(drawing, template))
+    print(f"{name}: lef", flush=True)
+    (out / "verilog" / f"{name}.v").write_text(write_verilog(cell))
+    print(f"{name}: verilog", flush=True)
 
 
 def main(argv=None):
@@ -58,6 +81,8 @@ def main(argv=None):
     builder.add_argument("--out", default="build")
     builder.add_argument("--library", default="cells/library.toml")
     builder.add_argument("--cells-dir", default="cells")
+    builder.add_argument("--keep-going", action="store_true",
+                         help="build every cell that builds and name the others")
     args = parser.parse_args(argv)
 
     names = list(args.cells)
@@ -66,7 +91,7 @@ def main(argv=None):
     if not names:
         parser.error("name at least one cell, or --all")
     try:
-        build(names, args.out, args.library, args.cells_dir)
+        build(names, args.out, args.library, args.cells_dir, args.keep_going)
     except ValueError as error:
         print(f"snarl: {error}", file=sys.stderr)
         return 1

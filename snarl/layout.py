@@ -1,10 +1,10 @@
 """Drawing of a synthesised cell: placement, routing and the shapes of the GDS.
 
-A cell is placed, its diffusions and gate band are turned into a routing grid, and the
-router runs. When it cannot finish, a contact-pitch gap is opened at the unit boundary
-nearest the congestion and the cell is routed again, up to a fixed count. The routed
-shapes are merged per net, notches and gaps under a net's own spacing are filled, and
-any Metal1 piece under the area rule is lengthened where it has room.
+A cell is placed, its diffusions, tracks and gate band are turned into a routing grid,
+and the router runs. When it cannot finish, a contact-pitch gap is opened at the unit
+boundary nearest the congestion, and further placements come from CP-SAT in order of
+width. The routed shapes are merged per net, notches and gaps under a net's own spacing
+are filled, and any metal piece under its area rule is lengthened where it has room.
 """
 
 from dataclasses import dataclass, field, replace
@@ -13,12 +13,13 @@ import statistics
 import klayout.db as db
 
 from snarl import layers
-from snarl.place import PlacementError, check_rail_spacing, diffusions, place, signature
-from snarl.route import build_grid, route, net_shapes, RoutingError, distance
+from snarl.place import check_rail_spacing, diffusions, equivalents, place, signature
+from snarl.route import add_contacts, build_grid, route, net_shapes, RoutingError
 
 DBU = 0.001
 MAX_GAPS = 4
-MAX_PLACEMENTS = 24
+PER_WIDTH = 4
+WIDTHS = 3
 
 
 class LayoutError(ValueError):
@@ -38,6 +39,7 @@ class Drawing:
     attempt: int = 0
     implant_holes: list = field(default_factory=list)
     implant_islands: list = field(default_factory=list)
+    metal2_um2: float = 0.0
 
 
 def um(value):
@@ -81,66 +83,126 @@ def _recentre(placement, template):
 
 # placing and routing
 
-def synthesise(cell, template):
-    """Place and route a cell, keeping the narrowest routed placement.
+class _Chain:
+    """One placement and the gaps opened in it, one at a time, where routing failed.
 
-    Placements come from CP-SAT in order of width, each tried with up to MAX_GAPS
-    gaps. The search stops once the next placement is no narrower than the best
-    routed one, or after MAX_PLACEMENTS placements.
+    Each gap state is tried centred in its sites and then with all of its slack on
+    the left and on the right, because a free column beside an end gate often takes
+    the poly contact that a net crossing the band pushes out of the gate's own column.
     """
+
+    def __init__(self, number, placement, template):
+        self.number = number
+        self.template = template
+        self.first = _recentre(placement, template)
+        self.gaps = 0
+        self.dead = False
+        self._start(self.first)
+
+    def _start(self, base):
+        self.base = base
+        slack = base.x[0] - self.template.end_margin
+        self.alignments = [base]
+        if 2 * slack >= self.template.gate_to_contact - 1e-9:
+            self.alignments += [_shifted(base, slack, self.template),
+                                _shifted(base, -slack, self.template)]
+        self.current = self.alignments.pop(0)
+
+    def sites(self):
+        return self.template.sites(self.current.width)
+
+    def advance(self, hot_x):
+        if self.alignments:
+            self.current = self.alignments.pop(0)
+            return
+        wider = widen(self.base, hot_x, self.template)
+        self.gaps += 1
+        if wider is None or self.gaps > MAX_GAPS:
+            self.dead = True
+        else:
+            self._start(wider)
+
+
+def _shifted(placement, shift, template):
+    return replace(placement, x=[template.snap(value + shift) for value in placement.x])
+
+
+def synthesise(cell, template, per_width=None, widths=None, report=None):
+    """Place and route a cell at the least width that routes.
+
+    Widths are taken in whole sites from the least placement upwards. At each width,
+    up to per_width new placements of exactly that width come from CP-SAT, with
+    placements equal under a mirror or a rail-pair swap counted once, and every
+    placement so far is tried with as many gaps as still fit in that width. When
+    the widths run out, the placements are routed again with Metal2 as well.
+    """
+    per_width = PER_WIDTH if per_width is None else per_width
+    widths = WIDTHS if widths is None else widths
+    report = report or (lambda line: None)
+
+    least = template.sites(_recentre(place(cell, template), template).width)
+    chains = []
     exclude = []
-    best = None
-    for attempt in range(MAX_PLACEMENTS):
-        try:
-            placement = _recentre(place(cell, template, exclude=exclude), template)
-        except PlacementError:
-            if best is None or not exclude:
-                raise
-            break
-        if best is not None and placement.width >= best.width - 1e-9:
-            break
-        key = signature(placement)
-        for gaps in range(MAX_GAPS + 1):
-            if best is not None and placement.width >= best.width - 1e-9:
+    for sites in range(least, least + widths):
+        for _ in range(per_width):
+            placement = place(cell, template, exclude=exclude, sites=sites)
+            if placement is None:
                 break
-            regions = diffusions(placement, cell, template)
-            grid = build_grid(cell, placement, regions, template)
-            try:
-                routes = route(grid)
-            except RoutingError as error:
-                placement = widen(placement, error.hot_x, template)
-                if placement is None:
-                    break
-                continue
-            check_rail_spacing(placement, cell, template)
-            try:
-                drawing = _draw(cell, placement, regions, grid, routes, template, gaps, attempt)
-            except LayoutError as error:
-                if not error.hot_x:
-                    raise
-                placement = widen(placement, error.hot_x, template)
-                if placement is None:
-                    break
-                continue
-            if best is None or placement.width < best.width - 1e-9:
-                best = drawing
-            break
-        exclude += [key, mirrored(key)]
-    if best is None:
-        raise LayoutError(f"{cell.name}: no routing in {MAX_PLACEMENTS} placements "
-                          f"with up to {MAX_GAPS} gaps each")
-    return best
+            exclude += equivalents(signature(placement), cell)
+            chains.append(_Chain(len(chains) + 1, placement, template))
+        for chain in chains:
+            drawing = _route_chain(cell, chain, sites, template, report)
+            if drawing is not None:
+                return drawing
+
+    # the same placements and widths once more, with Metal2
+    if not chains:
+        chains.append(_Chain(1, place(cell, template), template))
+    chains = [_Chain(chain.number, chain.first, template) for chain in chains]
+    for sites in range(least, least + max(widths, 1)):
+        for chain in chains:
+            drawing = _route_chain(cell, chain, sites, template, report, metal2=True)
+            if drawing is not None:
+                return drawing
+    raise LayoutError(f"{cell.name}: no routing in {len(chains)} placements over {widths} "
+                      f"widths, on poly and Metal1 or with Metal2")
 
 
-def mirrored(key):
-    """Signature of the same placement seen from the other side."""
-    return tuple(tuple(None if f is None else (f[0], f[2], f[1]) for f in unit)
-                 for unit in reversed(key))
+def _route_chain(cell, chain, sites, template, report, metal2=False):
+    while not chain.dead and chain.sites() <= sites:
+        result = _attempt(cell, chain, template, report, metal2=metal2)
+        if not isinstance(result, LayoutError):
+            return result
+        chain.advance(result.hot_x)
+    return None
+
+
+def _attempt(cell, chain, template, report, metal2):
+    """A drawing, or the LayoutError that says where routing failed."""
+    placement = chain.current
+    layers_used = "poly, Metal1 and Metal2" if metal2 else "poly and Metal1"
+    regions = diffusions(placement, cell, template)
+    try:
+        grid = build_grid(cell, placement, regions, template, metal2=metal2)
+        routes = route(grid)
+        check_rail_spacing(placement, cell, template)
+        drawing = _draw(cell, placement, regions, grid, routes, template, chain.gaps,
+                        chain.number)
+    except (RoutingError, LayoutError) as error:
+        if isinstance(error, LayoutError) and not error.hot_x:
+            raise
+        report(f"{cell.name}: placement {chain.number}, {placement.width:.2f} um, "
+               f"{chain.gaps} gaps, {layers_used}: {error}")
+        return LayoutError(str(error), error.hot_x or [placement.width / 2])
+    report(f"{cell.name}: placement {chain.number}, {placement.width:.2f} um, "
+           f"{chain.gaps} gaps, {layers_used}: routed")
+    return drawing
 
 
 # shapes
 
 def _draw(cell, placement, regions, grid, routes, template, gaps, attempt):
+    add_contacts(grid, routes)
     nets = {}
     for net, shapes in net_shapes(grid, routes).items():
         for layer, shape in shapes:
@@ -166,18 +228,27 @@ def _draw(cell, placement, regions, grid, routes, template, gaps, attempt):
     active.merge()
 
     # per-net clean-up
-    for layer, spacing in (("metal1", template.metal_space), ("poly", template.poly_space)):
+    spacing = {"metal1": template.metal_space, "poly": template.poly_space,
+               "metal2": template.metal2_space}
+    for layer, space in spacing.items():
         for net in nets:
             if layer in nets[net]:
-                nets[net][layer] = close_gaps(nets[net][layer], spacing)
+                nets[net][layer] = close_gaps(nets[net][layer], space)
     add_via_pads(nets, list(cell.inputs) + list(cell.outputs), placement.width, template)
     fix_metal_area(nets, placement.width, template, protect={cell.power, cell.ground})
-    for net in nets:
-        if "metal1" in nets[net]:
-            nets[net]["metal1"] = close_gaps(nets[net]["metal1"], template.metal_space)
-    check_spacing(nets, "metal1", template.metal_space)
-    check_spacing(nets, "poly", template.poly_space)
-    return Drawing(cell, placement.width, nets, active, placement, gaps, attempt)
+    fix_metal_area(nets, placement.width, template, layer="metal2")
+    for layer in ("metal1", "metal2"):
+        for net in nets:
+            if layer in nets[net]:
+                nets[net][layer] = close_gaps(nets[net][layer], spacing[layer])
+    for layer, space in spacing.items():
+        check_spacing(nets, layer, space)
+    check_spacing(nets, "via1", template.via1_space)
+    check_poly_to_active(nets, active, template)
+    drawing = Drawing(cell, placement.width, nets, active, placement, gaps, attempt)
+    drawing.metal2_um2 = round(sum(layers_of["metal2"].area() for layers_of in nets.values()
+                                   if "metal2" in layers_of) * DBU * DBU, 6)
+    return drawing
 
 
 def _finger_span(finger, template):
@@ -230,8 +301,10 @@ def add_via_pads(nets, pins, width, template):
 
 
 def _via_pad(metal, others, width, template, keep, space, steps):
+    grid = um(template.grid)
     for polygon in metal.each():
-        centre = polygon.bbox().center()
+        middle = polygon.bbox().center()
+        centre = db.Point(round(middle.x / grid) * grid, round(middle.y / grid) * grid)
         for x, y in via_pad_sizes(template):
             half_x, half_y = um(x / 2), um(y / 2)
             for dy in steps:
@@ -247,32 +320,38 @@ def _via_pad(metal, others, width, template, keep, space, steps):
     return None
 
 
-def fix_metal_area(nets, width, template, protect=()):
-    least = template.metal_area
-    others_of = {}
+AREA_RULES = {"metal1": ("Metal1", "M1.d"), "metal2": ("Metal2", "M2.d")}
+
+
+def fix_metal_area(nets, width, template, protect=(), layer="metal1"):
+    if layer == "metal1":
+        least, space, keep = template.metal_area, template.metal_space, template.edge_keepout_metal
+    else:
+        least, space = template.metal2_area, template.metal2_space
+        keep = template.snap(template.metal2_space / 2)
+    name, rule = AREA_RULES[layer]
     for net in nets:
-        metal = nets[net].get("metal1")
+        metal = nets[net].get(layer)
         if metal is None or net in protect:
             continue
         others = db.Region()
         for other, layers_of in nets.items():
-            if other != net and "metal1" in layers_of:
-                others += layers_of["metal1"]
-        others_of[net] = others
+            if other != net and layer in layers_of:
+                others += layers_of[layer]
         for polygon in list(metal.each()):
             area = polygon.area() * DBU * DBU
             if area >= least - 1e-9:
                 continue
-            grown = _lengthen(polygon, area, least, others, width, template)
+            grown = _lengthen(polygon, area, least, others, width, template, space, keep)
             if grown is None:
-                raise LayoutError(f"Metal1 of net {net} at {polygon.bbox().to_dtype(DBU)} "
-                                  f"has {area:.4f} um2, under M1.d, and no room to grow",
+                raise LayoutError(f"{name} of net {net} at {polygon.bbox().to_dtype(DBU)} "
+                                  f"has {area:.4f} um2, under {rule}, and no room to grow",
                                   [polygon.bbox().center().x * DBU])
             metal.insert(grown)
-        nets[net]["metal1"] = metal.merged()
+        nets[net][layer] = metal.merged()
 
 
-def _lengthen(polygon, area, least, others, width, template):
+def _lengthen(polygon, area, least, others, width, template, space, keep):
     """A box that brings a small piece of Metal1 up to the area rule without new conflicts."""
     bbox = polygon.bbox()
     grid = um(template.grid)
@@ -292,8 +371,8 @@ def _lengthen(polygon, area, least, others, width, template):
         db.Box(bbox.left - half_x, bbox.bottom, bbox.right + half_x, bbox.top),
         db.Box(bbox.left, bbox.bottom - half_y, bbox.right, bbox.top + half_y),
     ]
-    keep = um(template.edge_keepout_metal)
-    space = um(template.metal_space)
+    keep = um(keep)
+    space = um(space)
     for option in options:
         if option.left < keep or option.right > um(width) - keep:
             continue
@@ -316,6 +395,19 @@ def check_spacing(nets, layer, spacing):
                 raise LayoutError(f"{layer} of {first} and {second} closer than {spacing} um")
 
 
+def check_poly_to_active(nets, active, template):
+    """Own check of Gat.d: poly keeps its space from every active it does not cross."""
+    poly = db.Region()
+    for layers_of in nets.values():
+        if "poly" in layers_of:
+            poly += layers_of["poly"]
+    errors = poly.merged().separation_check(active, um(template.poly_active_space))
+    if not errors.is_empty():
+        where = errors.bbox().to_dtype(DBU)
+        raise LayoutError(f"poly comes closer than {template.poly_active_space} um to an active "
+                          f"it does not gate, at {where}")
+
+
 # GDS
 
 def write_gds(drawing, template, path):
@@ -325,13 +417,14 @@ def write_gds(drawing, template, path):
     index = {name: layout.layer(*spec) for name, spec in (
         ("activ", layers.ACTIV), ("poly", layers.GATPOLY), ("cont", layers.CONT),
         ("metal1", layers.METAL1), ("pin", layers.METAL1_PIN), ("text", layers.METAL1_TEXT),
+        ("via1", layers.VIA1), ("metal2", layers.METAL2),
         ("psd", layers.PSD), ("nwell", layers.NWELL), ("boundary", layers.PRBOUNDARY))}
     cell = drawing.cell
     width = drawing.width
 
     top.shapes(index["activ"]).insert(drawing.active)
     for net in sorted(drawing.nets):
-        for layer in ("poly", "cont", "metal1"):
+        for layer in ("poly", "cont", "metal1", "via1", "metal2"):
             if layer in drawing.nets[net]:
                 top.shapes(index[layer]).insert(drawing.nets[net][layer])
 

@@ -42,13 +42,18 @@ def write_lef(drawing, template):
         lines += [_rect(box) for box in rectangles(drawing.nets[net]["metal1"])]
         lines += ["    END", f"  END {net}"]
 
-    # everything else on Metal1
+    # everything else on Metal1, and all of Metal2
     pins = set(pin_nets(cell))
     other = [box for net in sorted(drawing.nets) if net not in pins
              and "metal1" in drawing.nets[net] for box in rectangles(drawing.nets[net]["metal1"])]
-    if other:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [_rect(box).replace("        ", "      ", 1) for box in sorted(other)]
+    upper = [box for net in sorted(drawing.nets) if "metal2" in drawing.nets[net]
+             for box in rectangles(drawing.nets[net]["metal2"])]
+    if other or upper:
+        lines.append("  OBS")
+        for layer, boxes in (("Metal1", other), ("Metal2", upper)):
+            if boxes:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [_rect(box).replace("        ", "      ", 1) for box in sorted(boxes)]
         lines.append("  END")
 
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]

@@ -34,13 +34,12 @@ def draw_tap(cell, template):
     # same hole in a row above that is shifted by a site.
     hole_top = template.height - template.psd_width
     ntap_top = template.snap(hole_top - template.psd_tie_space)
-    ties = ((cell.ground, template.n_active_bottom, template.n_active_top,
-             template.n_contact_bottom, template.n_contact_top),
+    reach = template.active_enclosure + template.contact / 2
+    ties = ((cell.ground, template.n_active_bottom, template.n_active_top, template.n_tracks),
             (cell.power, template.p_active_bottom, ntap_top,
-             template.p_contact_bottom, ntap_top - template.active_enclosure))
-    for net, low, high, contact_low, contact_high in ties:
+             tuple(y for y in template.p_tracks if y + reach <= ntap_top + 1e-9)))
+    for net, low, high, centres in ties:
         active.insert(to_box((left, low, right, high)))
-        centres = template.contacts(contact_low, contact_high)
         metal = nets[net]["metal1"]
         for x in _columns(left, right, template):
             for y in centres:

@@ -111,6 +111,8 @@ class _Rules:
     contacted: int
     brk: int
     empty: int
+    stepped: int
+    poly_active: int
     margin: int
     half_gate: int
     to_contact: int
@@ -124,6 +126,7 @@ def _rules(template):
     return _Rules(
         series=_nm(template.pitch_series), contacted=_nm(template.pitch_contacted),
         brk=_nm(template.pitch_break), empty=_nm(template.pitch_empty),
+        stepped=_nm(template.pitch_stepped), poly_active=_nm(template.poly_active_space),
         margin=_nm(template.end_margin), half_gate=_nm(template.gate_length) // 2,
         to_contact=_nm(template.gate_to_contact), diffusion_end=_nm(template.diffusion_end),
         n_bottom=_nm(template.n_active_bottom), p_top=_nm(template.p_active_top),
@@ -202,15 +205,23 @@ def orientations(unit):
 
 
 def _pair(folded):
+    """PMOS and NMOS fingers that share a column.
+
+    Fingers that join the same two nets come first, as the halves of a transmission
+    gate do, so that they share a split-gate column and their diffusions need not
+    cross. The rest pair on their gate net.
+    """
     partner = {}
-    for p, finger in enumerate(folded):
-        if finger.kind != "pmos":
-            continue
-        for n, candidate in enumerate(folded):
-            if candidate.kind == "nmos" and n not in partner.values() \
-                    and candidate.gate == finger.gate:
-                partner[p] = n
-                break
+    for same in (lambda a, b: {a.left, a.right} == {b.left, b.right},
+                 lambda a, b: a.gate == b.gate):
+        for p, finger in enumerate(folded):
+            if finger.kind != "pmos" or p in partner:
+                continue
+            for n, candidate in enumerate(folded):
+                if candidate.kind == "nmos" and n not in partner.values() \
+                        and same(candidate, finger):
+                    partner[p] = n
+                    break
     of_nmos = {n: p for p, n in partner.items()}
 
     units = []
@@ -275,6 +286,8 @@ def _side(left, right, nets, rules):
     net = left.right
     if nets.terminals.get(net) == 2 and net not in nets.gates and net not in nets.fixed:
         return "series", rules.series
+    if left.w != right.w:
+        return "contacted", rules.stepped
     return "contacted", rules.contacted
 
 
@@ -314,9 +327,20 @@ def _regions(units, x, sides, nets, rules):
 
             if shared:
                 x0, x1 = x[gap] + h, x[gap + 1] - h
-                boxes = tuple(_rect(x0, x1, f, rules) for f in (left, right))
                 contacted = sides[gap][row] == "contacted"
                 contact = _snap(x[gap] + x[gap + 1], 2 * rules.grid) // 2 if contacted else None
+                if left.w == right.w:
+                    boxes = tuple(_rect(x0, x1, f, rules) for f in (left, right))
+                elif left.w > right.w:
+                    boxes = (_rect(x0, x1 - rules.poly_active, left, rules),
+                             _rect(x0, x1, right, rules))
+                    if contacted:
+                        contact = x[gap] + rules.to_contact
+                else:
+                    boxes = (_rect(x0, x1, left, rules),
+                             _rect(x0 + rules.poly_active, x1, right, rules))
+                    if contacted:
+                        contact = x[gap + 1] - rules.to_contact
                 regions.append((left.right, row, (gap, gap + 1), (left.device, right.device),
                                 boxes, contacted, contact))
                 continue
@@ -454,10 +478,23 @@ def check_rail_spacing(placement, cell, template, limit=RAIL_SPACING):
 
 # tables shared by CP-SAT and the exact programme
 
+def _crossed(left, right):
+    """Neighbouring split-gate columns whose gate nets change rows.
+
+    Each gate's poly contact sits in its own column, so the two nets would have to
+    swap band rows between contact pads one gate pitch apart, and no Metal1 column
+    between them keeps M1.b from both pads.
+    """
+    units = (left, right)
+    if any(u.nmos is None or u.pmos is None or u.nmos.gate == u.pmos.gate for u in units):
+        return False
+    return left.nmos.gate == right.pmos.gate and left.pmos.gate == right.nmos.gate
+
+
 class _Tables:
     """Orientations that meet the rail spacing alone, and allowed neighbours with pitch."""
 
-    def __init__(self, units, nets, rules):
+    def __init__(self, units, nets, rules, crossed=False):
         self.units = units
         self.nodes = []
         for i, unit in enumerate(units):
@@ -467,7 +504,8 @@ class _Tables:
         self.arcs = {}
         for a, (i, left) in enumerate(self.nodes):
             for b, (j, right) in enumerate(self.nodes):
-                if i != j and _fits([left, right], nets, rules):
+                if i != j and (crossed or not _crossed(left, right)) \
+                        and _fits([left, right], nets, rules):
                     self.arcs[a, b] = _boundary(left, right, nets, rules)[0]
 
     def placeable(self):
@@ -490,12 +528,55 @@ def arrange(cell, units, template):
                      width=width, sides=sides)
 
 
+def _entry(unit):
+    """A unit in terms of nets and widths, so that interchangeable devices look alike."""
+    return tuple(None if f is None else (f.gate, f.left, f.right, _nm(f.w))
+                 for f in (unit.nmos, unit.pmos))
+
+
 def signature(placement):
-    key = []
-    for unit in placement.units:
-        key.append(tuple(None if f is None else (f.device, f.left, f.right)
-                         for f in (unit.nmos, unit.pmos)))
-    return tuple(key)
+    return tuple(_entry(unit) for unit in placement.units)
+
+
+def _mirror(key):
+    return tuple(tuple(None if f is None else (f[0], f[2], f[1], f[3]) for f in entry)
+                 for entry in reversed(key))
+
+
+def _swap_maps(cell):
+    """Net maps that exchange the rails of some listed pairs and map the circuit onto
+    itself, the identity left out."""
+    pairs = sorted({tuple(sorted(pair)) for pair in cell.rail_pairs})
+
+    def images(mapping):
+        result = []
+        for device in cell.devices:
+            gate, source, drain = (mapping.get(n, n) for n in (device.gate, device.source,
+                                                                device.drain))
+            result.append((device.kind, gate, tuple(sorted((source, drain))), _nm(device.w)))
+        return sorted(result)
+
+    plain = images({})
+    maps = []
+    for mask in range(1, 1 << len(pairs)):
+        swap = {}
+        for k, (a, b) in enumerate(pairs):
+            if mask >> k & 1:
+                swap[a], swap[b] = b, a
+        if images(swap) == plain:
+            maps.append(swap)
+    return maps
+
+
+def equivalents(key, cell):
+    """Every signature equal to key under a mirror or a swap of the listed rail pairs."""
+    keys = {key, _mirror(key)}
+    for swap in _swap_maps(cell):
+        swapped = tuple(tuple(None if f is None else
+                              (swap.get(f[0], f[0]), swap.get(f[1], f[1]), swap.get(f[2], f[2]), f[3])
+                              for f in entry) for entry in key)
+        keys |= {swapped, _mirror(swapped)}
+    return sorted(keys, key=repr)
 
 
 # CP-SAT
@@ -509,12 +590,17 @@ def _solver(limit, linearization=1):
     return solver
 
 
-def _solve(cell, tables, exclude):
-    """Ordered oriented units of least width, or None if no placement exists."""
+def _solve(cell, tables, exclude, limits=None, crossing=None):
+    """Ordered oriented units of least width, or None if no placement exists.
+
+    limits bounds the sum of pitches (nm) from both sides, and crossing holds the
+    track bound of each column boundary where it can bind at all.
+    """
     nodes = tables.nodes
 
-    # width, on the circuit alone unless placements are excluded
-    model, _, _, _, arc_literals, total = _model(tables, exclude, positions=bool(exclude))
+    # width, on the circuit alone unless placements are excluded or bounded
+    positions = bool(exclude) or crossing is not None
+    model, _, _, _, arc_literals, total = _model(tables, exclude, positions, limits, crossing)
     model.Minimize(total)
 
     # The circuit's LP relaxation only comes in at linearization level 2, and without it
@@ -532,7 +618,8 @@ def _solve(cell, tables, exclude):
     first = _order(solver, arc_literals)
 
     # routing density at that width
-    model, active, at, place_of, arc_literals, total = _model(tables, exclude, positions=True)
+    model, active, at, place_of, arc_literals, total = _model(tables, exclude, True, limits,
+                                                               crossing)
     model.Add(total == best)
     density = _density(model, cell, tables, place_of)
     if density is None:
@@ -549,7 +636,7 @@ def _solve(cell, tables, exclude):
     return [nodes[k][1] for k in order]
 
 
-def _model(tables, exclude, positions):
+def _model(tables, exclude, positions, limits=None, crossing=None):
     model = cp_model.CpModel()
     count = len(tables.units)
     nodes = tables.nodes
@@ -574,6 +661,12 @@ def _model(tables, exclude, positions):
     for i in range(count):
         model.AddExactlyOne(active[k] for k, (j, _) in enumerate(nodes) if j == i)
     total = sum(terms) if terms else 0
+    if limits is not None:
+        low, high = limits
+        if low is not None:
+            model.Add(total >= low)
+        if high is not None:
+            model.Add(total <= high)
     if not positions:
         return model, active, None, None, arc_literals, total
 
@@ -597,7 +690,7 @@ def _model(tables, exclude, positions):
     model.AddAllDifferent(place_of)
 
     # excluded placements
-    entries = [signature(Placement("", [state], [0.0], 0.0, []))[0] for _, state in nodes]
+    entries = [_entry(state) for _, state in nodes]
     for number, key in enumerate(exclude):
         if len(key) != count:
             continue
@@ -612,6 +705,8 @@ def _model(tables, exclude, positions):
             held.append(literal.Not())
         model.AddBoolOr(held)
 
+    if crossing is not None:
+        crossing.constrain(model, tables, active, at, place_of)
     return model, active, at, place_of, arc_literals, total
 
 
@@ -698,21 +793,140 @@ def _on_row(units, row, net):
                                                           getattr(unit, row).right)]
 
 
-def place(cell, template, exclude=()):
+class _Crossing:
+    """Nets that cross each column boundary, bounded by the tracks it offers.
+
+    A boundary offers every Metal1 row of the grid and the poly of both band rows.
+    A rail strap takes the track beside its rail, so each diffusion end on a rail at
+    the boundary takes one of them. The bound is necessary, not sufficient.
+    Nets that may become uncontacted series nodes are left out, since they need no
+    track where they are shared.
+    """
+
+    def __init__(self, members, capacity, right_rails, left_rails):
+        self.members = members
+        self.capacity = capacity
+        self.right_rails = right_rails
+        self.left_rails = left_rails
+
+    def constrain(self, model, tables, active, at, place_of):
+        count = len(tables.units)
+        bounds = {}
+        for net, members in sorted(self.members.items()):
+            low = model.NewIntVar(0, count - 1, f"cross_low_{net}")
+            high = model.NewIntVar(0, count - 1, f"cross_high_{net}")
+            model.AddMinEquality(low, [place_of[i] for i in members])
+            model.AddMaxEquality(high, [place_of[i] for i in members])
+            bounds[net] = (low, high)
+
+        held = {}
+        for k, (i, _) in enumerate(tables.nodes):
+            if not (self.right_rails[k] or self.left_rails[k]):
+                continue
+            for p in range(count):
+                literal = model.NewBoolVar(f"held{k}_{p}")
+                model.AddBoolAnd([active[k], at[i, p]]).OnlyEnforceIf(literal)
+                model.AddBoolOr([active[k].Not(), at[i, p].Not(), literal])
+                held[k, p] = literal
+
+        for p in range(count - 1):
+            crossing = []
+            for net, (low, high) in bounds.items():
+                starts = model.NewBoolVar(f"starts_{net}_{p}")
+                model.Add(low <= p).OnlyEnforceIf(starts)
+                model.Add(low >= p + 1).OnlyEnforceIf(starts.Not())
+                ends = model.NewBoolVar(f"ends_{net}_{p}")
+                model.Add(high >= p + 1).OnlyEnforceIf(ends)
+                model.Add(high <= p).OnlyEnforceIf(ends.Not())
+                crosses = model.NewBoolVar(f"crosses_{net}_{p}")
+                model.AddBoolOr([starts.Not(), ends.Not(), crosses])
+                crossing.append(crosses)
+            right = sum(self.right_rails[k] * literal for (k, q), literal in held.items() if q == p)
+            left = sum(self.left_rails[k] * literal for (k, q), literal in held.items() if q == p + 1)
+            model.Add(sum(crossing) + right <= self.capacity)
+            model.Add(sum(crossing) + left <= self.capacity)
+
+
+def crossing_capacity(template):
+    return len(template.metal_rows) + len(template.band_rows)
+
+
+def _crossing(cell, tables, nets, template, force=False):
+    """The track bound of a unit list, or None where it cannot bind."""
+    rails = {cell.power, cell.ground}
+    touching = {}
+    for i, unit in enumerate(tables.units):
+        for finger in _unit_fingers([unit]):
+            for net in (finger.gate, finger.left, finger.right):
+                touching.setdefault(net, set()).add(i)
+    members = {}
+    for net, units in touching.items():
+        series = nets.terminals.get(net) == 2 and net not in nets.gates and net not in nets.fixed
+        if net in rails or series or len(units) < 2:
+            continue
+        members[net] = sorted(units)
+
+    right_rails, left_rails = [], []
+    for _, state in tables.nodes:
+        fingers = _unit_fingers([state])
+        right_rails.append(sum(1 for f in fingers if f.right in rails))
+        left_rails.append(sum(1 for f in fingers if f.left in rails))
+    capacity = crossing_capacity(template)
+    if not force and len(members) + max(right_rails + left_rails + [0]) <= capacity:
+        return None
+    return _Crossing(members, capacity, right_rails, left_rails)
+
+
+def crossings(placement, cell, template):
+    """Nets counted across each unit boundary of a placement, as the bound counts them."""
+    units = list(placement.units)
+    nets = _nets(cell, _unit_fingers(units))
+    tables = _Tables.__new__(_Tables)
+    tables.units, tables.nodes = units, [(i, unit) for i, unit in enumerate(units)]
+    bound = _crossing(cell, tables, nets, template, force=True)
+    counts = []
+    for p in range(len(units) - 1):
+        counts.append(sorted(net for net, members in bound.members.items()
+                             if min(members) <= p < max(members)))
+    return counts
+
+
+def _site_limits(sites, rules, template):
+    """Sum of pitches (nm) that gives exactly this many sites."""
+    site = _nm(template.site_width)
+    return (sites - 1) * site - 2 * rules.margin + 1, sites * site - 2 * rules.margin
+
+
+def place(cell, template, exclude=(), sites=None):
+    """The least-width placement, or with sites the least one of exactly that width.
+
+    With sites, None means that no placement outside exclude has that width.
+    """
     lists, nets, rules = _unit_lists(cell, template)
     exclude = [tuple(key) for key in exclude]
+    limits = None if sites is None else _site_limits(sites, rules, template)
 
+    # Neighbours with crossed split gates are taken only where nothing else places.
     order = None
-    for units in lists:
-        tables = _Tables(units, nets, rules)
-        if not tables.placeable():
-            continue
-        order = _solve(cell, tables, exclude)
-        if order is not None:
+    for crossed in (False, True):
+        placeable = False
+        for units in lists:
+            tables = _Tables(units, nets, rules, crossed)
+            if not tables.placeable():
+                continue
+            crossing = _crossing(cell, tables, nets, template)
+            order = _solve(cell, tables, exclude, limits, crossing)
+            if order is not None:
+                break
+            if (exclude or limits) and _solve(cell, tables, (), None, crossing) is not None:
+                placeable = True
+                if sites is None:
+                    raise PlacementError(f"cell {cell.name}: every placement is excluded")
+        if order is not None or placeable:
             break
-        if exclude and _solve(cell, tables, ()) is not None:
-            raise PlacementError(f"cell {cell.name}: every placement is excluded")
     if order is None:
+        if sites is not None:
+            return None
         raise PlacementError(f"cell {cell.name}: no placement keeps listed rail pairs "
                              f"{RAIL_SPACING} um apart")
 
@@ -749,15 +963,16 @@ def _programme(tables):
 def exact_width(cell, template):
     """Least cell width in um, before rounding to sites, by a dynamic programme."""
     lists, nets, rules = _unit_lists(cell, template)
-    for units in lists:
-        if len(units) > EXACT_UNITS:
-            raise PlacementError(f"cell {cell.name} has {len(units)} units, more than the "
-                                 f"{EXACT_UNITS} the exact programme takes")
-        tables = _Tables(units, nets, rules)
-        if not tables.placeable():
-            continue
-        best = _programme(tables)
-        if best is not None:
-            return _um(2 * rules.margin + best)
+    for crossed in (False, True):
+        for units in lists:
+            if len(units) > EXACT_UNITS:
+                raise PlacementError(f"cell {cell.name} has {len(units)} units, more than the "
+                                     f"{EXACT_UNITS} the exact programme takes")
+            tables = _Tables(units, nets, rules, crossed)
+            if not tables.placeable():
+                continue
+            best = _programme(tables)
+            if best is not None:
+                return _um(2 * rules.margin + best)
     raise PlacementError(f"cell {cell.name}: no placement keeps listed rail pairs "
                          f"{RAIL_SPACING} um apart")

@@ -1,11 +1,14 @@
-"""In-cell router on poly and Metal1.
+"""In-cell router on poly and Metal1, with Metal2 as a last resort.
 
 The routing graph has a column at every gate, every diffusion contact and every free
-slot between them, and two rows in the gate band, each with a Metal1 and a poly node
-joined by a contact. Every node and edge is a resource with drawn shapes, and two
-resources conflict when their shapes would break a spacing rule of the rule table, so
-negotiated congestion (PathFinder) with A* settles which net owns what. A net routed
-onto a conflict after the last pass is an error, never a partial layout.
+slot between them, and a Metal1 row on every track over the actives and on both rows of
+the gate band, where poly runs too and a contact joins the two. A diffusion is a node
+that reaches a Metal1 track through a contact on any track its width holds, so Metal1
+can cross a diffusion on a track that the diffusion leaves free. Every node and edge is a
+resource with drawn shapes, and two resources conflict when their shapes would break a
+spacing rule of the rule table, so negotiated congestion (PathFinder) with A* settles
+which net owns what. A net routed onto a conflict after the last pass is an error, never
+a partial layout.
 """
 
 from dataclasses import dataclass, field
@@ -26,13 +29,19 @@ PRESENT_GROWTH = 1.6
 HISTORY_STEP = 0.5
 POLY_COST = 2.5
 CONTACT_COST = 0.4
+DIFFUSION_CONTACT_COST = 0.2
+VIA1_COST = 1.5
+METAL2_COST = 3.0
 SAME_NET_CONTACT_PENALTY = 50.0
+CONTACTS = ("contact", "dcontact", "via1")
+CUT_LAYERS = ("cont", "via1")
 
 
 @dataclass
 class Resource:
     index: int
-    kind: str                 # metal, poly, contact, strip, gate, metal_edge, poly_edge
+    kind: str                 # metal, poly, contact, diffusion, dcontact, metal_edge, poly_edge,
+                              # metal2, via1, metal2_edge
     shapes: list              # (layer, (x0, y0, x1, y1))
     cost: float = 0.0
     ends: tuple = ()          # graph nodes joined by an edge resource
@@ -46,13 +55,16 @@ class Grid:
     resources: list = field(default_factory=list)
     adjacency: dict = field(default_factory=dict)
     columns: list = field(default_factory=list)
-    metal: dict = field(default_factory=dict)     # (column, row) -> node
+    metal: dict = field(default_factory=dict)     # (column, y) -> node
     poly: dict = field(default_factory=dict)
+    metal2: dict = field(default_factory=dict)
+    diffusions: list = field(default_factory=list)     # (node, net, column, {y: contact})
+    rail_contacts: dict = field(default_factory=dict)  # node -> (net, contact, metal node)
     fixed: dict = field(default_factory=dict)     # net -> list of shapes drawn anyway
-    owned: dict = field(default_factory=dict)     # net -> shapes of its diffusion strips
     terminals: dict = field(default_factory=dict) # net -> list of node sets
     pins: set = field(default_factory=set)        # nets that need Metal1 of their own
     conflicts: list = field(default_factory=list)
+    cut_conflicts: list = field(default_factory=list)  # contacts and vias too close in one net
     width: float = 0.0
 
     def add(self, kind, shapes, cost=0.0, ends=(), x=0.0, owner=None):
@@ -83,7 +95,8 @@ def distance(a, b):
 
 def _spacing(template):
     return {"metal1": template.metal_space, "poly": template.poly_space,
-            "cont": template.contact_space}
+            "cont": template.contact_space, "metal2": template.metal2_space,
+            "via1": template.via1_space}
 
 
 def _shapes_conflict(first, second, spacing):
@@ -118,90 +131,77 @@ def free_columns(occupied, width, template):
     return sorted(columns)
 
 
-def strip_extent(diffusion, template):
-    """Contact centres and the Metal1 strip over a contacted diffusion."""
-    if diffusion.kind == "nmos":
-        bottom = template.n_contact_bottom
-        top = min(template.n_contact_top, diffusion.y1 - template.active_enclosure)
-    else:
-        bottom = max(template.p_contact_bottom, diffusion.y0 + template.active_enclosure)
-        top = template.p_contact_top
-    centres = template.contacts(bottom, top)
-    if not centres:
-        raise RoutingError(f"diffusion of {diffusion.net} at x = {diffusion.contact_x:.3f} "
-                           "holds no contact")
-
-    # The strip always spans the whole stack, so that it meets the Metal1 area rule
-    # and gives a pin its full height even over a narrow device.
-    if diffusion.kind == "nmos":
-        low, high = template.n_contact_bottom, template.n_contact_top
-    else:
-        low, high = template.p_contact_bottom, template.p_contact_top
-    return centres, low - template.metal_endcap, high + template.metal_endcap
-
-
-def build_grid(cell, placement, diffusions, template):
+def build_grid(cell, placement, diffusions, template, metal2=False):
     grid = Grid(width=placement.width)
-    rows = template.band_rows
+    rows = template.metal_rows
+    band = template.band_rows
     half_metal = template.metal_width / 2
     half_poly = template.poly_width / 2
-    rails = {cell.ground: -1, cell.power: 1}
+    rails = {cell.ground, cell.power}
 
     # columns
     gates = list(placement.x)
     contacts = [d.contact_x for d in diffusions if d.contacted]
     grid.columns = free_columns(set(gates) | set(contacts), placement.width, template)
 
-    # band nodes and edges
+    # Metal1 on every row and column
     for c in grid.columns:
-        for r, y in enumerate(rows):
-            grid.metal[c, r] = grid.add("metal", [("metal1", centred(c, y, template.metal_width,
+        for y in rows:
+            grid.metal[c, y] = grid.add("metal", [("metal1", centred(c, y, template.metal_width,
                                                                       template.metal_width))], x=c)
-            grid.poly[c, r] = grid.add("poly", [("poly", centred(c, y, template.poly_width,
+        for low, high in zip(rows, rows[1:]):
+            grid.add("metal_edge", [("metal1", box(c - half_metal, low, c + half_metal, high))],
+                     high - low, (grid.metal[c, low], grid.metal[c, high]), x=c)
+    for left, right in zip(grid.columns, grid.columns[1:]):
+        for y in rows:
+            grid.add("metal_edge", [("metal1", box(left, y - half_metal, right, y + half_metal))],
+                     right - left, (grid.metal[left, y], grid.metal[right, y]), x=(left + right) / 2)
+
+    # poly and poly contacts in the gate band
+    for c in grid.columns:
+        for y in band:
+            grid.poly[c, y] = grid.add("poly", [("poly", centred(c, y, template.poly_width,
                                                                   template.poly_width))], x=c)
             pad = [("cont", centred(c, y, template.contact, template.contact)),
                    ("metal1", centred(c, y, template.metal_pad_long, template.metal_width)),
                    ("poly", centred(c, y, template.poly_pad, template.poly_pad))]
-            grid.add("contact", pad, CONTACT_COST, (grid.poly[c, r], grid.metal[c, r]), x=c)
-        grid.add("metal_edge", [("metal1", box(c - half_metal, rows[0], c + half_metal, rows[1]))],
-                 rows[1] - rows[0], (grid.metal[c, 0], grid.metal[c, 1]), x=c)
-        grid.add("poly_edge", [("poly", box(c - half_poly, rows[0], c + half_poly, rows[1]))],
-                 POLY_COST * (rows[1] - rows[0]), (grid.poly[c, 0], grid.poly[c, 1]), x=c)
+            grid.add("contact", pad, CONTACT_COST, (grid.poly[c, y], grid.metal[c, y]), x=c)
+        grid.add("poly_edge", [("poly", box(c - half_poly, band[0], c + half_poly, band[1]))],
+                 POLY_COST * (band[1] - band[0]), (grid.poly[c, band[0]], grid.poly[c, band[1]]), x=c)
     for left, right in zip(grid.columns, grid.columns[1:]):
-        for r, y in enumerate(rows):
-            grid.add("metal_edge", [("metal1", box(left, y - half_metal, right, y + half_metal))],
-                     right - left, (grid.metal[left, r], grid.metal[right, r]), x=(left + right) / 2)
+        for y in band:
             grid.add("poly_edge", [("poly", box(left, y - half_poly, right, y + half_poly))],
-                     POLY_COST * (right - left), (grid.poly[left, r], grid.poly[right, r]),
+                     POLY_COST * (right - left), (grid.poly[left, y], grid.poly[right, y]),
                      x=(left + right) / 2)
 
-    # diffusion strips
-    pins = set(cell.inputs) | set(cell.outputs)
+    if metal2:
+        _add_metal2(grid, template)
+
+    # diffusion terminals, contacted on any of the tracks their width holds
     for d in diffusions:
         if not d.contacted:
             continue
-        centres, low, high = strip_extent(d, template)
         c = d.contact_x
-
-        # A pin's strip is wide enough to hold a Via1 with its enclosure.
-        half = half_metal
-        if d.net in pins:
-            half = max(half_metal, template.via1_pad / 2)
-        strip = [("metal1", box(c - half, low, c + half, high))]
-        strip += [("cont", centred(c, y, template.contact, template.contact)) for y in centres]
+        tracks = template.contact_tracks(d.kind, round(d.y1 - d.y0, 6))
+        if not tracks:
+            raise RoutingError(f"diffusion of {d.net} at x = {c:.3f} holds no contact")
+        node = grid.add("diffusion", [], 0.0, x=c, owner=d.net)
+        edges = {}
+        for y in tracks:
+            shapes = [("cont", centred(c, y, template.contact, template.contact)),
+                      ("metal1", centred(c, y, template.metal_pad_long, template.metal_width))]
+            edges[y] = grid.add("dcontact", shapes, DIFFUSION_CONTACT_COST,
+                                (node, grid.metal[c, y]), x=c)
+        grid.diffusions.append((node, d.net, c, edges))
         if d.net in rails:
-            rail = box(c - half_metal, 0.0 if rails[d.net] < 0 else high,
-                       c + half_metal, low if rails[d.net] < 0 else template.height)
-            grid.fixed.setdefault(d.net, []).extend(strip + [("metal1", rail)])
+            # The strap runs from the rail to the contact on the track nearest it.
+            y = tracks[0] if d.kind == "nmos" else tracks[-1]
+            rail = box(c - half_metal, 0.0, c + half_metal, y) if d.kind == "nmos" else \
+                box(c - half_metal, y, c + half_metal, template.height)
+            grid.fixed.setdefault(d.net, []).extend(
+                grid.resources[edges[y]].shapes + [("metal1", rail)])
+            grid.rail_contacts[node] = (d.net, edges[y], grid.metal[c, y])
             continue
-        node = grid.add("strip", strip, 0.0, x=c, owner=d.net)
-        grid.owned.setdefault(d.net, []).extend(strip)
-        row = 0 if d.kind == "nmos" else 1
-        y = rows[row]
-        reach = box(c - half_metal, high, c + half_metal, y) if row == 0 else \
-            box(c - half_metal, y, c + half_metal, low)
-        grid.add("metal_edge", [("metal1", reach)], abs(y - (high if row == 0 else low)),
-                 (node, grid.metal[c, row]), x=c)
         grid.terminals.setdefault(d.net, []).append({node})
 
     # gate columns
@@ -212,12 +212,12 @@ def build_grid(cell, placement, diffusions, template):
                 continue
             if row == 0:
                 line = box(x - half_poly, template.n_active_bottom - template.poly_endcap,
-                           x + half_poly, rows[0] + half_poly)
+                           x + half_poly, band[0] + half_poly)
             else:
-                line = box(x - half_poly, rows[1] - half_poly,
+                line = box(x - half_poly, band[1] - half_poly,
                            x + half_poly, template.p_active_top + template.poly_endcap)
             grid.fixed.setdefault(finger.gate, []).append(("poly", line))
-            node = grid.poly[x, row]
+            node = grid.poly[x, band[row]]
             grid.resources[node].owner = finger.gate
             nodes[row] = (finger.gate, node)
         if len(nodes) == 2 and nodes[0][0] == nodes[1][0]:
@@ -228,15 +228,32 @@ def build_grid(cell, placement, diffusions, template):
             for net, node in nodes.values():
                 grid.terminals.setdefault(net, []).append({node})
 
-    # ports that reach only gates need Metal1 of their own
-    for net in cell.inputs + cell.outputs:
-        has_metal = any(grid.resources[n].kind == "strip"
-                        for terminal in grid.terminals.get(net, []) for n in terminal)
-        if not has_metal:
-            grid.pins.add(net)
+    # every port needs Metal1 of its own, also one that reaches only gates
+    grid.pins.update(cell.inputs + cell.outputs)
 
     _restrict(grid, template)
     return grid
+
+
+def _add_metal2(grid, template):
+    """Metal2 over the Metal1 grid, reached by a Via1 from each Metal1 node."""
+    rows = template.metal_rows
+    half = template.metal2_width / 2
+    for c in grid.columns:
+        for y in rows:
+            grid.metal2[c, y] = grid.add("metal2", [("metal2", centred(
+                c, y, template.metal2_pad, template.metal2_pad_long))], x=c)
+            via = [("via1", centred(c, y, template.via1, template.via1)),
+                   ("metal1", centred(c, y, template.via1_pad_long, template.via1_pad))]
+            grid.add("via1", via, VIA1_COST, (grid.metal[c, y], grid.metal2[c, y]), x=c)
+        for low, high in zip(rows, rows[1:]):
+            grid.add("metal2_edge", [("metal2", box(c - half, low, c + half, high))],
+                     METAL2_COST * (high - low), (grid.metal2[c, low], grid.metal2[c, high]), x=c)
+    for left, right in zip(grid.columns, grid.columns[1:]):
+        for y in rows:
+            grid.add("metal2_edge", [("metal2", box(left, y - half, right, y + half))],
+                     METAL2_COST * (right - left), (grid.metal2[left, y], grid.metal2[right, y]),
+                     x=(left + right) / 2)
 
 
 def _edge_between(grid, a, b):
@@ -250,7 +267,8 @@ def _restrict(grid, template):
     """Conflict lists, and which nets may use each resource at all."""
     spacing = _spacing(template)
     keepout = {"metal1": template.edge_keepout_metal, "poly": template.edge_keepout_poly,
-               "cont": 0.0}
+               "cont": 0.0, "via1": 0.0,
+               "metal2": template.snap(template.metal2_space / 2)}
     resources = grid.resources
     grid.conflicts = [[] for _ in resources]
 
@@ -264,7 +282,7 @@ def _restrict(grid, template):
     for resource in resources:
         if resource.allowed == "":
             continue
-        blockers = {net for drawn in (grid.fixed, grid.owned) for net, shapes in drawn.items()
+        blockers = {net for net, shapes in grid.fixed.items()
                     if _shapes_conflict(resource.shapes, shapes, spacing)}
         if resource.owner:
             blockers.add(resource.owner)
@@ -278,21 +296,37 @@ def _restrict(grid, template):
     ordered = sorted(range(len(resources)), key=lambda i: _span(resources[i])[0])
     for position, i in enumerate(ordered):
         first = resources[i]
-        if first.allowed == "":
+        if first.allowed == "" or not first.shapes:
             continue
         left, right = _span(first)
         for j in ordered[position + 1:]:
             second = resources[j]
             if _span(second)[0] > right + reach:
                 break
-            if second.allowed == "" or second.index in first.ends or first.index in second.ends:
+            if second.allowed == "" or not second.shapes or second.index in first.ends \
+                    or first.index in second.ends:
                 continue
             if _shapes_conflict(first.shapes, second.shapes, spacing):
                 grid.conflicts[i].append(j)
                 grid.conflicts[j].append(i)
 
+    # Contacts and vias of one net may share metal, but not come closer than their
+    # own spacing on the cut layer.
+    grid.cut_conflicts = [[] for _ in resources]
+    for i, first in enumerate(resources):
+        if first.kind not in CONTACTS:
+            continue
+        cuts = [shape for shape in first.shapes if shape[0] in CUT_LAYERS]
+        for j in grid.conflicts[i]:
+            second = resources[j]
+            if second.kind in CONTACTS and _shapes_conflict(
+                    cuts, [shape for shape in second.shapes if shape[0] in CUT_LAYERS], spacing):
+                grid.cut_conflicts[i].append(j)
+
 
 def _span(resource):
+    if not resource.shapes:
+        return (resource.x, resource.x)
     return (min(s[1][0] for s in resource.shapes), max(s[1][2] for s in resource.shapes))
 
 
@@ -336,9 +370,9 @@ def _clashes(grid, routes, users):
             for other in grid.conflicts[index]:
                 if users[other] - {net}:
                     clashes.add(index)
-        contacts = [i for i in used if grid.resources[i].kind == "contact"]
+        contacts = [i for i in used if grid.resources[i].kind in CONTACTS]
         for a in contacts:
-            if any(b in grid.conflicts[a] for b in contacts if b != a):
+            if any(b in grid.cut_conflicts[a] for b in contacts if b != a):
                 clashes.add(a)
     return clashes
 
@@ -392,7 +426,7 @@ def _search(grid, net, sources, targets, users, history, present):
         x = grid.resources[node].x
         return min(abs(x - t) for t in target_x) * 0.99
 
-    contacts_in_tree = [i for i in sources if grid.resources[i].kind == "contact"]
+    contacts_in_tree = [i for i in sources if grid.resources[i].kind in CONTACTS]
     frontier = []
     best = {}
     for node in nodes:
@@ -419,8 +453,8 @@ def _search(grid, net, sources, targets, users, history, present):
             through = _cost(grid, neighbour, net, users, history, present)
             if through is None:
                 continue
-            if grid.resources[edge].kind == "contact" and any(
-                    c in grid.conflicts[edge] for c in contacts_in_tree):
+            if grid.resources[edge].kind in CONTACTS and any(
+                    c in grid.cut_conflicts[edge] for c in contacts_in_tree):
                 step += SAME_NET_CONTACT_PENALTY
             total = spent + step + through
             if total < best.get(neighbour, math.inf) - 1e-12:
@@ -428,6 +462,62 @@ def _search(grid, net, sources, targets, users, history, present):
                 parent[neighbour] = (node, edge)
                 heapq.heappush(frontier, (total + estimate(neighbour), total, neighbour, edge))
     return None
+
+
+def add_contacts(grid, routes):
+    """Contact every diffusion on each further track that no other net needs.
+
+    A terminal is routed through one contact at least. Here each of its other tracks
+    is taken in turn from the nearest one outwards, with the Metal1 that joins it to
+    the contacts already there, whenever no resource of that path is used by another
+    net or conflicts with one. Rails start from their strapped contact.
+    """
+    owner = {}
+    for net, used in routes.items():
+        for index in used:
+            owner[index] = net
+    extra = {}
+    for node, net, column, edges in grid.diffusions:
+        used = routes.get(net, set())
+        if node in grid.rail_contacts:
+            done = {y for y, edge in edges.items() if edge == grid.rail_contacts[node][1]}
+        else:
+            done = {y for y, edge in edges.items() if edge in used}
+        if not done:
+            continue
+        for y in sorted(edges, key=lambda y: (min(abs(y - d) for d in done), y)):
+            if y in done:
+                continue
+            nearest = min(done, key=lambda d: (abs(y - d), d))
+            path = _column_path(grid, column, nearest, y) + [edges[y]]
+            if all(_free_for(grid, index, net, owner) for index in path):
+                for index in path:
+                    owner[index] = net
+                extra.setdefault(net, set()).update(path)
+                done.add(y)
+    for net, path in extra.items():
+        routes.setdefault(net, set()).update(path)
+    return extra
+
+
+def _column_path(grid, column, start, end):
+    """Metal1 nodes and edges along one column between two rows, both ends included."""
+    rows = sorted(y for c, y in grid.metal if c == column)
+    low, high = sorted((start, end))
+    between = [y for y in rows if low - 1e-9 <= y <= high + 1e-9]
+    path = [grid.metal[column, y] for y in between]
+    for a, b in zip(between, between[1:]):
+        path.append(_edge_between(grid, grid.metal[column, a], grid.metal[column, b]))
+    return path
+
+
+def _free_for(grid, index, net, owner):
+    resource = grid.resources[index]
+    if resource.allowed == "" or (resource.allowed is not None and resource.allowed != net):
+        return False
+    if owner.get(index, net) != net:
+        return False
+    return all(owner.get(other, net) == net for other in grid.conflicts[index])
 
 
 def net_shapes(grid, routes):

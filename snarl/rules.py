@@ -20,11 +20,15 @@ USED_RULES = (
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr",
     "V1.a", "V1.b", "V1.c", "V1.c1",
-    "Mn.a", "Mn.b",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.d", "M2.c1",
     "NW.a", "NW.b", "NW.c", "NW.d", "NW.e", "NW.f",
     "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.e", "pSD.f", "pSD.g",
     "LU.a", "LU.b",
 )
+
+# rules that the JSON file leaves out and the maximal deck states in its output text
+DECK_RULES = ("M2.c1",)
+DECK_VALUE = re.compile(r"=\s*([0-9]+(?:\.[0-9]+)?)\s*$")
 
 COMMENT_RULE = re.compile(r"^\s*#\s*Rule\s+([A-Za-z0-9_.]+)\s*:\s*(.*?)\s*$")
 COMMENT_MORE = re.compile(r"^\s*#\s*(.*?)\s*$")
@@ -92,6 +96,8 @@ def _read_values(json_path):
 
     values = {}
     for name in USED_RULES:
+        if name in DECK_RULES:
+            continue
         if name not in by_name:
             raise RuleError(f"rule {name} is missing from {json_path}")
         values[name] = _number(name, by_name[name], json_path)
@@ -155,4 +161,15 @@ def load_rules(kit=KIT, pdk_root=None, json_path=None, deck_dir=None):
 
     values = _read_values(json_path)
     texts = _read_texts(rule_decks)
+    for name in DECK_RULES:
+        values[name] = _deck_value(name, texts.get(name), rule_decks / "sg13g2_maximal.drc")
     return RuleTable(kit, json_path, values, texts)
+
+
+def _deck_value(name, text, path):
+    if text is None:
+        raise RuleError(f"rule {name} is missing from {path}")
+    match = DECK_VALUE.search(text)
+    if not match:
+        raise RuleError(f"rule {name} in {path} states no value: {text!r}")
+    return _number(name, float(match.group(1)), path)

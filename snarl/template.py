@@ -60,11 +60,14 @@ class Template:
     active_enclosure: float
     metal_endcap: float
 
-    # diffusion contact stacks
+    # diffusion contact stacks and the Metal1 tracks over the actives
     n_contact_bottom: float
     n_contact_top: float
     p_contact_bottom: float
     p_contact_top: float
+    track_pitch: float
+    n_tracks: tuple
+    p_tracks: tuple
 
     # column pitches between gate centres
     gate_length: float
@@ -73,6 +76,7 @@ class Template:
     pitch_contacted: float
     pitch_break: float
     pitch_empty: float
+    pitch_stepped: float
     end_margin: float
     diffusion_end: float
     active_space: float
@@ -96,6 +100,13 @@ class Template:
     via1_endcap: float
     via1_pad: float
     via1_pad_long: float
+    via1_space: float
+    metal2_width: float
+    metal2_space: float
+    metal2_area: float
+    metal2_pad: float
+    metal2_pad_long: float
+    poly_active_space: float
 
     def snap(self, value):
         return snap(value, self.grid)
@@ -103,6 +114,31 @@ class Template:
     def sites(self, width):
         """Whole sites that hold a width."""
         return max(1, math.ceil(round(width / self.site_width, 6)))
+
+    @property
+    def metal_rows(self):
+        """Every horizontal Metal1 row of the in-cell grid, from the bottom."""
+        return self.n_tracks + self.band_rows + self.p_tracks
+
+    def contact_tracks(self, kind, w):
+        """Tracks on which a device of this width holds a diffusion contact.
+
+        Devices keep to the rail side of their row, so an NMOS of width w spans
+        n_active_bottom to n_active_bottom + w and a PMOS the same below p_active_top.
+        """
+        reach = self.active_enclosure + self.contact / 2
+        if kind == "nmos":
+            top = self.n_active_bottom + w
+            return tuple(y for y in self.n_tracks if y + reach <= top + 1e-9)
+        bottom = self.p_active_top - w
+        return tuple(y for y in self.p_tracks if y - reach >= bottom - 1e-9)
+
+    def track_widths(self, kind):
+        """Least device width that holds a contact on 1, 2, ... tracks."""
+        reach = self.active_enclosure + self.contact / 2
+        if kind == "nmos":
+            return tuple(self.snap(y + reach - self.n_active_bottom) for y in self.n_tracks)
+        return tuple(self.snap(self.p_active_top - (y - reach)) for y in reversed(self.p_tracks))
 
     def contacts(self, bottom, top):
         """Centres of the contacts that fit between two heights, spread evenly."""
@@ -170,6 +206,21 @@ def build_template(rules):
     _require(band_rows[1] - band_rows[0] >= r("Cnt.a") + r("Cnt.b") - 1e-9, "Cnt.b",
              "the contacts of the two band rows are closer than Cnt.b")
 
+    # Metal1 tracks over the actives, one contact row each, from the rail side inwards
+    track_pitch = snap(max(r("M1.a") + r("M1.b"), r("Cnt.a") + r("Cnt.b")), grid)
+    n_tracks = _tracks(n_contact_bottom + r("Cnt.a") / 2,
+                       min(n_active_top - r("Cnt.c") - r("Cnt.a") / 2,
+                           band_rows[0] - metal_half - r("M1.b") - metal_half),
+                       track_pitch, grid)
+    p_tracks = tuple(reversed(_tracks(
+        -(p_contact_top - r("Cnt.a") / 2),
+        -max(p_active_bottom + r("Cnt.c") + r("Cnt.a") / 2,
+             band_rows[1] + metal_half + r("M1.b") + metal_half),
+        track_pitch, grid)))
+    p_tracks = tuple(snap(-y, grid) for y in p_tracks)
+    _require(len(n_tracks) >= 1, "M1.b", "no Metal1 track fits over the NMOS active")
+    _require(len(p_tracks) >= 1, "M1.b", "no Metal1 track fits over the PMOS active")
+
     # widest single fingers
     max_width_n = snap(n_active_top - n_active_bottom, grid)
     max_width_p = snap(p_active_top - p_active_bottom, grid)
@@ -199,6 +250,12 @@ def build_template(rules):
     edge_active = snap(r("Act.b") / 2, grid)
     end_margin = snap(diffusion_end + edge_active, grid)
     _require(pitch_contacted >= pitch_series, "Cnt.f", "contacted pitch below the series pitch")
+
+    # A shared diffusion between fingers of unequal width steps down to the narrow
+    # width before the narrow gate, so that its poly keeps Gat.d from the wide part.
+    pitch_stepped = snap(diffusion_end + r("Gat.d") + gate / 2, grid)
+    _require(r("Gat.b") > r("Gat.d"), "Gat.d",
+             "a series node between fingers of unequal width leaves no active beside the wide gate")
     _require(end_margin - gate_to_contact - r("Cnt.a") / 2 >= r("M1.b") / 2 - 1e-9, "M1.b",
              "an end contact's Metal1 comes closer than half of M1.b to the cell edge")
     _require(pitch_contacted - r("Cnt.a") >= r("M1.b") - 1e-9, "M1.b",
@@ -217,9 +274,11 @@ def build_template(rules):
         contact_space=r("Cnt.b"), active_enclosure=r("Cnt.c"), metal_endcap=r("M1.c1"),
         n_contact_bottom=snap(n_contact_bottom, grid), n_contact_top=n_contact_top,
         p_contact_bottom=p_contact_bottom, p_contact_top=snap(p_contact_top, grid),
+        track_pitch=track_pitch, n_tracks=n_tracks, p_tracks=p_tracks,
         gate_length=gate, gate_to_contact=gate_to_contact,
         pitch_series=pitch_series, pitch_contacted=pitch_contacted,
-        pitch_break=pitch_break, pitch_empty=pitch_empty, end_margin=end_margin,
+        pitch_break=pitch_break, pitch_empty=pitch_empty, pitch_stepped=pitch_stepped,
+        end_margin=end_margin,
         diffusion_end=diffusion_end, active_space=r("Act.b"),
         edge_keepout_active=edge_active,
         edge_keepout_poly=snap(r("Gat.b") / 2, grid),
@@ -233,7 +292,18 @@ def build_template(rules):
         via1=r("V1.a"), via1_enclosure=r("V1.c"), via1_endcap=r("V1.c1"),
         via1_pad=snap(r("V1.a") + 2 * r("V1.c"), grid),
         via1_pad_long=snap(r("V1.a") + 2 * r("V1.c1"), grid),
+        via1_space=r("V1.b"),
+        metal2_width=r("Mn.a"), metal2_space=r("Mn.b"), metal2_area=r("Mn.d"),
+        metal2_pad=snap(max(r("Mn.a"), r("V1.a") + 2 * r("Mn.c")), grid),
+        metal2_pad_long=snap(r("V1.a") + 2 * r("M2.c1"), grid),
+        poly_active_space=r("Gat.d"),
     )
+
+
+def _tracks(first, last, pitch, grid):
+    """Centres from first upwards at the pitch, none above last."""
+    count = int((last - first) / pitch + 1e-9) + 1
+    return tuple(snap(first + k * pitch, grid) for k in range(max(count, 0)))
 
 
 @lru_cache(maxsize=None)

@@ -388,7 +388,7 @@ def test_side_pitch(template, devices, ports, kinds, pitch):
 
 def test_series_node_is_uncontacted_and_shared_contact_centred(template):
     case = cell("stack", [nmos("N1", "a", "Z", "m", 0.5), nmos("N2", "b", "m", "Y", 0.6),
-                          nmos("N3", "c", "Y", "VSS", 0.4)], ports=("a", "b", "c", "Z", "Y"))
+                          nmos("N3", "c", "Y", "VSS", 0.6)], ports=("a", "b", "c", "Z", "Y"))
     placement = arrange(case, build_units(case, template), template)
     assert [s["nmos"] for s in placement.sides] == ["series", "contacted"]
     regions = {d.net: d for d in diffusions(placement, case, template)}
@@ -397,6 +397,7 @@ def test_series_node_is_uncontacted_and_shared_contact_centred(template):
     assert regions["m"].contacted is False and regions["m"].contact_x is None
     assert (regions["m"].x0, regions["m"].x1) == pytest.approx((x[0] + half, x[1] - half))
     assert regions["m"].y1 == pytest.approx(template.n_active_bottom + 0.6)
+    assert x[2] - x[1] == pytest.approx(template.pitch_contacted)
     assert centred_on_grid(regions["Y"].contact_x, (x[1] + x[2]) / 2, template)
     assert regions["Z"].contact_x == pytest.approx(x[0] - template.gate_to_contact)
     assert regions["Z"].x0 == pytest.approx(x[0] - template.diffusion_end)

@@ -5,7 +5,10 @@ import pytest
 
 from snarl.rules import USED_RULES, RuleError, load_rules, rule_name
 
-WITHOUT_TEXT = {"grid", "M1.e_w", "M1.e_cr"}
+# Mn.c and Mn.d are stated in the deck as M2.c and M2.d
+WITHOUT_TEXT = {"grid", "M1.e_w", "M1.e_cr", "Mn.c", "Mn.d"}
+ENDCAP_LINE = 'x.output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05")\n'
+
 
 
 @pytest.fixture(scope="module")
@@ -36,7 +39,7 @@ def small_deck(tmp_path, table_text="", maximal_text=""):
     (decks / "beol").mkdir()
     (tmp_path / "deck" / "ihp-sg13g2.drc").write_text("", encoding="utf-8")
     (decks / "feol" / "table.drc").write_text(table_text, encoding="utf-8")
-    (decks / "sg13g2_maximal.drc").write_text(maximal_text, encoding="utf-8")
+    (decks / "sg13g2_maximal.drc").write_text(maximal_text + ENDCAP_LINE, encoding="utf-8")
     return tmp_path / "deck"
 
 
@@ -204,3 +207,23 @@ def test_with_values_returns_changed_copy(kit_rules):
 def test_with_values_refuses_bad_change(kit_rules, changes):
     with pytest.raises(RuleError):
         kit_rules.with_values(changes)
+
+
+# rules stated only in the maximal deck
+
+def test_metal2_endcap_comes_from_the_deck(kit_rules):
+    assert kit_rules.value("M2.c1") == 0.05
+    assert "endcap" in kit_rules.text("M2.c1")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "M2.c1 is missing"),
+    ('x.output("M2.c1", "Min. Metal2 endcap enclosure of Via1")\n', "M2.c1 .* states no value"),
+    ('x.output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = lots")\n', "M2.c1 .* states no value"),
+])
+def test_metal2_endcap_missing_or_garbled_fails(tmp_path, kit_rules, line, message):
+    deck = small_deck(tmp_path)
+    maximal = deck / "rule_decks" / "sg13g2_maximal.drc"
+    maximal.write_text(line, encoding="utf-8")
+    with pytest.raises(RuleError, match=message):
+        load_rules(json_path=kit_rules.source, deck_dir=deck)

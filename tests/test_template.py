@@ -28,7 +28,7 @@ def test_plan_numbers(template):
 
 def test_every_number_on_grid(template):
     for name, value in vars(template).items():
-        if isinstance(value, float):
+        if isinstance(value, float) and not name.endswith("_area"):
             assert round(value / template.grid, 6) == pytest.approx(round(value / template.grid)), name
 
 

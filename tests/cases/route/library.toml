@@ -7,3 +7,9 @@ kind = "logic"
 inputs = ["A", "B", "C", "D"]
 outputs = ["Z_N"]
 functions = { Z_N = "!(A & B | C & D)" }
+
+[cell.snarl_crossed_tg]
+kind = "logic"
+inputs = ["A", "B", "S", "S_N"]
+outputs = ["Z"]
+functions = { Z = "(S & B) | (S_N & A)" }
