@@ -26,8 +26,9 @@ views: cells
 cases:
 	$(SNARL) build --keep-going --all --out build/cases \
 		--library tests/cases/gates/library.toml --cells-dir tests/cases/gates
-	$(SNARL) build --keep-going --all --out build/cases \
-		--library tests/cases/route/library.toml --cells-dir tests/cases/route
+	$(SNARL) build --keep-going --out build/cases \
+		--library tests/cases/route/library.toml --cells-dir tests/cases/route \
+		snarl_aoi22 snarl_checker
 
 test:
 	$(PYTHON) -m pytest -q

@@ -162,13 +162,13 @@ cases. Its runs used the code before the fixes named below.
    * - G2
      - An AOI22 (one rail of the carry gate) does not route at all. The PMOS node between the two parallel pairs must cross the output's vertical Metal1, and a crossing in poly needs about 0.785 um from the gate to the contact. Even routed it would miss the 10.89 um2 of sg13g2_a22oi_1.
      - serious
-     - Still open. The router needs Metal1 crossings over the diffusion rows (strips that hold fewer contacts and leave a track free) or a third band row, before snarl_dcarry_1 and snarl_trc_1 are built.
-     - ``tests/test_route.py::test_aoi22_routes_within_the_kit_area``, a listed miss (``synth:aoi22_routing``).
+     - Metal1 runs on two tracks over the NMOS active and three over the PMOS active, and a diffusion is contacted on one or more of them, so Metal1 crosses a diffusion on a track it leaves free.
+     - ``tests/test_route.py::test_aoi22_routes_within_the_kit_area`` (2.88 x 3.36 um, 9.68 um2), and ``signoff run signoff/cases.toml`` (drc and lvs of ``snarl_aoi22``).
    * - G3
      - Excluding placements one at a time does not raise the width of a 16-device cell within 24 attempts, halves swapped between complementary inputs count as new placements, and a 32-device cell needs 18 to 33 s per placement.
      - serious
-     - Still open. Attempts need a cap per width before CP-SAT is asked for a wider cell, signatures that are equal under the rail-pair swap, and a fall-through to the split unit list.
-     - Listed (``synth:placement_search``).
+     - Widths are taken in whole sites, with up to four new placements of exactly each width from CP-SAT, one at a time. Signatures are written in nets, so interchangeable devices look alike, and placements equal under a mirror or a rail-pair swap that maps the circuit onto itself count once.
+     - ``tests/test_place.py::test_mirror_and_rail_swap_count_once`` (both orders of the swap), ``tests/test_place.py::test_placements_of_an_exact_width``.
    * - G4
      - A gap opened at the cell's edge was centred away again, so the same failing grid was routed once more.
      - minor
@@ -187,10 +187,99 @@ cases. Its runs used the code before the fixes named below.
    * - G7
      - A long search prints nothing between the read and the draw lines.
      - minor
-     - None for now. ``snarl build`` prints one line per cell and step, and the line after the search says which placement was kept.
-     - None.
+     - ``snarl build`` prints a line for every placement that CP-SAT gives and for every routing attempt, with its width, gaps, layers and outcome.
+     - ``tests/test_layout.py::test_progress_line_per_placement``.
    * - G8
      - The first placement, and with it the whole layout, depends on the OR-Tools version, which pyproject left open.
      - minor
      - pyproject pins the versions of OR-Tools and KLayout.
      - ``tests/test_layout.py::test_build_is_byte_identical`` and signoff's rebuilt check on the committed LEF.
+
+Review of the routing change
+----------------------------
+
+The plan's own review of Metal1 over the diffusion rows found R18 to R21 before
+any code existed. Each was then worked as a case on the new router.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - R18
+     - The checker as two AOI22 halves, each in its own least-width order and 0.60/1.12 um devices, side by side at 5.28 um. The crossing bound accepts it, and the router refuses it on poly and Metal1.
+     - serious
+     - The bound is stated as necessary, not sufficient, and routing decides. The search passes over the refused placement to further placements and widths, and the checker routes with the Metal2 fallback, which is listed (``synth:metal1_routing``).
+     - ``tests/test_route.py::test_checker_halves_are_refused_and_passed_over``; ``signoff run signoff/cases.toml`` (drc and lvs of ``snarl_checker``).
+   * - R19
+     - An OAI22 with 0.60 um NMOS in gate order A B C D boxes the output and the inner node onto the one NMOS contact track, and does not route at its least width of 3.36 um. At 0.70 um the same order routes.
+     - serious
+     - ``snarl/template.py`` gives the contact tracks for each width (0.64 and 0.98 um), and doc/template.rst names sizing at 0.64 um or more as the first remedy.
+     - ``tests/test_template.py::test_contact_tracks_either_side_of_each_threshold``, ``tests/test_route.py::test_oai22_in_gate_order`` (0.60 um refused, 0.70 um routed).
+   * - R20
+     - The retry at 18 to 33 s per placement on a 32-device cell would overrun 3 minutes for the library on 2 cores.
+     - serious
+     - Placements come one at a time and only when the ones already found do not route, the crossing bound joins CP-SAT only when the placement found without it breaks it, and the router gives up a negotiation that has not improved for 15 passes.
+     - ``snarl build --all`` on 2 cores, in the README with its run.
+   * - R21
+     - An exhausted placement count stopped the build.
+     - serious
+     - After the widths run out on poly and Metal1, the same placements are routed with Metal2 as well, reported as a figure and covered by OBS in the LEF. Only a cell that routes in neither stops, with its name.
+     - ``tests/test_route.py::test_metal2_route_when_the_count_is_zero``, ``tests/test_route.py::test_a_cell_that_routes_in_neither_is_named``.
+
+Review of the tracks and the placement search
+---------------------------------------------
+
+A fresh reviewer was given the requirements and the first commit of the tracks,
+the search and the Metal2 fallback, and built cells of its own against them
+(flip-flop and latch cores, a full adder, folded and unequal devices). Its runs
+used the code before the fixes named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - H1
+     - A 22-device transmission-gate flip-flop stopped the build after 4 minutes with "least width not proven" from a search of one fixed width, before the Metal2 fallback ran.
+     - serious
+     - Within a window of one site count any feasible placement is taken. A search that finds none within its deterministic limit is reported and ends that width, and the search goes on.
+     - ``tests/test_route.py::test_unresolved_width_search_moves_on``.
+   * - H2
+     - After an odd number of gaps, the "slack on the left" state of a C-element core put its last diffusion 0.100 um from the cell edge, which the abutment check refuses (Act.b).
+     - serious
+     - Each alignment shifts by the slack of its own side, as measured, not by the other side's.
+     - ``tests/test_route.py::test_every_chain_state_keeps_both_end_margins``.
+   * - H3
+     - Two series stacks of three: the middle gate, 0.31 um from one neighbour and 0.51 um from the other, has no column where its poly pad keeps Gat.b, so every least-width placement fails on that net.
+     - serious
+     - No CP-SAT rule. The router refuses such a placement in its first pass, and the gap that the chain then opens frees a column beside the gate.
+     - ``tests/test_route.py::test_gate_boxed_at_series_pitch_routes_after_a_gap`` (``snarl_stack3`` at 2.40 um on Metal1).
+   * - H4
+     - The crossing bound was added whenever it could bind in principle, never bound in practice, and doubled the solve time of a 28-device cell while worsening its density.
+     - minor
+     - The bound joins CP-SAT only when the placement found without it breaks it.
+     - ``tests/test_place.py::test_crossing_bound_moves_the_placement``.
+   * - H5
+     - All placements of a width were solved before the first was routed, so a flip-flop printed nothing for a minute and three of four solves were wasted on cells that route at once.
+     - minor
+     - Placements are asked for one at a time, each with a progress line, and the choice of placements with crossed split gates is made once per cell.
+     - ``tests/test_layout.py::test_progress_line_per_placement``.
+   * - H6
+     - The commit left the strict xfail of the AOI22 passing, so the unit tests failed, and the pending rows of both synthesiser findings were out of date.
+     - minor
+     - The test is plain, and the rows are gone.
+     - ``make check``.
+   * - H7
+     - A NAND2 with three-finger devices and a transmission-gate latch route only with Metal2.
+     - minor
+     - None yet. The NAND2's 0.50 um NMOS fingers hold one contact track each (R19), and the latch has the split-gate crossings of the MUX2. Both are listed.
+     - ``case_nand2_3f`` in ``signoff/cases.toml``, listed as ``synth:metal1_routing``.

@@ -42,11 +42,11 @@ Item                   y (um)           Rules
 =====================  ===============  ===============================================
 NMOS active            0.31 to 1.01     rail edge + M1.b + M1.c1 to the first contact,
                                         Cnt.c to the active edge
-NMOS contacts          0.38 to 0.92     the top is M1.b and M1.c1 below a band wire
+NMOS tracks            0.46 and 0.80    see the in-cell grid below
 Gate band              1.01 to 1.93     2 Cnt.e + 2 Cnt.a + 2 Cnt.d + Gat.b
 Band rows              1.23 and 1.71    Cnt.e from the actives, poly pads Gat.b apart
 NWell and pSD edge     1.47             NW.c, NW.d and pSD.d from both actives
-PMOS contacts          2.02 to 2.98     mirror of the NMOS stack
+PMOS tracks            2.22 to 2.90     see the in-cell grid below
 PMOS active            1.93 to 3.05     mirror of the NMOS row
 Poly endcaps           0.13 and 3.23    Gat.c, leaving 0.26 um (Gat.b) to a flipped
                                         neighbour's poly
@@ -71,27 +71,86 @@ grid of its own.
 Pitch between gate centres         um        Rules
 =================================  ========  ==================================
 Shared diffusion with a contact    0.51      Gat.a + 2 Cnt.f + Cnt.a
+Shared contact, unequal widths     0.54      a diffusion end, Gat.d and half a
+                                             gate
 Shared diffusion without contact   0.31      Gat.a + Gat.b
 Diffusion break                    1.02      two diffusion ends and Act.b
 One side empty                     0.51      half a break
 Gate to the cell edge              0.51      a diffusion end and half of Act.b
 =================================  ========  ==================================
 
-Contacts on diffusion sit 0.255 um from the gate centre. In the gate band, each
-column can hold a poly contact in either row, and poly may run along a row to
-reach a contact away from the gate. A column whose NMOS and PMOS gates are on
-different nets is split in the band, with the NMOS contact in the lower row and
-the PMOS contact in the upper one. When a cell does not route at its least
-width, the synthesiser opens 0.255 um gaps between columns and tries the next
-placements in order of width, keeping the narrowest one that routes, so a cell
-can come out wider than its least width.
+Contacts on diffusion sit 0.255 um from the gate centre. Where two fingers of
+unequal width share a diffusion, the wide part stops 0.07 um (Gat.d) before the
+narrow gate's poly, so that poly never runs beside an active it does not gate.
+Its contacts then sit 0.255 um from the wide gate, and the pitch grows to
+0.54 um to keep Cnt.c around them. A series node keeps the 0.31 um pitch, and
+its wide part reaches 0.11 um past the wide gate.
 
-Metal1 strips over diffusion contacts span the whole contact stack (0.33 to
-0.97 um and 1.97 to 3.03 um), which meets the Metal1 area rule (M1.d). A strip
-on a signal pin is 0.21 um wide, so that a Via1 with its enclosure (V1.a,
-V1.c) lands on it. The strip's x comes from the placement, so a pin is not in
-general reached from the two Metal2 tracks that the plan asks for; this is
-listed in signoff/pending.
+Metal1 runs in seven horizontal rows: two tracks over the NMOS active, the two
+band rows, and three tracks over the PMOS active.
+
+===========  ========================  ==============================================
+Rows         y (um)                    Rules
+===========  ========================  ==============================================
+NMOS tracks  0.46, 0.80                the lowest contact sits M1.b and M1.c1 above
+                                       the rail, the pitch is M1.a + M1.b (0.34 um)
+Band rows    1.23, 1.71                as above
+PMOS tracks  2.22, 2.56, 2.90          mirror of the NMOS tracks, one more fits
+===========  ========================  ==============================================
+
+A diffusion is contacted on any track whose contact keeps 0.07 um of active
+around it (Cnt.c). Narrower devices keep to the rail side of their row, so the
+rail-side track holds a contact on every device, and the others need the widths
+below.
+
+=====================  ==========================  ==========================
+Contacts on            NMOS                        PMOS
+=====================  ==========================  ==========================
+one track              0.30 um and up (0.46)       0.30 um and up (2.90)
+two tracks             0.64 um and up (also 0.80)  0.64 um and up (also 2.56)
+three tracks           no                          0.98 um and up (also 2.22)
+=====================  ==========================  ==========================
+
+A 0.60 um NMOS therefore holds one contact, and Metal1 can cross it on its
+0.80 um track. Where a gate needs that track to route, sizing the NMOS at
+0.64 um or more is the first remedy. Rails strap their diffusions on the track
+next to the rail, so a strap closes only that track. Once a cell routes, every
+diffusion is contacted on each further track that no other net needs.
+
+Every column of the grid sits on a gate, a diffusion contact or a free slot
+0.255 um from either. A poly contact lands on a band row, and in practice only
+in its own gate's column or beside an end gate, because its pad keeps Gat.b
+from the neighbouring gates. Each signal pin carries at least one Via1 pad
+(0.29 x 0.21 um, V1.a with V1.c and V1.c1), which the router places like any
+other wire, so a pin always takes a Via1. The pad's x comes from the routing,
+so a pin is not in general reached from the two Metal2 tracks that the plan
+asks for; this is listed in signoff/pending.
+
+Placement and search
+--------------------
+
+CP-SAT gives the least width first. The synthesiser then works through widths in
+whole sites. At each width, the placements found so far are tried with the gaps
+that now fit, and then up to four new placements of exactly that width come from
+CP-SAT, one at a time. Placements that are equal under a mirror or under
+swapping the rails of listed pairs (where the swap maps the circuit onto itself)
+count once. Each placement is tried centred in its sites and with all of its
+slack on either side, because a free column beside an end gate often takes a
+poly contact that a net crossing the band pushes out of the gate's own column.
+
+Two kinds of placement are refused before routing. The halves of a transmission
+gate share a split-gate column, and two such columns whose gate nets change rows
+are never placed side by side, because the nets would have to swap band rows
+between pads one gate pitch apart. Where nothing else places, they are taken
+anyway. CP-SAT also bounds the nets that cross each column boundary by the seven
+Metal1 rows and the two band rows of poly, less one track for each rail strap at
+the boundary. This bound is necessary, not sufficient, so routing decides.
+
+After three widths without a route on poly and Metal1, the same placements are
+routed again with Metal2 as well (vertical and horizontal over the same grid,
+with Via1 from every Metal1 node). ``snarl build`` prints the Metal2 area, and
+the LEF covers all Metal2 with OBS. Only a cell that routes in neither stops the
+build, with its name.
 
 Taps and fill
 -------------

@@ -14,7 +14,8 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 0.330 2.205 0.540 ;
+        RECT 1.775 0.695 2.065 0.905 ;
+        RECT 1.790 0.380 2.050 0.695 ;
     END
   END A
   PIN A_N
@@ -22,9 +23,8 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.790 2.480 2.050 2.640 ;
-        RECT 1.790 2.820 2.050 2.980 ;
-        RECT 1.815 2.640 2.025 2.820 ;
+        RECT 1.775 2.795 2.065 3.005 ;
+        RECT 1.790 2.480 2.050 2.795 ;
     END
   END A_N
   PIN B
@@ -32,7 +32,7 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.680 1.565 3.015 1.855 ;
+        RECT 1.520 1.125 1.950 1.335 ;
     END
   END B
   PIN B_N
@@ -40,7 +40,9 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.150 1.085 1.485 1.375 ;
+        RECT 1.775 1.605 2.065 1.630 ;
+        RECT 1.775 1.630 2.305 1.790 ;
+        RECT 1.775 1.790 2.065 1.815 ;
     END
   END B_N
   PIN Z
@@ -48,17 +50,16 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.935 0.380 3.195 0.540 ;
-        RECT 2.935 0.720 3.655 0.880 ;
-        RECT 2.985 0.540 3.145 0.720 ;
-        RECT 3.290 1.535 3.655 1.825 ;
-        RECT 3.445 2.140 3.705 2.300 ;
-        RECT 3.445 2.480 3.705 2.640 ;
-        RECT 3.445 2.820 3.705 2.980 ;
-        RECT 3.495 0.880 3.655 1.535 ;
-        RECT 3.495 1.825 3.655 2.140 ;
-        RECT 3.495 2.300 3.655 2.480 ;
-        RECT 3.495 2.640 3.655 2.820 ;
+        RECT 0.245 0.355 0.535 0.565 ;
+        RECT 0.260 0.565 0.520 0.880 ;
+        RECT 0.310 0.880 0.470 1.630 ;
+        RECT 0.310 1.630 0.725 1.790 ;
+        RECT 0.565 1.790 0.725 2.140 ;
+        RECT 0.565 2.140 1.030 2.300 ;
+        RECT 0.770 2.480 1.030 2.640 ;
+        RECT 0.770 2.820 1.030 2.980 ;
+        RECT 0.820 2.300 0.980 2.480 ;
+        RECT 0.820 2.640 0.980 2.820 ;
     END
   END Z
   PIN Z_N
@@ -66,15 +67,16 @@ MACRO snarl_dxor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 1.150 0.850 1.310 ;
-        RECT 0.180 1.310 0.340 2.140 ;
-        RECT 0.180 2.140 0.900 2.300 ;
-        RECT 0.640 0.340 0.900 0.880 ;
-        RECT 0.640 2.480 0.900 2.640 ;
-        RECT 0.640 2.820 0.900 2.980 ;
-        RECT 0.690 0.880 0.850 1.150 ;
-        RECT 0.690 2.300 0.850 2.480 ;
-        RECT 0.690 2.640 0.850 2.820 ;
+        RECT 2.795 0.695 3.085 0.720 ;
+        RECT 2.795 0.720 3.530 0.880 ;
+        RECT 2.795 0.880 3.085 0.905 ;
+        RECT 2.810 0.380 3.070 0.695 ;
+        RECT 2.810 2.480 3.275 2.640 ;
+        RECT 2.810 2.820 3.070 2.980 ;
+        RECT 2.860 2.640 3.020 2.820 ;
+        RECT 3.115 2.140 3.530 2.300 ;
+        RECT 3.115 2.300 3.275 2.480 ;
+        RECT 3.370 0.880 3.530 2.140 ;
     END
   END Z_N
   PIN VDD
@@ -84,16 +86,12 @@ MACRO snarl_dxor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.210 3.840 3.510 ;
-        RECT 0.130 2.480 0.390 2.640 ;
-        RECT 0.130 2.820 0.390 2.980 ;
-        RECT 0.180 2.640 0.340 2.820 ;
-        RECT 0.180 2.980 0.340 3.210 ;
-        RECT 2.935 2.140 3.195 2.300 ;
-        RECT 2.935 2.480 3.195 2.640 ;
-        RECT 2.935 2.820 3.195 2.980 ;
-        RECT 2.985 2.300 3.145 2.480 ;
-        RECT 2.985 2.640 3.145 2.820 ;
-        RECT 2.985 2.980 3.145 3.210 ;
+        RECT 0.260 2.480 0.520 2.640 ;
+        RECT 0.260 2.820 0.520 2.980 ;
+        RECT 0.310 2.640 0.470 2.820 ;
+        RECT 0.310 2.980 0.470 3.210 ;
+        RECT 3.320 2.820 3.580 2.980 ;
+        RECT 3.370 2.980 3.530 3.210 ;
     END
   END VDD
   PIN VSS
@@ -103,34 +101,35 @@ MACRO snarl_dxor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 3.840 0.150 ;
-        RECT 0.130 0.380 0.390 0.540 ;
-        RECT 0.130 0.720 0.390 0.880 ;
-        RECT 0.180 0.150 0.340 0.380 ;
-        RECT 0.180 0.540 0.340 0.720 ;
-        RECT 3.445 0.380 3.705 0.540 ;
-        RECT 3.495 0.150 3.655 0.380 ;
+        RECT 0.770 0.380 1.030 0.540 ;
+        RECT 0.820 0.150 0.980 0.380 ;
+        RECT 3.320 0.380 3.580 0.540 ;
+        RECT 3.370 0.150 3.530 0.380 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.640 1.630 2.000 1.790 ;
-      RECT 1.150 0.380 1.410 0.540 ;
-      RECT 1.150 2.480 1.410 2.640 ;
-      RECT 1.150 2.820 1.410 2.980 ;
-      RECT 1.200 0.540 1.360 0.720 ;
-      RECT 1.200 0.720 2.000 0.880 ;
-      RECT 1.200 1.790 1.360 2.480 ;
-      RECT 1.200 2.640 1.360 2.820 ;
-      RECT 1.840 0.880 2.000 1.630 ;
-      RECT 2.220 1.150 3.195 1.310 ;
-      RECT 2.220 1.310 2.380 2.140 ;
-      RECT 2.220 2.140 2.635 2.300 ;
-      RECT 2.425 0.380 2.685 0.540 ;
-      RECT 2.425 2.480 2.685 2.640 ;
-      RECT 2.425 2.820 2.685 2.980 ;
-      RECT 2.475 0.540 2.635 1.150 ;
-      RECT 2.475 2.300 2.635 2.480 ;
-      RECT 2.475 2.640 2.635 2.820 ;
+      RECT 0.770 1.150 1.235 1.310 ;
+      RECT 0.820 0.720 1.490 0.880 ;
+      RECT 0.820 0.880 0.980 1.150 ;
+      RECT 1.075 1.310 1.235 1.630 ;
+      RECT 1.075 1.630 1.490 1.790 ;
+      RECT 1.280 0.380 1.540 0.540 ;
+      RECT 1.280 2.480 1.540 2.640 ;
+      RECT 1.280 2.820 1.540 2.980 ;
+      RECT 1.330 0.540 1.490 0.720 ;
+      RECT 1.330 1.790 1.490 2.480 ;
+      RECT 1.330 2.640 1.490 2.820 ;
+      RECT 2.300 0.380 2.560 0.540 ;
+      RECT 2.300 2.480 2.560 2.640 ;
+      RECT 2.300 2.820 2.560 2.980 ;
+      RECT 2.350 0.540 2.510 1.150 ;
+      RECT 2.350 1.150 2.815 1.310 ;
+      RECT 2.350 2.140 2.765 2.300 ;
+      RECT 2.350 2.300 2.510 2.480 ;
+      RECT 2.350 2.640 2.510 2.820 ;
+      RECT 2.605 1.630 3.070 1.790 ;
+      RECT 2.605 1.790 2.765 2.140 ;
   END
 END snarl_dxor2_1
 

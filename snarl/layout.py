@@ -13,7 +13,8 @@ import statistics
 import klayout.db as db
 
 from snarl import layers
-from snarl.place import check_rail_spacing, diffusions, equivalents, place, signature
+from snarl.place import (PlacementError, check_rail_spacing, diffusions, equivalents, place,
+                         signature)
 from snarl.route import add_contacts, build_grid, route, net_shapes, RoutingError
 
 DBU = 0.001
@@ -101,11 +102,13 @@ class _Chain:
 
     def _start(self, base):
         self.base = base
-        slack = base.x[0] - self.template.end_margin
+        margin = self.template.end_margin
+        left = self.template.snap(base.x[0] - margin)
+        right = self.template.snap(base.width - margin - base.x[-1])
         self.alignments = [base]
-        if 2 * slack >= self.template.gate_to_contact - 1e-9:
-            self.alignments += [_shifted(base, slack, self.template),
-                                _shifted(base, -slack, self.template)]
+        if left + right >= self.template.gate_to_contact - 1e-9:
+            self.alignments += [_shifted(base, right, self.template),
+                                _shifted(base, -left, self.template)]
         self.current = self.alignments.pop(0)
 
     def sites(self):
@@ -130,42 +133,61 @@ def _shifted(placement, shift, template):
 def synthesise(cell, template, per_width=None, widths=None, report=None):
     """Place and route a cell at the least width that routes.
 
-    Widths are taken in whole sites from the least placement upwards. At each width,
-    up to per_width new placements of exactly that width come from CP-SAT, with
-    placements equal under a mirror or a rail-pair swap counted once, and every
-    placement so far is tried with as many gaps as still fit in that width. When
-    the widths run out, the placements are routed again with Metal2 as well.
+    Widths are taken in whole sites from the least placement upwards. At each width
+    the placements found so far are tried with the gaps that now fit, and then up to
+    per_width new placements of exactly that width come from CP-SAT, one at a time,
+    with placements equal under a mirror or a rail-pair swap counted once. When the
+    widths run out, the placements are routed again with Metal2 as well.
     """
     per_width = PER_WIDTH if per_width is None else per_width
     widths = WIDTHS if widths is None else widths
     report = report or (lambda line: None)
 
-    least = template.sites(_recentre(place(cell, template), template).width)
+    least = place(cell, template)
+    first = least
+    smallest = template.sites(_recentre(least, template).width)
     chains = []
     exclude = []
-    for sites in range(least, least + widths):
+    for sites in range(smallest, smallest + widths):
+        for chain in chains:
+            drawing = _route_chain(cell, chain, sites, template, report)
+            if drawing is not None:
+                return drawing
         for _ in range(per_width):
-            placement = place(cell, template, exclude=exclude, sites=sites)
+            placement = first or _next_placement(cell, template, exclude, sites, least, report)
+            first = None
             if placement is None:
                 break
             exclude += equivalents(signature(placement), cell)
-            chains.append(_Chain(len(chains) + 1, placement, template))
-        for chain in chains:
+            chain = _Chain(len(chains) + 1, placement, template)
+            chains.append(chain)
+            report(f"{cell.name}: placement {chain.number} from CP-SAT, "
+                   f"{chain.first.width:.2f} um")
             drawing = _route_chain(cell, chain, sites, template, report)
             if drawing is not None:
                 return drawing
 
     # the same placements and widths once more, with Metal2
     if not chains:
-        chains.append(_Chain(1, place(cell, template), template))
+        chains.append(_Chain(1, least, template))
     chains = [_Chain(chain.number, chain.first, template) for chain in chains]
-    for sites in range(least, least + max(widths, 1)):
+    for sites in range(smallest, smallest + max(widths, 1)):
         for chain in chains:
             drawing = _route_chain(cell, chain, sites, template, report, metal2=True)
             if drawing is not None:
                 return drawing
     raise LayoutError(f"{cell.name}: no routing in {len(chains)} placements over {widths} "
                       f"widths, on poly and Metal1 or with Metal2")
+
+
+def _next_placement(cell, template, exclude, sites, least, report):
+    """The next placement of exactly this many sites, or None when CP-SAT has none."""
+    try:
+        return place(cell, template, exclude=exclude, sites=sites, crossed=least.crossed)
+    except PlacementError as error:
+        report(f"{cell.name}: no further placement at {sites * template.site_width:.2f} um: "
+               f"{error}")
+        return None
 
 
 def _route_chain(cell, chain, sites, template, report, metal2=False):

@@ -62,6 +62,7 @@ class Placement:
     x: list
     width: float
     sides: list
+    crossed: bool = False
 
 
 @dataclass(frozen=True)
@@ -594,8 +595,16 @@ def _solve(cell, tables, exclude, limits=None, crossing=None):
     """Ordered oriented units of least width, or None if no placement exists.
 
     limits bounds the sum of pitches (nm) from both sides, and crossing holds the
-    track bound of each column boundary where it can bind at all.
+    track bound of each column boundary. The bound is added only when the placement
+    found without it breaks it, because it doubles the solve time of a 16-unit cell.
     """
+    order = _solve_once(cell, tables, exclude, limits, None)
+    if order is None or crossing is None or crossing.holds(order, tables):
+        return order
+    return _solve_once(cell, tables, exclude, limits, crossing)
+
+
+def _solve_once(cell, tables, exclude, limits, crossing):
     nodes = tables.nodes
 
     # width, on the circuit alone unless placements are excluded or bounded
@@ -610,10 +619,14 @@ def _solve(cell, tables, exclude, limits=None, crossing=None):
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         return None
-    if status != cp_model.OPTIMAL:
-        raise PlacementError(f"cell {cell.name}: least width not proven within "
-                             f"{WIDTH_LIMIT} deterministic seconds "
-                             f"(status {solver.StatusName(status)})")
+
+    # Within a window of one site count every solution has the same width, so a
+    # feasible one will do there.
+    enough = (cp_model.OPTIMAL, cp_model.FEASIBLE) if limits is not None else (cp_model.OPTIMAL,)
+    if status not in enough:
+        what = "no placement found" if limits is not None else "least width not proven"
+        raise PlacementError(f"cell {cell.name}: {what} within {WIDTH_LIMIT} deterministic "
+                             f"seconds (status {solver.StatusName(status)})")
     best = round(solver.ObjectiveValue())
     first = _order(solver, arc_literals)
 
@@ -809,6 +822,19 @@ class _Crossing:
         self.right_rails = right_rails
         self.left_rails = left_rails
 
+    def holds(self, states, tables):
+        """Whether an order of oriented units, as _solve returns it, keeps the bound."""
+        node_of = {id(state): k for k, (_, state) in enumerate(tables.nodes)}
+        nodes = [node_of[id(state)] for state in states]
+        where = {tables.nodes[k][0]: position for position, k in enumerate(nodes)}
+        for p in range(len(nodes) - 1):
+            count = sum(1 for members in self.members.values()
+                        if min(where[i] for i in members) <= p < max(where[i] for i in members))
+            held = max(self.right_rails[nodes[p]], self.left_rails[nodes[p + 1]])
+            if count + held > self.capacity:
+                return False
+        return True
+
     def constrain(self, model, tables, active, at, place_of):
         count = len(tables.units)
         bounds = {}
@@ -897,28 +923,30 @@ def _site_limits(sites, rules, template):
     return (sites - 1) * site - 2 * rules.margin + 1, sites * site - 2 * rules.margin
 
 
-def place(cell, template, exclude=(), sites=None):
+def place(cell, template, exclude=(), sites=None, crossed=None):
     """The least-width placement, or with sites the least one of exactly that width.
 
-    With sites, None means that no placement outside exclude has that width.
+    With sites, None means that no placement outside exclude has that width. Neighbours
+    with crossed split gates are taken only where nothing else places, and the
+    placement says whether it needed them; crossed fixes that choice for later calls.
     """
     lists, nets, rules = _unit_lists(cell, template)
     exclude = [tuple(key) for key in exclude]
     limits = None if sites is None else _site_limits(sites, rules, template)
 
-    # Neighbours with crossed split gates are taken only where nothing else places.
     order = None
-    for crossed in (False, True):
+    for allowed in ((False, True) if crossed is None else (crossed,)):
         placeable = False
         for units in lists:
-            tables = _Tables(units, nets, rules, crossed)
+            tables = _Tables(units, nets, rules, allowed)
             if not tables.placeable():
                 continue
             crossing = _crossing(cell, tables, nets, template)
             order = _solve(cell, tables, exclude, limits, crossing)
             if order is not None:
                 break
-            if (exclude or limits) and _solve(cell, tables, (), None, crossing) is not None:
+            if crossed is None and (exclude or limits) \
+                    and _solve(cell, tables, (), None, crossing) is not None:
                 placeable = True
                 if sites is None:
                     raise PlacementError(f"cell {cell.name}: every placement is excluded")
@@ -931,6 +959,7 @@ def place(cell, template, exclude=(), sites=None):
                              f"{RAIL_SPACING} um apart")
 
     placement = arrange(cell, order, template)
+    placement.crossed = allowed
     check_rail_spacing(placement, cell, template)
     return placement
 

@@ -11,6 +11,7 @@ which net owns what. A net routed onto a conflict after the last pass is an erro
 a partial layout.
 """
 
+import bisect
 from dataclasses import dataclass, field
 import heapq
 import math
@@ -24,6 +25,7 @@ class RoutingError(ValueError):
 
 # negotiation settings, fixed so that every rebuild routes alike
 PASSES = 40
+STALL = 15
 PRESENT_START = 0.6
 PRESENT_GROWTH = 1.6
 HISTORY_STEP = 0.5
@@ -31,6 +33,7 @@ POLY_COST = 2.5
 CONTACT_COST = 0.4
 DIFFUSION_CONTACT_COST = 0.2
 VIA1_COST = 1.5
+PAD_COST = 0.1
 METAL2_COST = 3.0
 SAME_NET_CONTACT_PENALTY = 50.0
 CONTACTS = ("contact", "dcontact", "via1")
@@ -41,7 +44,7 @@ CUT_LAYERS = ("cont", "via1")
 class Resource:
     index: int
     kind: str                 # metal, poly, contact, diffusion, dcontact, metal_edge, poly_edge,
-                              # metal2, via1, metal2_edge
+                              # pad, pad_edge, metal2, via1, metal2_edge
     shapes: list              # (layer, (x0, y0, x1, y1))
     cost: float = 0.0
     ends: tuple = ()          # graph nodes joined by an edge resource
@@ -139,6 +142,12 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
     half_poly = template.poly_width / 2
     rails = {cell.ground, cell.power}
 
+    # rails
+    half_rail = template.rail_width / 2
+    for net, y in ((cell.ground, 0.0), (cell.power, template.height)):
+        grid.fixed.setdefault(net, []).append(
+            ("metal1", box(0.0, y - half_rail, placement.width, y + half_rail)))
+
     # columns
     gates = list(placement.x)
     contacts = [d.contact_x for d in diffusions if d.contacted]
@@ -173,6 +182,14 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
             grid.add("poly_edge", [("poly", box(left, y - half_poly, right, y + half_poly))],
                      POLY_COST * (right - left), (grid.poly[left, y], grid.poly[right, y]),
                      x=(left + right) / 2)
+
+    # A pin reaches a pad that holds a Via1 with its Metal1 enclosure, so the pad's
+    # room is negotiated like any other wire.
+    for c in grid.columns:
+        for y in rows:
+            shape = centred(c, y, template.via1_pad_long, template.via1_pad)
+            pad = grid.add("pad", [("metal1", shape)], PAD_COST, x=c)
+            grid.add("pad_edge", [], 0.0, (grid.metal[c, y], pad), x=c)
 
     if metal2:
         _add_metal2(grid, template)
@@ -228,7 +245,7 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
             for net, node in nodes.values():
                 grid.terminals.setdefault(net, []).append({node})
 
-    # every port needs Metal1 of its own, also one that reaches only gates
+    # every port needs a Via1 pad on Metal1 of its own, also one that reaches only gates
     grid.pins.update(cell.inputs + cell.outputs)
 
     _restrict(grid, template)
@@ -279,11 +296,16 @@ def _restrict(grid, template):
                 resource.allowed = ""
 
     # drawn shapes of one net block every other net
+    reach = max(spacing.values())
+    bounds = [_bounds(resource.shapes, reach) for resource in resources]
+    fixed = {net: (shapes, _bounds(shapes, 0.0)) for net, shapes in grid.fixed.items()}
     for resource in resources:
         if resource.allowed == "":
             continue
-        blockers = {net for net, shapes in grid.fixed.items()
-                    if _shapes_conflict(resource.shapes, shapes, spacing)}
+        near = bounds[resource.index]
+        blockers = {net for net, (shapes, box_of) in fixed.items()
+                    if near and _overlap(near, box_of)
+                    and _shapes_conflict(resource.shapes, shapes, spacing)}
         if resource.owner:
             blockers.add(resource.owner)
         if len(blockers) > 1:
@@ -292,18 +314,16 @@ def _restrict(grid, template):
             resource.allowed = blockers.pop()
 
     # pairwise conflicts, bucketed by x
-    reach = 1.2
-    ordered = sorted(range(len(resources)), key=lambda i: _span(resources[i])[0])
+    ordered = sorted((i for i, r in enumerate(resources) if r.allowed != "" and r.shapes),
+                     key=lambda i: bounds[i][0])
     for position, i in enumerate(ordered):
         first = resources[i]
-        if first.allowed == "" or not first.shapes:
-            continue
-        left, right = _span(first)
+        near = bounds[i]
         for j in ordered[position + 1:]:
             second = resources[j]
-            if _span(second)[0] > right + reach:
+            if bounds[j][0] > near[2] + reach:
                 break
-            if second.allowed == "" or not second.shapes or second.index in first.ends \
+            if not _overlap(near, bounds[j]) or second.index in first.ends \
                     or first.index in second.ends:
                 continue
             if _shapes_conflict(first.shapes, second.shapes, spacing):
@@ -324,40 +344,87 @@ def _restrict(grid, template):
                 grid.cut_conflicts[i].append(j)
 
 
-def _span(resource):
-    if not resource.shapes:
-        return (resource.x, resource.x)
-    return (min(s[1][0] for s in resource.shapes), max(s[1][2] for s in resource.shapes))
+def _bounds(shapes, margin):
+    """Bounding box of shapes grown by margin, or None for no shapes."""
+    if not shapes:
+        return None
+    return (min(b[0] for _, b in shapes) - margin, min(b[1] for _, b in shapes) - margin,
+            max(b[2] for _, b in shapes) + margin, max(b[3] for _, b in shapes) + margin)
+
+
+def _overlap(a, b):
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
 
 
 # negotiated congestion
+
+class _Load:
+    """Who uses each resource, and how many used resources conflict with it.
+
+    A net is ripped up before it is routed again, so while it searches, every user
+    and every used neighbour belongs to another net.
+    """
+
+    def __init__(self, grid):
+        self.grid = grid
+        self.users = [set() for _ in grid.resources]
+        self.pressure = [0] * len(grid.resources)
+        self.history = [0.0] * len(grid.resources)
+        self.present = PRESENT_START
+
+    def add(self, net, indices):
+        for index in indices:
+            if not self.users[index]:
+                for other in self.grid.conflicts[index]:
+                    self.pressure[other] += 1
+            self.users[index].add(net)
+
+    def remove(self, net, indices):
+        for index in indices:
+            self.users[index].discard(net)
+            if not self.users[index]:
+                for other in self.grid.conflicts[index]:
+                    self.pressure[other] -= 1
+
+    def cost(self, index, net):
+        resource = self.grid.resources[index]
+        allowed = resource.allowed
+        if allowed is not None and allowed != net:
+            return None
+        others = len(self.users[index]) + self.pressure[index]
+        history = self.history[index]
+        return (resource.cost + 0.01) * (1.0 + history) * (1.0 + self.present * others) + history
+
 
 def route(grid, order=None):
     """Route every net on the grid; returns net -> set of resources."""
     nets = sorted(grid.terminals, key=lambda n: (-len(grid.terminals[n]), n)) if order is None \
         else list(order)
     nets = [n for n in nets if len(grid.terminals[n]) > 1 or n in grid.pins]
-    history = [0.0] * len(grid.resources)
-    users = [set() for _ in grid.resources]
+    load = _Load(grid)
     routes = {}
-    present = PRESENT_START
 
+    fewest, since = math.inf, 0
     for number in range(PASSES):
         for net in nets:
-            for index in routes.get(net, ()):
-                users[index].discard(net)
-            routes[net] = _route_net(grid, net, users, history, present)
-            for index in routes[net]:
-                users[index].add(net)
+            load.remove(net, routes.get(net, ()))
+            routes[net] = _route_net(grid, net, load)
+            load.add(net, routes[net])
 
-        clashes = _clashes(grid, routes, users)
+        clashes = _clashes(grid, routes, load.users)
         if not clashes:
             return routes
         for index in clashes:
-            history[index] += HISTORY_STEP
-        present *= PRESENT_GROWTH
+            load.history[index] += HISTORY_STEP
+        load.present *= PRESENT_GROWTH
 
-    raise RoutingError(f"{len(clashes)} resources still shared after {PASSES} passes",
+        # A negotiation that has not improved for STALL passes is given up.
+        if len(clashes) < fewest:
+            fewest, since = len(clashes), number
+        elif number - since >= STALL:
+            break
+
+    raise RoutingError(f"{len(clashes)} resources still shared after {number + 1} passes",
                        sorted(grid.resources[i].x for i in clashes))
 
 
@@ -377,19 +444,7 @@ def _clashes(grid, routes, users):
     return clashes
 
 
-def _cost(grid, index, net, users, history, present):
-    resource = grid.resources[index]
-    if resource.allowed == "" or (resource.allowed is not None and resource.allowed != net):
-        return None
-    others = len(users[index] - {net})
-    for other in grid.conflicts[index]:
-        if users[other] - {net}:
-            others += 1
-    base = resource.cost + 0.01
-    return base * (1.0 + history[index]) * (1.0 + present * others) + history[index]
-
-
-def _route_net(grid, net, users, history, present):
+def _route_net(grid, net, load):
     terminals = [set(t) for t in grid.terminals.get(net, [])]
     tree = set(terminals[0]) if terminals else set()
     remaining = terminals[1:]
@@ -398,7 +453,7 @@ def _route_net(grid, net, users, history, present):
 
     while remaining:
         targets = set().union(*remaining)
-        path = _search(grid, net, tree, targets, users, history, present)
+        path = _search(grid, net, tree, targets, load)
         if path is None:
             raise RoutingError(f"net {net} cannot reach all of its terminals",
                                [grid.resources[i].x for i in tree])
@@ -406,30 +461,35 @@ def _route_net(grid, net, users, history, present):
         for terminal in remaining:
             if terminal & tree and "pin" not in terminal:
                 tree |= terminal
-        remaining = [t for t in remaining if not (t & tree) and not ("pin" in t and _has_metal(grid, tree))]
+        remaining = [t for t in remaining
+                     if not (t & tree) and not ("pin" in t and _has_pad(grid, tree))]
     return tree
 
 
-def _has_metal(grid, tree):
-    return any(grid.resources[i].kind == "metal" for i in tree)
+def _has_pad(grid, tree):
+    return any(grid.resources[i].kind == "pad" for i in tree)
 
 
-def _search(grid, net, sources, targets, users, history, present):
-    """A* from a tree to the nearest target; 'pin' stands for any Metal1 node."""
+def _search(grid, net, sources, targets, load):
+    """A* from a tree to the nearest target; 'pin' stands for any Via1 pad."""
+    resources = grid.resources
     want_pin = "pin" in targets
-    target_x = [] if want_pin else [grid.resources[t].x for t in targets]
-    nodes = [s for s in sources if not grid.resources[s].ends]
+    target_x = sorted({resources[t].x for t in targets if t != "pin"})
 
     def estimate(node):
-        if not target_x:
+        if want_pin or not target_x:
             return 0.0
-        x = grid.resources[node].x
-        return min(abs(x - t) for t in target_x) * 0.99
+        x = resources[node].x
+        k = bisect.bisect_left(target_x, x)
+        near = [abs(x - target_x[i]) for i in (k - 1, k) if 0 <= i < len(target_x)]
+        return min(near) * 0.99
 
-    contacts_in_tree = [i for i in sources if grid.resources[i].kind in CONTACTS]
+    contacts_in_tree = {i for i in sources if resources[i].kind in CONTACTS}
     frontier = []
     best = {}
-    for node in nodes:
+    for node in sources:
+        if resources[node].ends:
+            continue
         best[node] = 0.0
         heapq.heappush(frontier, (estimate(node), 0.0, node, None))
     parent = {}
@@ -437,7 +497,7 @@ def _search(grid, net, sources, targets, users, history, present):
         _, spent, node, came = heapq.heappop(frontier)
         if spent > best.get(node, math.inf) + 1e-12:
             continue
-        reached = node in targets or (want_pin and grid.resources[node].kind == "metal")
+        reached = node in targets or (want_pin and resources[node].kind == "pad")
         if reached and node not in sources:
             path = {node}
             while node in parent:
@@ -447,14 +507,14 @@ def _search(grid, net, sources, targets, users, history, present):
                     path.add(node)
             return path
         for neighbour, edge in grid.adjacency.get(node, ()):
-            step = _cost(grid, edge, net, users, history, present)
+            step = load.cost(edge, net)
             if step is None:
                 continue
-            through = _cost(grid, neighbour, net, users, history, present)
+            through = load.cost(neighbour, net)
             if through is None:
                 continue
-            if grid.resources[edge].kind in CONTACTS and any(
-                    c in grid.cut_conflicts[edge] for c in contacts_in_tree):
+            if contacts_in_tree and resources[edge].kind in CONTACTS and not \
+                    contacts_in_tree.isdisjoint(grid.cut_conflicts[edge]):
                 step += SAME_NET_CONTACT_PENALTY
             total = spent + step + through
             if total < best.get(neighbour, math.inf) - 1e-12:

@@ -203,3 +203,94 @@ def test_widen_opens_an_inner_boundary(dxor2, template):
     assert right.x[-1] - right.x[-2] == pytest.approx(placement.x[-1] - placement.x[-2] + template.gate_to_contact)
     single = replace(placement, units=placement.units[:1], x=placement.x[:1], sides=[])
     assert widen(single, [0.0], template) is None
+
+
+# Gat.d
+
+def test_poly_to_active_check_just_past_the_limit(template):
+    from snarl.layout import LayoutError, check_poly_to_active
+    active = _region((0, 0, 0.5, 0.7))
+    for gap, fails in ((0.07, False), (0.065, True)):
+        poly = {"g": {"poly": _region((0.5 + gap, -0.18, 0.63 + gap, 1.0))}}
+        if fails:
+            with pytest.raises(LayoutError, match="0.07"):
+                check_poly_to_active(poly, active, template)
+        else:
+            check_poly_to_active(poly, active, template)
+    gate = {"g": {"poly": _region((0.2, -0.18, 0.33, 0.88))}}
+    check_poly_to_active(gate, active, template)
+
+
+def gate_case(name):
+    cases = ROOT / "tests" / "cases" / "gates"
+    return read_cell(name, cells_dir=cases, library=read_library(cases / "library.toml"))
+
+
+def test_narrow_gate_beside_a_wide_diffusion_keeps_gat_d(template):
+    drawing = synthesise(gate_case("case_buf"), template)
+    poly = db.Region()
+    for layers_of in drawing.nets.values():
+        poly += layers_of.get("poly", db.Region())
+    near = poly.merged().separation_check(drawing.active, um(template.poly_active_space + 0.005))
+    assert not near.is_empty()
+    assert poly.merged().separation_check(drawing.active, um(template.poly_active_space)).is_empty()
+
+
+# contacts on free tracks
+
+def test_every_free_track_is_contacted(template):
+    drawing = synthesise(gate_case("case_inv"), template)
+    cuts = {net: layers_of["cont"].count() for net, layers_of in drawing.nets.items()
+            if "cont" in layers_of}
+    # two NMOS tracks and three PMOS tracks on Y and on each rail, one poly contact on A
+    assert cuts == {"Y": 5, "VSS": 2, "VDD": 3, "A": 1}
+
+
+# search
+
+def test_progress_line_per_placement(template):
+    lines = []
+    drawing = synthesise(dxor2_cell(), template, report=lines.append)
+    tried = [line for line in lines if line.startswith("snarl_dxor2_1: placement ")]
+    assert len(tried) == len(lines) > 1
+    assert tried[-1].endswith(": routed")
+    assert f"placement {drawing.attempt}, {drawing.width:.2f} um" in tried[-1]
+
+
+def dxor2_cell():
+    return read_cell("snarl_dxor2_1", cells_dir=ROOT / "cells",
+                     library=read_library(ROOT / "cells" / "library.toml"))
+
+
+def test_every_case_builds_byte_identical(tmp_path):
+    for library in ("gates", "route"):
+        folder = ROOT / "tests" / "cases" / library
+        names = [n for n in read_library(folder / "library.toml")["cell"] if n != "snarl_checker"]
+        for out in ("one", "two"):
+            assert main(["build", *names, "--out", str(tmp_path / library / out),
+                         "--library", str(folder / "library.toml"),
+                         "--cells-dir", str(folder)]) == 0
+        for name in names:
+            for part, suffix in (("gds", ".gds"), ("lef", ".lef")):
+                first = (tmp_path / library / "one" / part / f"{name}{suffix}").read_bytes()
+                second = (tmp_path / library / "two" / part / f"{name}{suffix}").read_bytes()
+                assert first == second, f"{part}/{name}"
+
+
+def test_keep_going_names_the_cell_that_fails(tmp_path, capsys):
+    cells = _copy_cells(tmp_path)
+    netlist = cells / "snarl_dxor2_1.sp"
+    out = tmp_path / "out"
+    assert main(["build", "snarl_dxor2_1", "--out", str(out), "--library",
+                 str(cells / "library.toml"), "--cells-dir", str(cells)]) == 0
+    netlist.write_text(netlist.read_text().replace("sg13_lv_nmos", "sg13_hv_nmos", 1))
+    status = main(["build", "snarl_dxor2_1", "snarl_tap", "--keep-going", "--out", str(out),
+                   "--library", str(cells / "library.toml"), "--cells-dir", str(cells)])
+    assert status == 0
+    err = capsys.readouterr().err
+    assert "sg13_hv_nmos" in err and "1 of 2 cells not built: snarl_dxor2_1" in err
+    assert (out / "gds" / "snarl_tap.gds").is_file()
+    assert not (out / "gds" / "snarl_dxor2_1.gds").exists()
+    assert not (out / "lef" / "snarl_dxor2_1.lef").exists()
+    assert main(["build", "snarl_dxor2_1", "--out", str(out), "--library",
+                 str(cells / "library.toml"), "--cells-dir", str(cells)]) == 1

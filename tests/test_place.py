@@ -1,3 +1,4 @@
+from dataclasses import replace
 import itertools
 import math
 from pathlib import Path
@@ -9,7 +10,8 @@ import snarl.place
 from snarl.netlist import Cell, Device, read_cell, read_library
 from snarl.place import (
     RAIL_SPACING, Finger, PlacementError, Unit, arrange, boundary, build_units,
-    check_rail_spacing, diffusions, exact_width, orientations, place, signature,
+    check_rail_spacing, crossing_capacity, crossings, diffusions, equivalents, exact_width,
+    orientations, place, signature,
 )
 from snarl.template import load_template
 
@@ -405,3 +407,125 @@ def test_series_node_is_uncontacted_and_shared_contact_centred(template):
     assert placement.width == pytest.approx(template.sites(used_width(placement, template))
                                             * template.site_width)
 
+
+
+# unequal widths on a shared diffusion
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_contacted_step_keeps_gat_d_in_both_orders(template, wide_first):
+    widths = (0.7, 0.4) if wide_first else (0.4, 0.7)
+    case = cell("step", [nmos("N1", "a", "Z", "Y", widths[0]), nmos("N2", "b", "Y", "VSS", widths[1])],
+                ports=("a", "b", "Z", "Y"))
+    placement = arrange(case, build_units(case, template), template)
+    x = placement.x
+    assert x[1] - x[0] == pytest.approx(template.pitch_stepped)
+    region = next(d for d in diffusions(placement, case, template) if d.net == "Y")
+    wide_gate = x[0] if wide_first else x[1]
+    narrow_gate = x[1] if wide_first else x[0]
+    toward = 1 if wide_first else -1
+    assert region.contact_x == pytest.approx(wide_gate + toward * template.gate_to_contact)
+    wide_box = max(region.boxes, key=lambda b: b[3])
+    narrow_poly = narrow_gate - toward * template.gate_length / 2
+    wide_end = wide_box[2] if wide_first else wide_box[0]
+    assert abs(narrow_poly - wide_end) == pytest.approx(template.poly_active_space)
+    assert abs(wide_end - region.contact_x) - template.contact / 2 >= 0.07 - 1e-9
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_series_step_keeps_gat_d_in_both_orders(template, wide_first):
+    widths = (0.7, 0.4) if wide_first else (0.4, 0.7)
+    case = cell("step", [nmos("N1", "a", "Z", "m", widths[0]), nmos("N2", "b", "m", "VSS", widths[1])],
+                ports=("a", "b", "Z"))
+    placement = arrange(case, build_units(case, template), template)
+    assert placement.x[1] - placement.x[0] == pytest.approx(template.pitch_series)
+    region = next(d for d in diffusions(placement, case, template) if d.net == "m")
+    assert not region.contacted
+    wide_box = max(region.boxes, key=lambda b: b[3])
+    assert wide_box[2] - wide_box[0] == pytest.approx(template.pitch_series - template.gate_length
+                                                      - template.poly_active_space)
+
+
+# search
+
+def two_inverters(pairs):
+    return cell("inverters", [
+        nmos("N1", "A", "VSS", "Z", 0.7), pmos("P1", "A", "VDD", "Z", 1.12),
+        nmos("N2", "A_N", "VSS", "Z_N", 0.7), pmos("P2", "A_N", "VDD", "Z_N", 1.12),
+    ], ports=("A", "A_N", "Z", "Z_N"), rail_pairs=pairs)
+
+
+@pytest.mark.parametrize("pairs", [
+    [("A", "A_N"), ("Z", "Z_N")], [("A_N", "A"), ("Z_N", "Z")],
+])
+def test_mirror_and_rail_swap_count_once(template, pairs):
+    case = two_inverters(pairs)
+    first = place(case, template)
+    key = signature(first)
+    swapped = tuple(tuple(None if f is None else tuple(
+        {"A": "A_N", "A_N": "A", "Z": "Z_N", "Z_N": "Z"}.get(v, v) for v in f[:3]) + (f[3],)
+        for f in entry) for entry in key)
+    mirrored = tuple(tuple(None if f is None else (f[0], f[2], f[1], f[3]) for f in entry)
+                     for entry in reversed(key))
+    assert swapped != key and mirrored != key
+    same = equivalents(key, case)
+    assert key in same and swapped in same and mirrored in same
+    assert equivalents(swapped, case) == same
+    assert equivalents(mirrored, case) == same
+    second = place(case, template, exclude=same)
+    assert signature(second) not in same
+
+
+def test_swap_that_does_not_map_the_circuit_counts_apart(template):
+    case = two_inverters([("A", "A_N"), ("Z", "Z_N")])
+    lopsided = cell("lopsided", case.devices[:3] + (pmos("P2", "A_N", "VDD", "Z_N", 0.9),),
+                    ports=("A", "A_N", "Z", "Z_N"), rail_pairs=case.rail_pairs)
+    key = signature(place(lopsided, template))
+    assert len(equivalents(key, lopsided)) == 2
+
+
+def test_placements_of_an_exact_width(template):
+    dxor2 = read_dxor2()
+    least = template.sites(used_width(place(dxor2, template), template))
+    wider = place(dxor2, template, sites=least + 1)
+    assert template.sites(used_width(wider, template)) == least + 1
+    assert place(dxor2, template, sites=least - 1) is None
+
+
+def test_crossing_bound_moves_the_placement(template):
+    dxor2 = read_dxor2()
+    free = crossings(place(dxor2, template), dxor2, template)
+    narrow = replace(template, n_tracks=(), p_tracks=(), band_rows=(template.band_rows[0],))
+    assert crossing_capacity(narrow) == 2
+    assert max(len(nets) for nets in free) > 2
+    bounded = place(dxor2, narrow)
+    assert max(len(nets) for nets in crossings(bounded, dxor2, narrow)) <= 2
+    assert used_width(bounded, narrow) > used_width(place(dxor2, template), template)
+
+
+def crossed_gates():
+    return cell("crossed_tg", [
+        nmos("N1", "S_N", "A", "Z", 0.6), pmos("P1", "S", "A", "Z", 0.9),
+        nmos("N2", "S", "B", "Z", 0.6), pmos("P2", "S_N", "B", "Z", 0.9),
+        nmos("N3", "S", "VSS", "S_N", 0.5), pmos("P3", "S", "VDD", "S_N", 0.8),
+    ], ports=("A", "B", "S", "Z"))
+
+
+def test_transmission_gates_share_split_columns(template):
+    units = build_units(crossed_gates(), template)
+    split = [u for u in units if u.nmos and u.pmos and u.nmos.gate != u.pmos.gate]
+    assert len(split) == 2
+    for unit in split:
+        assert {unit.nmos.left, unit.nmos.right} == {unit.pmos.left, unit.pmos.right}
+
+
+def test_crossed_split_gates_are_kept_apart(template):
+    placement = place(crossed_gates(), template)
+    for left, right in zip(placement.units, placement.units[1:]):
+        assert not snarl.place._crossed(left, right)
+
+
+def test_crossed_split_gates_neighbour_when_nothing_else_places(template):
+    alone = cell("crossed_only", crossed_gates().devices[:4], ports=("A", "B", "S", "S_N", "Z"))
+    placement = place(alone, template)
+    assert len(placement.units) == 2
+    assert snarl.place._crossed(*placement.units)

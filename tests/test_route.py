@@ -2,13 +2,25 @@ from pathlib import Path
 
 import pytest
 
-from snarl.layout import _recentre
-from snarl.netlist import read_cell, read_library
-from snarl.place import diffusions, place
+import itertools
+
+from snarl.layout import LayoutError, _Chain, _attempt, _recentre, rectangles, synthesise
+from snarl.lef import write_lef
+from snarl.netlist import Cell, Device, read_cell, read_library
+from snarl.place import (arrange, build_units, crossings, diffusions, equivalents, orientations,
+                         place, signature)
 from snarl.route import RoutingError, build_grid, distance, route
 from snarl.template import load_template
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def nmos(name, gate, source, drain, w):
+    return Device(name, "nmos", "sg13_lv_nmos", w, 0.13, gate, source, drain, "VSS")
+
+
+def pmos(name, gate, source, drain, w):
+    return Device(name, "pmos", "sg13_lv_pmos", w, 0.13, gate, source, drain, "VDD")
 
 
 @pytest.fixture(scope="module")
@@ -51,11 +63,163 @@ def test_routed_nets_hold_no_conflict(dxor2, template, dxor2_drawing):
             assert owner.get(other, net) == net
 
 
-@pytest.mark.xfail(strict=True, reason="known miss, listed in signoff/pending as synth:aoi22_routing")
-def test_aoi22_routes_within_the_kit_area(template):
-    from snarl.layout import synthesise
+def route_case(name):
     cases = ROOT / "tests" / "cases" / "route"
-    cell = read_cell("snarl_aoi22", cells_dir=cases, library=read_library(cases / "library.toml"))
-    drawing = synthesise(cell, template)
+    return read_cell(name, cells_dir=cases, library=read_library(cases / "library.toml"))
+
+
+def test_aoi22_routes_within_the_kit_area(template):
+    drawing = synthesise(route_case("snarl_aoi22"), template)
     # sg13g2_a22oi_1 is 2.88 x 3.78 um
     assert drawing.width * template.height <= 2.88 * 3.78
+    assert drawing.metal2_um2 == 0
+
+
+# R19: one contact track under 0.64 um
+
+def oai22(width):
+    return Cell(name="oai22", kind="logic", ports=("A", "B", "C", "D", "Y", "VDD", "VSS"),
+                inputs=("A", "B", "C", "D"), outputs=("Y",), devices=(
+        nmos("NA", "A", "Y", "k", width), nmos("NB", "B", "Y", "k", width),
+        nmos("NC", "C", "k", "VSS", width), nmos("ND", "D", "k", "VSS", width),
+        pmos("PA", "A", "VDD", "j1", 1.12), pmos("PB", "B", "j1", "Y", 1.12),
+        pmos("PC", "C", "VDD", "j2", 1.12), pmos("PD", "D", "j2", "Y", 1.12)))
+
+
+def least_in_gate_order(cell, template):
+    """The least-width orientations of the units in netlist order."""
+    units = build_units(cell, template)
+    return min((arrange(cell, list(states), template)
+                for states in itertools.product(*(orientations(u) for u in units))),
+               key=lambda p: (p.x[-1], str(p.sides)))
+
+
+@pytest.mark.parametrize("width, routes", [(0.60, False), (0.70, True)])
+def test_oai22_in_gate_order(template, width, routes):
+    cell = oai22(width)
+    assert [(u.nmos.gate, u.pmos.gate) for u in build_units(cell, template)] == \
+        [("A", "A"), ("B", "B"), ("C", "C"), ("D", "D")]
+    least = least_in_gate_order(cell, template)
+    assert least.width == pytest.approx(3.36)
+    assert routes_as_placed(cell, least, template) is routes
+
+
+# R21: Metal2 once the poly and Metal1 count is spent
+
+def test_metal2_route_when_the_count_is_zero(template):
+    cell = route_case("snarl_crossed_tg")
+    drawing = synthesise(cell, template, per_width=0)
+    assert drawing.metal2_um2 > 0
+    lef = write_lef(drawing, template)
+    obs = lef[lef.index("  OBS"):]
+    upper = obs[obs.index("LAYER Metal2 ;"):]
+    boxes = [box for layers in drawing.nets.values() if "metal2" in layers
+             for box in rectangles(layers["metal2"])]
+    assert boxes
+    for box in boxes:
+        assert "RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*box) in upper
+
+
+def test_crossed_split_gates_route_on_metal1_with_room(template):
+    lines = []
+    drawing = synthesise(route_case("snarl_crossed_tg"), template, report=lines.append)
+    assert drawing.metal2_um2 == 0
+    assert drawing.width > synthesise(route_case("snarl_crossed_tg"), template,
+                                      per_width=0).width
+    assert any(line.endswith("poly and Metal1: routed") for line in lines)
+    assert sum("placement" in line for line in lines) > 1
+
+
+def test_a_cell_that_routes_in_neither_is_named(template, monkeypatch):
+    import snarl.route
+    monkeypatch.setattr(snarl.route, "PASSES", 1)
+    with pytest.raises(LayoutError, match="snarl_crossed_tg: no routing"):
+        synthesise(route_case("snarl_crossed_tg"), template, per_width=1, widths=1)
+
+
+# second review of the search
+
+def test_unresolved_width_search_moves_on(template, monkeypatch):
+    import snarl.layout
+    import snarl.place
+    real = snarl.layout.place
+
+    def starved(cell, template, **options):
+        if options.get("sites") is None:
+            return real(cell, template, **options)
+        saved = snarl.place.WIDTH_LIMIT
+        snarl.place.WIDTH_LIMIT = 1e-9
+        try:
+            return real(cell, template, **options)
+        finally:
+            snarl.place.WIDTH_LIMIT = saved
+
+    monkeypatch.setattr(snarl.layout, "place", starved)
+    lines = []
+    drawing = synthesise(route_case("snarl_crossed_tg"), template, report=lines.append)
+    assert any("no further placement" in line and "status UNKNOWN" in line for line in lines)
+    assert lines[-1].endswith(": routed")
+    assert drawing.attempt == 1
+
+
+@pytest.mark.parametrize("name", ["snarl_aoi22", "snarl_crossed_tg", "snarl_stack3"])
+def test_every_chain_state_keeps_both_end_margins(template, name):
+    cell = route_case(name)
+    margin = template.end_margin
+    chain = _Chain(1, place(cell, template), template)
+    seen = 0
+    while not chain.dead:
+        state = chain.current
+        assert state.x[0] >= margin - 1e-9
+        assert state.width - state.x[-1] >= margin - 1e-9
+        seen += 1
+        chain.advance([state.x[0] + 0.1] if seen % 2 else [state.width])
+    assert seen > 3
+
+
+def test_gate_boxed_at_series_pitch_routes_after_a_gap(template):
+    drawing = synthesise(route_case("snarl_stack3"), template)
+    assert drawing.width == pytest.approx(2.40)
+    assert drawing.metal2_um2 == 0
+
+
+# R18: the boundary bound accepts placements that no router finishes
+
+def checker_halves(cell, template):
+    """The two AOI22 halves of the checker, each in its own least-width order, side by side."""
+    halves = []
+    for output, names in (("Z0", "1234"), ("Z1", "5678")):
+        devices = tuple(d for d in cell.devices if d.name[1] in names)
+        half = Cell(name=f"half_{output}", kind="logic", ports=cell.ports, devices=devices,
+                    inputs=cell.inputs, outputs=(output,))
+        halves.append(place(half, template))
+    return arrange(cell, halves[0].units + halves[1].units, template)
+
+
+def routes_as_placed(cell, placement, template):
+    """Whether a placement routes on poly and Metal1 in any state of its own width."""
+    chain = _Chain(1, placement, template)
+    sites = chain.sites()
+    while not chain.dead and chain.sites() == sites:
+        result = _attempt(cell, chain, template, lambda line: None, metal2=False)
+        if not isinstance(result, LayoutError):
+            return True
+        chain.advance(result.hot_x)
+    return False
+
+
+def test_checker_halves_are_refused_and_passed_over(template):
+    cell = route_case("snarl_checker")
+    halves = checker_halves(cell, template)
+    assert halves.width == pytest.approx(5.28)
+    assert crossings(halves, cell, template)
+    assert not routes_as_placed(cell, halves, template)
+
+    lines = []
+    drawing = synthesise(cell, template, per_width=2, widths=1, report=lines.append)
+    tried = [line for line in lines if line.endswith("from CP-SAT, 5.28 um")]
+    assert len(tried) == 2
+    assert signature(drawing.placement) not in equivalents(signature(halves), cell)
+    # no placement of the count routes on poly and Metal1, so the checker takes Metal2
+    assert not any(line.endswith("poly and Metal1: routed") for line in lines)
+    assert drawing.metal2_um2 > 0

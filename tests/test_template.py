@@ -125,3 +125,58 @@ def test_contacts_fit(template):
     assert template.contacts(0.38, 0.53) == []
     assert len(template.contacts(0.38, 0.88)) == 2
     assert len(template.contacts(0.38, 0.87)) == 1
+
+
+# Metal1 tracks over the actives
+
+def test_tracks_over_the_actives(template, rules):
+    assert template.n_tracks == (0.46, 0.8)
+    assert template.p_tracks == (2.22, 2.56, 2.9)
+    assert template.metal_rows == (0.46, 0.8, 1.23, 1.71, 2.22, 2.56, 2.9)
+    half = template.metal_width / 2
+    reach = template.contact / 2 + rules.value("Cnt.c")
+    assert template.n_tracks[0] - reach >= template.n_active_bottom - 1e-9
+    assert template.n_tracks[-1] + reach <= template.n_active_top + 1e-9
+    assert template.p_tracks[0] - reach >= template.p_active_bottom - 1e-9
+    assert template.p_tracks[-1] + reach <= template.p_active_top + 1e-9
+    for low, high in zip(template.metal_rows, template.metal_rows[1:]):
+        assert high - low - 2 * half >= rules.value("M1.b") - 1e-9
+        assert high - low - template.contact >= rules.value("Cnt.b") - 1e-9
+    rail = template.rail_width / 2
+    assert template.n_tracks[0] - half - rail >= rules.value("M1.b") - 1e-9
+    assert template.height - rail - template.p_tracks[-1] - half >= rules.value("M1.b") - 1e-9
+
+
+@pytest.mark.parametrize("kind, width, count", [
+    ("nmos", 0.30, 1), ("nmos", 0.635, 1), ("nmos", 0.64, 2), ("nmos", 0.645, 2), ("nmos", 0.70, 2),
+    ("pmos", 0.30, 1), ("pmos", 0.635, 1), ("pmos", 0.64, 2), ("pmos", 0.645, 2),
+    ("pmos", 0.975, 2), ("pmos", 0.98, 3), ("pmos", 0.985, 3), ("pmos", 1.12, 3),
+])
+def test_contact_tracks_either_side_of_each_threshold(template, kind, width, count):
+    tracks = template.contact_tracks(kind, width)
+    assert len(tracks) == count
+    rail_side = template.n_tracks[0] if kind == "nmos" else template.p_tracks[-1]
+    assert rail_side in tracks
+
+
+def test_track_thresholds(template):
+    assert template.track_widths("nmos") == (0.3, 0.64)
+    assert template.track_widths("pmos") == (0.3, 0.64, 0.98)
+
+
+def test_tracks_follow_the_contact_space(rules):
+    wider = build_template(rules.with_values({"Cnt.b": 0.25}))
+    assert wider.track_pitch == pytest.approx(0.41)
+    assert wider.n_tracks == (0.46,)
+    assert wider.p_tracks == (2.08, 2.49, 2.9)
+
+
+def test_stepped_pitch_keeps_cnt_c_and_gat_d(template, rules):
+    # wide gate at 0, contact at gate_to_contact, wide active ends Gat.d before the narrow poly
+    contact_right = template.gate_to_contact + template.contact / 2
+    narrow_poly = template.pitch_stepped - template.gate_length / 2
+    active_end = narrow_poly - rules.value("Gat.d")
+    assert template.pitch_stepped == pytest.approx(0.54)
+    assert active_end - contact_right == pytest.approx(rules.value("Cnt.c"))
+    assert template.pitch_stepped - template.gate_to_contact - template.contact / 2 \
+        - template.gate_length / 2 >= rules.value("Cnt.f") - 1e-9

@@ -106,3 +106,10 @@ inputs = ["A"]
 outputs = ["Y"]
 functions = { Y = "A" }
 counterpart = ["sg13g2_buf_1"]
+
+[cell.case_nand2_3f]
+kind = "logic"
+inputs = ["A", "B"]
+outputs = ["Y"]
+functions = { Y = "!(A & B)" }
+counterpart = ["sg13g2_nand2_2"]
