@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from snarl.layout import Drawing, to_box, um
+from snarl.layout import Drawing, to_box
 from snarl.route import centred
 
 

@@ -877,11 +877,11 @@ def crossing_capacity(template):
     return len(template.metal_rows) + len(template.band_rows)
 
 
-def _crossing(cell, tables, nets, template, force=False):
-    """The track bound of a unit list, or None where it cannot bind."""
+def _crossing(cell, units, nodes, nets, template, force=False):
+    """The track bound of a unit list and its oriented nodes, or None where it cannot bind."""
     rails = {cell.power, cell.ground}
     touching = {}
-    for i, unit in enumerate(tables.units):
+    for i, unit in enumerate(units):
         for finger in _unit_fingers([unit]):
             for net in (finger.gate, finger.left, finger.right):
                 touching.setdefault(net, set()).add(i)
@@ -893,7 +893,7 @@ def _crossing(cell, tables, nets, template, force=False):
         members[net] = sorted(units)
 
     right_rails, left_rails = [], []
-    for _, state in tables.nodes:
+    for _, state in nodes:
         fingers = _unit_fingers([state])
         right_rails.append(sum(1 for f in fingers if f.right in rails))
         left_rails.append(sum(1 for f in fingers if f.left in rails))
@@ -907,9 +907,7 @@ def crossings(placement, cell, template):
     """Nets counted across each unit boundary of a placement, as the bound counts them."""
     units = list(placement.units)
     nets = _nets(cell, _unit_fingers(units))
-    tables = _Tables.__new__(_Tables)
-    tables.units, tables.nodes = units, [(i, unit) for i, unit in enumerate(units)]
-    bound = _crossing(cell, tables, nets, template, force=True)
+    bound = _crossing(cell, units, list(enumerate(units)), nets, template, force=True)
     counts = []
     for p in range(len(units) - 1):
         counts.append(sorted(net for net, members in bound.members.items()
@@ -941,7 +939,7 @@ def place(cell, template, exclude=(), sites=None, crossed=None):
             tables = _Tables(units, nets, rules, allowed)
             if not tables.placeable():
                 continue
-            crossing = _crossing(cell, tables, nets, template)
+            crossing = _crossing(cell, tables.units, tables.nodes, nets, template)
             order = _solve(cell, tables, exclude, limits, crossing)
             if order is not None:
                 break

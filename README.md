@@ -13,7 +13,7 @@ The kit is read where it is installed, at `$PDK_ROOT/ihp-sg13g2`. `make` runs `s
 
     make check
 
-This builds the cells, runs the unit tests in tests/ and then `signoff run signoff/snarl.toml`, and prints signoff/pending. `.ci/run` installs what is missing on a clean machine and runs the same command.
+This builds the cells and the gate suite, runs the unit tests in tests/, then `signoff run signoff/snarl.toml` and `signoff run signoff/cases.toml` on the drawn checks, and prints signoff/pending. `.ci/run` installs what is missing on a clean machine and runs the same command.
 
 Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, and that list also holds the cells, benches and faults of the release that are not built yet.
 
@@ -21,11 +21,42 @@ Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN m
 
 | cell | size | area | kit counterpart | ratio |
 | --- | --- | --- | --- | --- |
-| snarl_dxor2_1 | 4.32 x 3.36 um | 14.52 um2 | sg13g2_xor2_1 + sg13g2_xnor2_1, 29.03 um2 | 0.50 |
+| snarl_dxor2_1 | 3.84 x 3.36 um | 12.90 um2 | sg13g2_xor2_1 + sg13g2_xnor2_1, 29.03 um2 | 0.44 |
 
-The area is the figure `snarl_dxor2_1.area_um2 = 14.515` of `signoff run signoff/snarl.toml` at commit 9e98875. The cell is 4.32 um wide against 7.68 um for the two kit cells side by side, at 0.89 of their height, so it lies well under the height ratio that the library aims for. It is the sixth placement that the synthesiser tried, and the narrowest one that routed (`snarl build` prints which).
+The area is the figure `snarl_dxor2_1.area_um2 = 12.902` of `signoff run signoff/snarl.toml` at commit 7e6b57d. The cell is 3.84 um wide against 7.68 um for the two kit cells side by side. It is the fifth placement that the synthesiser tried, the first of 3.84 um, after four placements of 3.36 um that did not route (`snarl build` prints every attempt).
 
-`.ci/run` on a clean clone of commit 9e98875, on this machine with 8 cores, took 7 s to install and 138 s for `make check`. Within the check, `snarl build --all` took 20 to 28 s in earlier runs, the unit tests 81 s (195 tests and one listed miss), and signoff most of the remaining 35 to 40 s. No step has been timed on 2 cores.
+### Gate suite
+
+`tests/cases/gates/` holds common static gates of our own, sized for the _1 drive of our row, and two of the router cases in `tests/cases/route/` join them. `make cases` builds them and `signoff run signoff/cases.toml` judges them. The figures below are from `snarl build` and `signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef,original,logic` at commit 7e6b57d, which passed drc, lvs, abutment, pex, lef, original and logic for every cell. The kit's area is its cell's width times 3.78 um.
+
+| cell | devices | width | area | Metal2 | kit counterpart | kit area | drc | lvs |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| case_inv | 2 | 1.44 um | 4.84 um2 | none | sg13g2_inv_1 | 5.44 um2 | pass | pass |
+| case_inv_2f | 2, two fingers each | 1.92 um | 6.45 um2 | none | sg13g2_inv_2 | 7.26 um2 | pass | pass |
+| case_nand2 | 4 | 1.92 um | 6.45 um2 | none | sg13g2_nand2_1 | 7.26 um2 | pass | pass |
+| case_nand3 | 6 | 2.40 um | 8.06 um2 | none | sg13g2_nand3_1 | 9.07 um2 | pass | pass |
+| case_nand4 | 8 | 2.88 um | 9.68 um2 | none | sg13g2_nand4_1 | 10.89 um2 | pass | pass |
+| case_nor2 | 4 | 1.92 um | 6.45 um2 | none | sg13g2_nor2_1 | 7.26 um2 | pass | pass |
+| case_nor3 | 6 | 2.40 um | 8.06 um2 | none | sg13g2_nor3_1 | 9.07 um2 | pass | pass |
+| case_aoi21 | 6 | 2.40 um | 8.06 um2 | none | sg13g2_a21oi_1 | 9.07 um2 | pass | pass |
+| case_oai21 | 6 | 2.40 um | 8.06 um2 | none | sg13g2_o21ai_1 | 9.07 um2 | pass | pass |
+| case_aoi22 | 8 | 2.88 um | 9.68 um2 | none | sg13g2_a22oi_1 | 10.89 um2 | pass | pass |
+| case_oai22 | 8 | 2.88 um | 9.68 um2 | none | none in the kit | | pass | pass |
+| case_aoi221 | 10 | 3.84 um | 12.90 um2 | none | sg13g2_a221oi_1 | 14.52 um2 | pass | pass |
+| case_mux2 | 8, inverting | 4.32 um | 14.52 um2 | 2.79 um2 | sg13g2_mux2_1 (12 devices) | 18.14 um2 | pass | pass |
+| case_xor2 | 10 | 3.84 um | 12.90 um2 | none | sg13g2_xor2_1 | 14.52 um2 | pass | pass |
+| case_buf | 4, unequal stages | 1.92 um | 6.45 um2 | none | sg13g2_buf_1 | 7.26 um2 | pass | pass |
+| case_nand2_3f | 4, three fingers each | 3.84 um | 12.90 um2 | 1.89 um2 | sg13g2_nand2_2 | 10.89 um2 | pass | pass |
+| snarl_aoi22 | 8, 0.60 um NMOS | 2.88 um | 9.68 um2 | none | sg13g2_a22oi_1 | 10.89 um2 | pass | pass |
+| snarl_checker | 16 | 5.28 um | 17.74 um2 | 2.63 um2 | two sg13g2_a22oi_1 | 21.77 um2 | pass | pass |
+
+Three cases route only with the Metal2 fallback, and case_nand2_3f is larger than its kit counterpart. Both are listed in signoff/pending (`synth:metal1_routing`). The suite's run is partial by design, because signoff cannot leave liberty, arcs and routed out of a cells configuration, and the test gates have no Liberty and no block.
+
+### Build and check times
+
+`snarl build --all` took 5 s on 2 cores (`taskset -c 0,1`) at commit 7e6b57d, against a budget of 3 minutes.
+
+`.ci/run` on a clean clone of commit 7e6b57d, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, took 8 s to install and 400 s for `make check`. Within the check, the unit tests took 133 s (246 tests). The rest went to the two builds and the two signoff runs, which were not timed apart.
 
 ## Tools
 
