@@ -230,12 +230,6 @@ def _draw(cell, placement, regions, grid, routes, template, gaps, attempt):
         for layer, shape in shapes:
             nets.setdefault(net, {}).setdefault(layer, db.Region()).insert(to_box(shape))
 
-    # rails
-    half = template.rail_width / 2
-    for net, y in ((cell.ground, 0.0), (cell.power, template.height)):
-        rail = to_box((0.0, y - half, placement.width, y + half))
-        nets.setdefault(net, {}).setdefault("metal1", db.Region()).insert(rail)
-
     # actives
     active = db.Region()
     for x, unit in zip(placement.x, placement.units):
@@ -350,7 +344,7 @@ def fix_metal_area(nets, width, template, protect=(), layer="metal1"):
         least, space, keep = template.metal_area, template.metal_space, template.edge_keepout_metal
     else:
         least, space = template.metal2_area, template.metal2_space
-        keep = template.snap(template.metal2_space / 2)
+        keep = template.edge_keepout_metal2
     name, rule = AREA_RULES[layer]
     for net in nets:
         metal = nets[net].get(layer)

@@ -828,12 +828,15 @@ class _Crossing:
         nodes = [node_of[id(state)] for state in states]
         where = {tables.nodes[k][0]: position for position, k in enumerate(nodes)}
         for p in range(len(nodes) - 1):
-            count = sum(1 for members in self.members.values()
-                        if min(where[i] for i in members) <= p < max(where[i] for i in members))
             held = max(self.right_rails[nodes[p]], self.left_rails[nodes[p + 1]])
-            if count + held > self.capacity:
+            if len(self.across(where, p)) + held > self.capacity:
                 return False
         return True
+
+    def across(self, where, p):
+        """Nets with units on both sides of the boundary after position p."""
+        return sorted(net for net, members in self.members.items()
+                      if min(where[i] for i in members) <= p < max(where[i] for i in members))
 
     def constrain(self, model, tables, active, at, place_of):
         count = len(tables.units)
@@ -908,11 +911,8 @@ def crossings(placement, cell, template):
     units = list(placement.units)
     nets = _nets(cell, _unit_fingers(units))
     bound = _crossing(cell, units, list(enumerate(units)), nets, template, force=True)
-    counts = []
-    for p in range(len(units) - 1):
-        counts.append(sorted(net for net, members in bound.members.items()
-                             if min(members) <= p < max(members)))
-    return counts
+    where = {i: i for i in range(len(units))}
+    return [bound.across(where, p) for p in range(len(units) - 1)]
 
 
 def _site_limits(sites, rules, template):

@@ -62,10 +62,10 @@ class Grid:
     poly: dict = field(default_factory=dict)
     metal2: dict = field(default_factory=dict)
     diffusions: list = field(default_factory=list)     # (node, net, column, {y: contact})
-    rail_contacts: dict = field(default_factory=dict)  # node -> (net, contact, metal node)
+    rail_contacts: dict = field(default_factory=dict)  # node -> its strapped contact
     fixed: dict = field(default_factory=dict)     # net -> list of shapes drawn anyway
     terminals: dict = field(default_factory=dict) # net -> list of node sets
-    pins: set = field(default_factory=set)        # nets that need Metal1 of their own
+    pins: set = field(default_factory=set)        # nets that need a Via1 pad of their own
     conflicts: list = field(default_factory=list)
     cut_conflicts: list = field(default_factory=list)  # contacts and vias too close in one net
     width: float = 0.0
@@ -217,7 +217,7 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
                 box(c - half_metal, y, c + half_metal, template.height)
             grid.fixed.setdefault(d.net, []).extend(
                 grid.resources[edges[y]].shapes + [("metal1", rail)])
-            grid.rail_contacts[node] = (d.net, edges[y], grid.metal[c, y])
+            grid.rail_contacts[node] = edges[y]
             continue
         grid.terminals.setdefault(d.net, []).append({node})
 
@@ -285,7 +285,7 @@ def _restrict(grid, template):
     spacing = _spacing(template)
     keepout = {"metal1": template.edge_keepout_metal, "poly": template.edge_keepout_poly,
                "cont": 0.0, "via1": 0.0,
-               "metal2": template.snap(template.metal2_space / 2)}
+               "metal2": template.edge_keepout_metal2}
     resources = grid.resources
     grid.conflicts = [[] for _ in resources]
 
@@ -540,7 +540,7 @@ def add_contacts(grid, routes):
     for node, net, column, edges in grid.diffusions:
         used = routes.get(net, set())
         if node in grid.rail_contacts:
-            done = {y for y, edge in edges.items() if edge == grid.rail_contacts[node][1]}
+            done = {y for y, edge in edges.items() if edge == grid.rail_contacts[node]}
         else:
             done = {y for y, edge in edges.items() if edge in used}
         if not done:

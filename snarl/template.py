@@ -83,6 +83,7 @@ class Template:
     edge_keepout_active: float
     edge_keepout_poly: float
     edge_keepout_metal: float
+    edge_keepout_metal2: float
 
     # rules used downstream
     metal_area: float
@@ -212,12 +213,10 @@ def build_template(rules):
                        min(n_active_top - r("Cnt.c") - r("Cnt.a") / 2,
                            band_rows[0] - metal_half - r("M1.b") - metal_half),
                        track_pitch, grid)
-    p_tracks = tuple(reversed(_tracks(
-        -(p_contact_top - r("Cnt.a") / 2),
-        -max(p_active_bottom + r("Cnt.c") + r("Cnt.a") / 2,
-             band_rows[1] + metal_half + r("M1.b") + metal_half),
-        track_pitch, grid)))
-    p_tracks = tuple(snap(-y, grid) for y in p_tracks)
+    p_tracks = tuple(sorted(_tracks(p_contact_top - r("Cnt.a") / 2,
+                                    max(p_active_bottom + r("Cnt.c") + r("Cnt.a") / 2,
+                                        band_rows[1] + metal_half + r("M1.b") + metal_half),
+                                    -track_pitch, grid)))
     _require(len(n_tracks) >= 1, "M1.b", "no Metal1 track fits over the NMOS active")
     _require(len(p_tracks) >= 1, "M1.b", "no Metal1 track fits over the PMOS active")
 
@@ -283,6 +282,7 @@ def build_template(rules):
         edge_keepout_active=edge_active,
         edge_keepout_poly=snap(r("Gat.b") / 2, grid),
         edge_keepout_metal=snap(r("M1.b") / 2, grid),
+        edge_keepout_metal2=snap(r("Mn.b") / 2, grid),
         metal_area=r("M1.d"),
         well_overhang=snap(max(r("NW.c") - edge_active, 0.0) + 0.0, grid),
         psd_enclosure=r("pSD.c"), psd_width=r("pSD.a"),
@@ -301,7 +301,7 @@ def build_template(rules):
 
 
 def _tracks(first, last, pitch, grid):
-    """Centres from first upwards at the pitch, none above last."""
+    """Centres from first towards last at the pitch (negative going down), none past last."""
     count = int((last - first) / pitch + 1e-9) + 1
     return tuple(snap(first + k * pitch, grid) for k in range(max(count, 0)))
 
