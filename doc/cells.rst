@@ -24,18 +24,28 @@ Library entries
      - meaning
    * - ``kind``
      - all
-     - ``logic``, ``tap`` or ``fill``
+     - ``logic``, ``flop``, ``tap`` or ``fill``
    * - ``inputs``, ``outputs``
-     - logic
+     - logic, flop
      - signal pins, each of which must be a port of the ``.subckt``
    * - ``functions``
-     - logic
-     - one expression per output over the inputs, with ``&``, ``|``, ``^``, ``!`` and parentheses
+     - logic, flop
+     - one expression per output over the inputs, with ``&``, ``|``, ``^``, ``!`` and
+       parentheses; in a flop it may name the state ``IQ``
+   * - ``clock``
+     - flop
+     - the input whose rising edge loads the state
+   * - ``next_state``
+     - flop
+     - the state loaded at the clock edge, over the other inputs and ``IQ``
+   * - ``clear``, ``preset``
+     - flop
+     - optional asynchronous expressions that force ``IQ`` to 0 or 1; clear wins
    * - ``rail_pairs``
-     - logic
+     - logic, flop
      - pairs of nets on complementary rails, which the placer keeps apart
    * - ``labels``
-     - logic
+     - logic, flop
      - internal nets that are given a text label in the layout
    * - ``sites``
      - tap, fill
@@ -170,6 +180,136 @@ The inputs ``A`` and ``A_N`` drive channels, not gates, so they must come from a
 full-swing cell output, never from a pass node of another cell. The pass nodes
 ``xp`` and ``xpn`` are labelled in the layout, so the benches and the injection
 campaign can reach them by name after extraction.
+
+
+Differential carry gate (snarl_dcarry_1)
+----------------------------------------
+
+The carry gate takes the four operands of a slice on two rails each and gives the
+carry on two rails. The paper's figure of this gate is missing from our copy of
+"Pass Transistor Based Self-Checking Full Adder", so the circuit here is our own
+derivation. Each rail is one static complex gate with its own eight transistors:
+
+    CO_N = !(A & B | P & C)               AOI22 on the true rails
+    CO   = !((A_N | B_N) & (P_N | C_N))   OAI22 on the complement rails
+
+CO is the dual of CO_N taken on the complement rails, so for a code word it is
+``A & B | P & C``, the carry. ``P`` and ``P_N`` are the restored outputs of the
+slice's first XOR. No transistor serves both rails, so a single upset inside the
+cell moves only one rail and the checker sees a non-code word. We chose static
+gates over pass logic so that every input is a gate and every output is driven in
+every input word, code word or not, which keeps the undriven benches simple and
+gives full-swing outputs without restoring inverters. That costs 16 transistors,
+twice a single AOI22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - ``A``, ``A_N``, ``B``, ``B_N``
+     - input
+     - operands and their complements
+   * - ``P``, ``P_N``
+     - input
+     - propagate and its complement, from the first XOR
+   * - ``C``, ``C_N``
+     - input
+     - carry in and its complement
+   * - ``CO``, ``CO_N``
+     - output
+     - carry out and its complement, a listed rail pair
+
+Every NMOS is 0.70 um and every PMOS 1.12 um, the widest single fingers of the
+two-row band. The kit's ``sg13g2_a22oi_1`` uses 0.74 and 1.12 um, so each rail has
+nearly the drive of that cell. At 0.70 um every NMOS holds diffusion contacts on
+both NMOS tracks, which the router needs for the OAI22 rail.
+
+
+Two-pair two-rail checker (snarl_trc_1)
+---------------------------------------
+
+The checker compares two rail pairs and gives a pair that is complementary only
+when both inputs are::
+
+    Z0 = !(X0 & Y0 | X1 & Y1)
+    Z1 = !(X0 & Y1 | X1 & Y0)
+
+When both input pairs are complementary, so are ``Z0`` and ``Z1``. When either
+pair is 00 or 11, ``Z0`` equals ``Z1``. Each output is an AOI22 of its own, with
+the same 0.70 and 1.12 um devices as the carry gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - ``X0``, ``X1``
+     - input
+     - first rail pair
+   * - ``Y0``, ``Y1``
+     - input
+     - second rail pair
+   * - ``Z0``, ``Z1``
+     - output
+     - checker output, a listed rail pair
+
+
+Scan flip-flop (snarl_sdfrq_1)
+------------------------------
+
+The scan flip-flop is a static master-slave flip-flop with clocked feedback, a
+scan multiplexer in front of the master and an asynchronous active-low reset. It
+has 36 transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - ``D``
+     - input
+     - data, loaded on the rising edge of ``CLK`` while ``SE`` is low
+   * - ``SI``
+     - input
+     - scan data, loaded while ``SE`` is high
+   * - ``SE``
+     - input
+     - scan enable
+   * - ``CLK``
+     - input
+     - clock, rising edge
+   * - ``RN``
+     - input
+     - reset, active low and asynchronous
+   * - ``Q``
+     - output
+     - state
+
+Two inverters make the clock phases ``clkn`` and ``clkp``, and one makes ``sen``
+from ``SE``. The multiplexer is an inverting AOI22-like gate, ``x = !(SE ? SI : D)``.
+While ``CLK`` is low, a transmission gate passes ``x`` into the master node ``m1``,
+and an inverter drives ``m2``. While ``CLK`` is high, the transmission gate is off
+and a clocked NAND holds ``m1 = !(m2 & RN)``, and a second transmission gate
+passes ``m2`` into the slave node ``s1``. The slave NAND gives
+``s2 = !(s1 & RN)``, a clocked inverter holds ``s1 = !s2`` while ``CLK`` is low,
+and the output inverter drives ``Q`` from ``s2``. Each storage node (``m1``, ``s1``)
+is driven by its transmission gate in one phase and by its keeper in the other,
+and ``m2``, ``s2`` and ``x`` are static, so no node that drives a gate floats.
+
+Reset acts on both latches. With ``RN`` low, the slave NAND forces ``s2`` high and
+``Q`` low at once. While ``CLK`` is high, the master's keeper forces ``m1`` high
+and so ``m2`` low, which the open slave passes on, so ``Q`` stays low after ``RN``
+rises until the next rising clock edge, as the Liberty ``clear`` of an ``ff``
+group says.
+
+The keepers use 0.40 um devices, because with clocked feedback they never fight
+the transmission gates. The clock inverters and transmission gates use 0.50 and
+0.80 um, the multiplexer 0.60 and 0.90 um and the output inverter 0.70 and
+1.12 um, the drive of the kit's ``sg13g2_inv_1``.
 
 
 Tap cell (snarl_tap)

@@ -283,3 +283,42 @@ used the code before the fixes named below.
      - minor
      - None yet. The NAND2's 0.50 um NMOS fingers hold one contact track each (R19), and the latch has the split-gate crossings of the MUX2. Both are listed.
      - ``case_nand2_3f`` in ``signoff/cases.toml``, listed as ``synth:metal1_routing``.
+
+
+Review of the band choice and the flip-flop placement
+-----------------------------------------------------
+
+The one-row gate band, the new column pairing, whole stages and the pad pitch beside
+split-gate columns were given to a fresh reviewer with the plan's requirements only.
+The reviewer built both bands through signoff's drc, lvs and abutment, ran CP-SAT
+against the exact programme on 204 random cells per band, and found the faults
+below. Everything else the reviewer tried held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - J1
+     - Whole stages were a hard constraint ahead of width. A mirror carry followed by a two-finger inverter placed at 4.90 um where the free order gives 4.39 um, and 7 of 204 random cells got wider. The exact programme had the same rule, so no test saw it.
+     - serious
+     - Width is solved on the free order. Whole stages are only asked for among the placements of that width, and the exact programme reports the free width.
+     - ``tests/test_place.py::test_whole_stages_never_cost_width``.
+   * - J2
+     - Pairing on a shared output is greedy. A one-stage gate of 14 devices is 5.61 um wide, against 4.68 um with pairing on gate nets alone (6 of 204 random cells wider, 9 narrower).
+     - minor
+     - None yet. No library or gate-suite cell is affected. Listed as ``synth:pairing_width``.
+     - ``tests/test_place.py::test_shared_net_pairing_costs_no_width``, a listed miss.
+   * - J3
+     - A flop input named ``preset`` or ``clear`` passed the library check and was refused by the Verilog writer only after placement and routing.
+     - minor
+     - The library check refuses it.
+     - ``tests/test_netlist.py::test_flop_pin_named_as_a_model_signal_is_refused_early``.
+   * - J4
+     - snarl_sdfrq_1 on the one-row band with free order raised "least width not proven" instead of falling back.
+     - minor
+     - None. snarl_sdfrq_1 is built from its stored placement, which has split-gate columns, so it is not built on the one-row band. Listed as ``doc:template_bands``.
+     - none

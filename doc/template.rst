@@ -74,6 +74,7 @@ Shared diffusion with a contact    0.51      Gat.a + 2 Cnt.f + Cnt.a
 Shared contact, unequal widths     0.54      a diffusion end, Gat.d and half a
                                              gate
 Shared diffusion without contact   0.31      Gat.a + Gat.b
+Beside a split-gate column         0.48      a poly pad and Gat.b
 Diffusion break                    1.02      two diffusion ends and Act.b
 One side empty                     0.51      half a break
 Gate to the cell edge              0.51      a diffusion end and half of Act.b
@@ -129,6 +130,25 @@ asks for; this is listed in signoff/pending.
 Placement and search
 --------------------
 
+Each PMOS finger shares a column with an NMOS finger where one fits. The halves of
+a transmission gate (the same two diffusion nets) pair first, in a split-gate
+column. Then fingers pair on their gate net within one channel-connected stage,
+those that share an output first. The clock devices of a clocked inverter are left
+over at that point, and since they share the output and touch no rail, they pair in
+a split-gate column of their own. Only then do gate nets pair across stages. In a
+flip-flop this keeps the master's keeper and the slave's keeper apart, where
+pairing on the clock nets alone would put one device of each into every column.
+
+A split-gate column uses both band rows for its two pads, so a neighbour one
+series pitch (0.31 um) away has no row left for its own pad. The pitch beside a
+split-gate column is therefore at least 0.48 um, a pad and Gat.b.
+
+CP-SAT keeps every stage (units joined through a diffusion net other than a rail)
+in one piece. A stage is entered once and left once. This costs a gate nothing,
+because most gates are one stage, and keeps a flip-flop's nets inside their latch.
+Where no placement keeps the stages whole, as for two transmission gates whose
+halves cross, the stages are given up before the crossed split gates are allowed.
+
 CP-SAT gives the least width first. The synthesiser then works through widths in
 whole sites. At each width, the placements found so far are tried with the gaps
 that now fit, and then up to four new placements of exactly that width come from
@@ -147,10 +167,17 @@ Metal1 rows and the two band rows of poly, less one track for each rail strap at
 the boundary. This bound is necessary, not sufficient, so routing decides.
 
 After three widths without a route on poly and Metal1, the same placements are
-routed again with Metal2 as well (vertical and horizontal over the same grid,
-with Via1 from every Metal1 node). ``snarl build`` prints the Metal2 area, and
-the LEF covers all Metal2 with OBS. Only a cell that routes in neither stops the
-build, with its name.
+routed again with Metal2 as well. Metal2 runs vertically in every column and
+horizontally on the Metal1 rows that keep Mn.a + Mn.b (0.41 um) between them
+(0.46, 1.23, 1.71, 2.22 and 2.90 um), with a Via1 from every Metal1 node. ``snarl
+build`` prints the Metal2 area, and the LEF covers all Metal2 with OBS. Only a
+cell that routes in neither stops the build, with its name.
+
+A cell whose search does not finish in the synthesis budget keeps the placement
+that routed in ``cells/CELL.place``, one unit per line (gate x, then the NMOS and
+PMOS finger as device:left:right), and ``snarl build`` routes that placement
+instead of searching. snarl_sdfrq_1 is built this way, and its file says how the
+placement was found.
 
 Taps and fill
 -------------
@@ -165,7 +192,35 @@ wide and hold only the rails, NWell and pSD.
 Gate band choice
 ----------------
 
-The plan compares this two-row band with a one-row band of 0.62 um on
-snarl_dxor2_1, snarl_dcarry_1, snarl_trc_1 and snarl_sdfrq_1. Only
-snarl_dxor2_1 exists so far, so the comparison is not made yet and stands in
-signoff/pending.
+The row can also be built with a one-row gate band (``snarl build --band one-row``).
+Its band is 0.62 um, the least that keeps NW.c and NW.d to the well edge in the
+middle, and the devices grow to 0.75 um (NMOS) and 1.37 um (PMOS). The single band
+row sits at y = 1.37 um and the PMOS row gets a fourth Metal1 track at 1.88 um. A
+column can then hold one poly pad only, so no column carries a split gate and
+neighbouring gates keep 0.48 um, a pad and Gat.b, instead of 0.31 um. The tap
+shrinks its tie actives so that their pSD edges keep pSD.a and pSD.b from the well
+edge, which the narrow band brings 0.10 um closer.
+
+The same schematics were built on both bands. The two-row figures are from
+``snarl build --all`` and the one-row figures from ``snarl build --band one-row``,
+both at the commit that added this table. Every cell built on either band passed
+drc, lvs, pex, lef, abutment and original in signoff (the one-row build through a
+scratch configuration of the same checks).
+
+=================  ==========================  ==========================
+Cell               Two-row band (0.92 um)      One-row band (0.62 um)
+=================  ==========================  ==========================
+snarl_dxor2_1      3.84 um, 12.90 um2          3.84 um, 12.90 um2
+snarl_dcarry_1     5.28 um, 17.74 um2          5.76 um, 19.35 um2
+snarl_trc_1        5.28 um, 17.74 um2          6.24 um, 20.97 um2
+                   (2.75 um2 of Metal2)
+snarl_sdfrq_1      15.84 um, 53.22 um2         not built
+                   (10.59 um2 of Metal2)
+total of three     48.38 um2                   53.22 um2
+=================  ==========================  ==========================
+
+We keep the two-row band. It is smaller on each of the three gates built on both,
+and its split-gate columns are what the flip-flop's transmission gates and clocked
+inverters need. snarl_sdfrq_1 is built from a stored placement with split-gate
+columns, which a one-row band cannot hold, so it has no one-row figure, and
+signoff/pending says so.

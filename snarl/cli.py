@@ -4,17 +4,18 @@ import argparse
 from pathlib import Path
 import sys
 
-from snarl.layout import synthesise, write_gds
+from snarl.layout import read_placement, synthesise, write_gds
 from snarl.lef import write_lef
 from snarl.netlist import read_cell, read_library
 from snarl.physical import draw_fill, draw_tap
 from snarl.pins import access, required_tracks
-from snarl.template import load_template, site_lef
+from snarl.template import BAND, BANDS, load_template, site_lef
 from snarl.verilog import write_verilog
 
 
-def build(names, out, library_path="cells/library.toml", cells_dir="cells", keep_going=False):
-    template = load_template()
+def build(names, out, library_path="cells/library.toml", cells_dir="cells", keep_going=False,
+          band=BAND):
+    template = load_template(band)
     library = read_library(library_path)
     out = Path(out)
     for folder in ("gds", "lef", "verilog"):
@@ -51,7 +52,11 @@ def _build_cell(name, out, template, library, cells_dir):
     elif cell.kind == "fill":
         drawing = draw_fill(cell, template)
     else:
-        drawing = synthesise(cell, template, report=_progress)
+        # A cell whose placement search does not route in time keeps one that did.
+        stored = Path(cells_dir) / f"{name}.place"
+        placement = read_placement(stored.read_text(), cell, template) \
+            if stored.exists() else None
+        drawing = synthesise(cell, template, report=_progress, stored=placement)
         print(f"{name}: place {len(drawing.placement.units)} columns, "
               f"placement {drawing.attempt}", flush=True)
         print(f"{name}: route with {drawing.gaps} gaps opened, "
@@ -59,7 +64,7 @@ def _build_cell(name, out, template, library, cells_dir):
     write_gds(drawing, template, out / "gds" / f"{name}.gds")
     area = drawing.width * template.height
     print(f"{name}: draw {drawing.width:.2f} x {template.height:.2f} um, {area:.2f} um2", flush=True)
-    if cell.kind == "logic":
+    if cell.kind in ("logic", "flop"):
         reach = access(drawing, template)
         landed = sum(1 for _, lands in reach.values() if lands)
         need = required_tracks(drawing.width, template)
@@ -83,6 +88,8 @@ def main(argv=None):
     builder.add_argument("--cells-dir", default="cells")
     builder.add_argument("--keep-going", action="store_true",
                          help="build every cell that builds and name the others")
+    builder.add_argument("--band", default=BAND, choices=sorted(BANDS),
+                         help=f"gate band of the row template (default {BAND})")
     args = parser.parse_args(argv)
 
     names = list(args.cells)
@@ -91,7 +98,7 @@ def main(argv=None):
     if not names:
         parser.error("name at least one cell, or --all")
     try:
-        build(names, args.out, args.library, args.cells_dir, args.keep_going)
+        build(names, args.out, args.library, args.cells_dir, args.keep_going, args.band)
     except ValueError as error:
         print(f"snarl: {error}", file=sys.stderr)
         return 1

@@ -13,9 +13,10 @@ import statistics
 import klayout.db as db
 
 from snarl import layers
-from snarl.place import (PlacementError, check_rail_spacing, diffusions, equivalents, place,
-                         signature)
-from snarl.route import add_contacts, build_grid, route, net_shapes, RoutingError
+from snarl.place import (Placement, PlacementError, Unit, boundary, check_rail_spacing,
+                         diffusions, equivalents, fold, place, signature)
+from snarl.route import (PATIENT, Negotiation, RoutingError, add_contacts, build_grid,
+                         net_shapes, route)
 
 DBU = 0.001
 MAX_GAPS = 4
@@ -130,18 +131,21 @@ def _shifted(placement, shift, template):
     return replace(placement, x=[template.snap(value + shift) for value in placement.x])
 
 
-def synthesise(cell, template, per_width=None, widths=None, report=None):
+def synthesise(cell, template, per_width=None, widths=None, report=None, stored=None):
     """Place and route a cell at the least width that routes.
 
     Widths are taken in whole sites from the least placement upwards. At each width
     the placements found so far are tried with the gaps that now fit, and then up to
     per_width new placements of exactly that width come from CP-SAT, one at a time,
     with placements equal under a mirror or a rail-pair swap counted once. When the
-    widths run out, the placements are routed again with Metal2 as well.
+    widths run out, the placements are routed again with Metal2 as well. A stored
+    placement is routed as it stands and replaces the search.
     """
     per_width = PER_WIDTH if per_width is None else per_width
     widths = WIDTHS if widths is None else widths
     report = report or (lambda line: None)
+    if stored is not None:
+        return _route_stored(cell, stored, template, report)
 
     least = place(cell, template)
     first = least
@@ -180,10 +184,23 @@ def synthesise(cell, template, per_width=None, widths=None, report=None):
                       f"widths, on poly and Metal1 or with Metal2")
 
 
+def _route_stored(cell, placement, template, report):
+    """A stored placement on poly and Metal1, then with Metal2, then with Metal2 and the
+    patient negotiation."""
+    chain = _Chain(0, placement, template)
+    for metal2, negotiation in ((False, Negotiation()), (True, Negotiation()), (True, PATIENT)):
+        result = _attempt(cell, chain, template, report, metal2, negotiation)
+        if not isinstance(result, LayoutError):
+            return result
+    raise LayoutError(f"{cell.name}: the stored placement does not route, on poly and "
+                      f"Metal1 or with Metal2")
+
+
 def _next_placement(cell, template, exclude, sites, least, report):
     """The next placement of exactly this many sites, or None when CP-SAT has none."""
     try:
-        return place(cell, template, exclude=exclude, sites=sites, crossed=least.crossed)
+        return place(cell, template, exclude=exclude, sites=sites, crossed=least.crossed,
+                     whole=least.whole)
     except PlacementError as error:
         report(f"{cell.name}: no further placement at {sites * template.site_width:.2f} um: "
                f"{error}")
@@ -199,14 +216,14 @@ def _route_chain(cell, chain, sites, template, report, metal2=False):
     return None
 
 
-def _attempt(cell, chain, template, report, metal2):
+def _attempt(cell, chain, template, report, metal2, negotiation=Negotiation()):
     """A drawing, or the LayoutError that says where routing failed."""
     placement = chain.current
     layers_used = "poly, Metal1 and Metal2" if metal2 else "poly and Metal1"
     regions = diffusions(placement, cell, template)
     try:
         grid = build_grid(cell, placement, regions, template, metal2=metal2)
-        routes = route(grid)
+        routes = route(grid, negotiation=negotiation)
         check_rail_spacing(placement, cell, template)
         drawing = _draw(cell, placement, regions, grid, routes, template, chain.gaps,
                         chain.number)
@@ -219,6 +236,65 @@ def _attempt(cell, chain, template, report, metal2):
     report(f"{cell.name}: placement {chain.number}, {placement.width:.2f} um, "
            f"{chain.gaps} gaps, {layers_used}: routed")
     return drawing
+
+
+# stored placements
+
+def read_placement(text, cell, template):
+    """A placement from its stored text.
+
+    The first line gives the width in um, and every further line one unit from the
+    left: its gate x, then its NMOS and its PMOS finger as device:left:right, or "-"
+    where the unit has none. Lines from "#" on are comments.
+    """
+    folded = fold(cell, template)
+    used = set()
+
+    def take(word):
+        key = tuple(word.split(":"))
+        for k, f in enumerate(folded):
+            if k in used or len(key) != 3 or f.device != key[0]:
+                continue
+            if (f.left, f.right) == key[1:]:
+                used.add(k)
+                return f
+            if (f.right, f.left) == key[1:]:
+                used.add(k)
+                return replace(f, left=f.right, right=f.left)
+        raise PlacementError(f"stored placement of {cell.name}: {word} is no finger of the "
+                             "cell, or is placed twice")
+
+    lines = [line.split("#")[0].split() for line in text.splitlines()]
+    lines = [words for words in lines if words]
+    if not lines or len(lines[0]) != 2 or lines[0][0] != "width":
+        raise PlacementError(f"stored placement of {cell.name} does not begin with its width")
+
+    units, x = [], []
+    for words in lines[1:]:
+        if len(words) != 3:
+            raise PlacementError(f"stored placement of {cell.name}: line {' '.join(words)!r} "
+                                 "is not a gate x and two fingers")
+        units.append(Unit(*(None if word == "-" else take(word) for word in words[1:])))
+        x.append(float(words[0]))
+    missing = sorted({f.device for k, f in enumerate(folded) if k not in used})
+    if missing:
+        raise PlacementError(f"stored placement of {cell.name} leaves out {', '.join(missing)}")
+
+    sides = [boundary(left, right, cell, template)[1] for left, right in zip(units, units[1:])]
+    placement = Placement(cell=cell.name, units=units, x=x, width=float(lines[0][1]),
+                          sides=sides)
+    diffusions(placement, cell, template)
+    return placement
+
+
+def write_placement(placement):
+    """The stored text of a placement, as read_placement reads it."""
+    def finger(f):
+        return "-" if f is None else f"{f.device}:{f.left}:{f.right}"
+    lines = [f"width {placement.width:.2f}"]
+    for x, unit in zip(placement.x, placement.units):
+        lines.append(f"{x:.3f} {finger(unit.nmos)} {finger(unit.pmos)}")
+    return "\n".join(lines) + "\n"
 
 
 # shapes
@@ -404,10 +480,14 @@ def check_spacing(nets, layer, spacing):
     for name in names:
         if not nets[name][layer].space_check(um(spacing)).is_empty():
             raise LayoutError(f"{layer} of {name} has a gap or notch under {spacing} um")
+    # Corners are measured as the kit's deck measures them, on a circle, because an
+    # octagonal sizing refuses diagonal neighbours that the router rightly leaves.
     for i, first in enumerate(names):
-        grown = nets[first][layer].sized(um(spacing) - 1)
+        metal = nets[first][layer]
         for second in names[i + 1:]:
-            if not (grown & nets[second][layer]).is_empty():
+            other = nets[second][layer]
+            if not (metal & other).is_empty() \
+                    or not metal.separation_check(other, um(spacing)).is_empty():
                 raise LayoutError(f"{layer} of {first} and {second} closer than {spacing} um")
 
 

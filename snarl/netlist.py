@@ -21,13 +21,16 @@ class NetlistError(ValueError):
 
 
 MODELS = {"SG13_LV_NMOS": "nmos", "SG13_LV_PMOS": "pmos"}
-KINDS = ("logic", "tap", "fill")
+KINDS = ("logic", "flop", "tap", "fill")
 CELL_KEYS = {
     "logic": {"kind", "inputs", "outputs", "functions", "rail_pairs", "labels", "counterpart"},
+    "flop": {"kind", "inputs", "outputs", "clock", "next_state", "clear", "preset", "functions",
+             "rail_pairs", "labels", "counterpart"},
     "tap": {"kind", "sites", "counterpart"},
     "fill": {"kind", "sites", "counterpart"},
 }
 LIBRARY_KEYS = {"power", "ground", "cell"}
+STATE = "IQ"
 
 
 @dataclass(frozen=True)
@@ -58,6 +61,10 @@ class Cell:
     labels: tuple[str, ...] = ()
     sites: int | None = None
     counterpart: tuple[str, ...] = ()
+    clock: str = ""
+    next_state: str = ""
+    clear: str = ""
+    preset: str = ""
 
     @property
     def nets(self) -> tuple[str, ...]:
@@ -208,7 +215,7 @@ def _check_entry(name, entry, where):
         raise NetlistError(f"{where}: unknown key {unknown[0]!r} for a {kind} cell")
     _names(entry.get("counterpart", []), f"{where}: counterpart")
 
-    if kind != "logic":
+    if kind in ("tap", "fill"):
         sites = entry.get("sites")
         if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
             raise NetlistError(f"{where}: sites must be a whole number of at least 1")
@@ -217,11 +224,14 @@ def _check_entry(name, entry, where):
     inputs = _names(entry.get("inputs", []), f"{where}: inputs")
     outputs = _names(entry.get("outputs", []), f"{where}: outputs")
     if not inputs or not outputs:
-        raise NetlistError(f"{where}: a logic cell needs inputs and outputs")
+        raise NetlistError(f"{where}: a {kind} cell needs inputs and outputs")
     pins = inputs + outputs
     folded = [pin.upper() for pin in pins]
     if len(set(folded)) != len(folded):
         raise NetlistError(f"{where}: a pin is listed twice")
+    names = set(inputs)
+    if kind == "flop":
+        names = _check_state(entry, inputs, pins, where)
 
     functions = entry.get("functions")
     if not isinstance(functions, dict):
@@ -233,11 +243,12 @@ def _check_entry(name, entry, where):
         if output not in outputs:
             raise NetlistError(f"{where}: function for {output}, which is not an output")
         try:
-            unknown = sorted(expression_names(expr) - set(inputs))
+            unknown = sorted(expression_names(expr) - names)
         except NetlistError as error:
             raise NetlistError(f"{where}: function of {output}: {error}") from None
         if unknown:
-            raise NetlistError(f"{where}: function of {output} uses {unknown[0]}, which is not an input")
+            allowed = "an input or IQ" if kind == "flop" else "an input"
+            raise NetlistError(f"{where}: function of {output} uses {unknown[0]}, which is not {allowed}")
 
     pairs = entry.get("rail_pairs", [])
     if not isinstance(pairs, list):
@@ -246,6 +257,37 @@ def _check_entry(name, entry, where):
         if len(_names(pair, f"{where}: rail pair {pair!r}")) != 2:
             raise NetlistError(f"{where}: rail pair {pair!r} must name two nets")
     _names(entry.get("labels", []), f"{where}: labels")
+
+
+def _check_state(entry, inputs, pins, where):
+    for pin in pins:
+        if pin.upper() == STATE:
+            raise NetlistError(f"{where}: pin {pin} is refused, because {STATE} names the state of a flop")
+        if pin in ("clear", "preset"):
+            raise NetlistError(f"{where}: pin {pin} is refused, because the flop's Verilog model "
+                               "names its own signal so")
+    clock = entry.get("clock")
+    if clock not in inputs:
+        raise NetlistError(f"{where}: clock {clock!r} is not one of the inputs")
+    if "next_state" not in entry:
+        raise NetlistError(f"{where}: a flop cell needs next_state")
+
+    # names each expression may use
+    data = set(inputs) - {clock}
+    for key, names in (("next_state", data | {STATE}), ("clear", data), ("preset", data)):
+        if key not in entry:
+            continue
+        try:
+            used = expression_names(entry[key])
+        except NetlistError as error:
+            raise NetlistError(f"{where}: {key}: {error}") from None
+        for name in sorted(used - names):
+            if name == clock:
+                raise NetlistError(f"{where}: {key} uses the clock {clock}")
+            if name == STATE:
+                raise NetlistError(f"{where}: {key} uses {STATE}, which is the state and not an input")
+            raise NetlistError(f"{where}: {key} uses {name}, which is not an input")
+    return set(inputs) | {STATE}
 
 
 def check_library(library: dict, where="library.toml") -> dict:
@@ -433,7 +475,7 @@ def read_cell(name, cells_dir="cells", library=None, limits=None) -> Cell:
             drain=nets["D"],
             bulk=nets["B"],
         ))
-    if kind != "logic" and devices:
+    if kind in ("tap", "fill") and devices:
         raise NetlistError(f"cell {name}: a {kind} cell holds no devices, and device {devices[0].name} is there")
 
     # connectivity
@@ -479,4 +521,8 @@ def read_cell(name, cells_dir="cells", library=None, limits=None) -> Cell:
         labels=labels,
         sites=entry.get("sites"),
         counterpart=tuple(entry.get("counterpart", ())),
+        clock=entry.get("clock", ""),
+        next_state=entry.get("next_state", ""),
+        clear=entry.get("clear", ""),
+        preset=entry.get("preset", ""),
     )

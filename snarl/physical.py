@@ -34,10 +34,19 @@ def draw_tap(cell, template):
     # same hole in a row above that is shifted by a site.
     hole_top = template.height - template.psd_width
     ntap_top = template.snap(hole_top - template.psd_tie_space)
+    # Both ties keep their implant edges a pSD space or width from the well edge,
+    # which a narrow gate band brings closer than the transistors' actives.
+    space, enclosure = template.psd_tie_space, template.psd_tie_enclosure
+    ntie_bottom = max(template.p_active_bottom,
+                      template.snap(template.well_edge + template.psd_width + space))
+    ptie_top = min(template.n_active_top,
+                   template.snap(template.well_edge - template.psd_space - enclosure))
     reach = template.active_enclosure + template.contact / 2
-    ties = ((cell.ground, template.n_active_bottom, template.n_active_top, template.n_tracks),
-            (cell.power, template.p_active_bottom, ntap_top,
-             tuple(y for y in template.p_tracks if y + reach <= ntap_top + 1e-9)))
+    ties = ((cell.ground, template.n_active_bottom, ptie_top,
+             tuple(y for y in template.n_tracks if y + reach <= ptie_top + 1e-9)),
+            (cell.power, ntie_bottom, ntap_top,
+             tuple(y for y in template.p_tracks
+                   if ntie_bottom + 1e-9 <= y - reach and y + reach <= ntap_top + 1e-9)))
     for net, low, high, centres in ties:
         active.insert(to_box((left, low, right, high)))
         metal = nets[net]["metal1"]
@@ -54,11 +63,9 @@ def draw_tap(cell, template):
         nets[net]["metal1"] = metal.merged()
 
     drawing = Drawing(cell, width, nets, active.merged(), None, 0)
-    space, enclosure = template.psd_tie_space, template.psd_tie_enclosure
-    drawing.implant_holes = [(left - space, template.p_active_bottom - space,
-                              right + space, hole_top)]
+    drawing.implant_holes = [(left - space, ntie_bottom - space, right + space, hole_top)]
     drawing.implant_islands = [(left - enclosure, template.n_active_bottom - enclosure,
-                                right + enclosure, template.n_active_top + enclosure)]
+                                right + enclosure, ptie_top + enclosure)]
     return drawing
 
 

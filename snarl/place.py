@@ -63,6 +63,7 @@ class Placement:
     width: float
     sides: list
     crossed: bool = False
+    whole: bool = True
 
 
 @dataclass(frozen=True)
@@ -113,6 +114,7 @@ class _Rules:
     brk: int
     empty: int
     stepped: int
+    pads: int
     poly_active: int
     margin: int
     half_gate: int
@@ -127,7 +129,7 @@ def _rules(template):
     return _Rules(
         series=_nm(template.pitch_series), contacted=_nm(template.pitch_contacted),
         brk=_nm(template.pitch_break), empty=_nm(template.pitch_empty),
-        stepped=_nm(template.pitch_stepped), poly_active=_nm(template.poly_active_space),
+        stepped=_nm(template.pitch_stepped), pads=_nm(template.pitch_pads), poly_active=_nm(template.poly_active_space),
         margin=_nm(template.end_margin), half_gate=_nm(template.gate_length) // 2,
         to_contact=_nm(template.gate_to_contact), diffusion_end=_nm(template.diffusion_end),
         n_bottom=_nm(template.n_active_bottom), p_top=_nm(template.p_active_top),
@@ -145,6 +147,7 @@ class _Nets:
     fixed: frozenset
     pairs: frozenset
     listed: frozenset
+    rails: frozenset
 
 
 def _nets(cell, folded):
@@ -169,7 +172,7 @@ def _nets(cell, folded):
 
     return _Nets(terminals=terminals, gates=gates, fixed=frozenset(cell.ports) | rails,
                  pairs=frozenset(pairs),
-                 listed=frozenset(net for pair in pairs for net in pair))
+                 listed=frozenset(net for pair in pairs for net in pair), rails=rails)
 
 
 # fingers and units
@@ -205,16 +208,60 @@ def orientations(unit):
     return [Unit(n, p) for n in both(unit.nmos) for p in both(unit.pmos)]
 
 
-def _pair(folded):
+def _stages(folded, rails):
+    """Index of the channel-connected stage of each finger."""
+    parent = list(range(len(folded)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    seen = {}
+    for i, finger in enumerate(folded):
+        for net in (finger.left, finger.right):
+            if net in rails:
+                continue
+            if net in seen:
+                parent[root(i)] = root(seen[net])
+            else:
+                seen[net] = i
+    return [root(i) for i in range(len(folded))]
+
+
+def _pair(folded, rails=frozenset(), split_gates=True):
     """PMOS and NMOS fingers that share a column.
 
     Fingers that join the same two nets come first, as the halves of a transmission
     gate do, so that they share a split-gate column and their diffusions need not
-    cross. The rest pair on their gate net.
+    cross. Then fingers pair on their gate net within one channel-connected stage,
+    those that share an output first. A clock device of a clocked inverter is left
+    without a partner there, and pairs with the other clock device of its stage, which
+    shares its output and touches no rail, in a split-gate column. Only then do gate
+    nets pair across stages, which would pull two stages into one another. A one-row gate band cannot contact two gates in one
+    column, so there only the gate net pairs.
     """
+    stage = _stages(folded, rails)
+    fingers_of = {id(f): i for i, f in enumerate(folded)}
+
+    def shared(a, b):
+        return bool(({a.left, a.right} & {b.left, b.right}) - rails)
+
+    def together(a, b):
+        return stage[fingers_of[id(a)]] == stage[fingers_of[id(b)]]
+
+    rules = []
+    if split_gates:
+        rules.append(lambda a, b: {a.left, a.right} == {b.left, b.right})
+    rules.append(lambda a, b: a.gate == b.gate and together(a, b) and shared(a, b))
+    rules.append(lambda a, b: a.gate == b.gate and together(a, b))
+    if split_gates:
+        rules.append(lambda a, b: together(a, b) and shared(a, b)
+                     and not {a.left, a.right, b.left, b.right} & rails)
+    rules.append(lambda a, b: a.gate == b.gate)
     partner = {}
-    for same in (lambda a, b: {a.left, a.right} == {b.left, b.right},
-                 lambda a, b: a.gate == b.gate):
+    for same in rules:
         for p, finger in enumerate(folded):
             if finger.kind != "pmos" or p in partner:
                 continue
@@ -260,13 +307,19 @@ def _unit_lists(cell, template):
     rules = _rules(template)
     folded = _fold(cell, template)
     nets = _nets(cell, folded)
-    paired = _pair(folded)
+    paired = _pair(folded, frozenset((cell.power, cell.ground)),
+                   split_gates=len(template.band_rows) > 1)
     first = _split(paired, nets, rules, listed=False)
     lists = [first]
     second = _split(first, nets, rules, listed=True)
     if len(second) != len(first):
         lists.append(second)
     return lists, nets, rules
+
+
+def fold(cell, template):
+    """Every finger of the cell, as the placer folds its devices."""
+    return _fold(cell, template)
 
 
 def build_units(cell, template):
@@ -292,10 +345,15 @@ def _side(left, right, nets, rules):
     return "contacted", rules.contacted
 
 
+def _split_gate(unit):
+    return unit.nmos is not None and unit.pmos is not None and unit.nmos.gate != unit.pmos.gate
+
+
 def _boundary(left, right, nets, rules):
     n_kind, n_pitch = _side(left.nmos, right.nmos, nets, rules)
     p_kind, p_pitch = _side(left.pmos, right.pmos, nets, rules)
-    return max(n_pitch, p_pitch, rules.series), {"nmos": n_kind, "pmos": p_kind}
+    least = rules.pads if _split_gate(left) or _split_gate(right) else rules.series
+    return max(n_pitch, p_pitch, least), {"nmos": n_kind, "pmos": p_kind}
 
 
 def boundary(left, right, cell, template):
@@ -495,8 +553,9 @@ def _crossed(left, right):
 class _Tables:
     """Orientations that meet the rail spacing alone, and allowed neighbours with pitch."""
 
-    def __init__(self, units, nets, rules, crossed=False):
+    def __init__(self, units, nets, rules, crossed=False, whole=True):
         self.units = units
+        self.whole = whole
         self.nodes = []
         for i, unit in enumerate(units):
             for state in orientations(unit):
@@ -509,8 +568,44 @@ class _Tables:
                         and _fits([left, right], nets, rules):
                     self.arcs[a, b] = _boundary(left, right, nets, rules)[0]
 
+        self.groups = _groups(units, nets.rails)
+
     def placeable(self):
         return {i for i, _ in self.nodes} == set(range(len(self.units)))
+
+    def entering(self):
+        """Arcs (and starts, as ("start", b)) into each stage of two or more units."""
+        sizes = {}
+        for g in self.groups:
+            sizes[g] = sizes.get(g, 0) + 1
+        if len(sizes) < 2 or not self.whole:
+            return {}
+        into = {g: [] for g, size in sizes.items() if size > 1}
+        for b, (j, _) in enumerate(self.nodes):
+            if self.groups[j] in into:
+                into[self.groups[j]].append(("start", b))
+        for a, b in self.arcs:
+            g = self.groups[self.nodes[b][0]]
+            if g in into and self.groups[self.nodes[a][0]] != g:
+                into[g].append((a, b))
+        return into
+
+
+def _groups(units, rails):
+    """Stage of each unit: units joined through a diffusion net other than a rail.
+
+    Among the placements of least width, one that keeps every stage in one piece is
+    taken, which keeps the nets of a flip-flop's latches within their latch.
+    """
+    nets = [{net for finger in (u.nmos, u.pmos) if finger is not None
+             for net in (finger.left, finger.right)} - rails for u in units]
+    group = list(range(len(units)))
+    for i in range(len(units)):
+        for j in range(i):
+            if nets[i] & nets[j]:
+                old, new = group[i], group[j]
+                group = [new if g == old else g for g in group]
+    return tuple(group)
 
 
 def arrange(cell, units, template):
@@ -630,26 +725,29 @@ def _solve_once(cell, tables, exclude, limits, crossing):
     best = round(solver.ObjectiveValue())
     first = _order(solver, arc_literals)
 
-    # routing density at that width
-    model, active, at, place_of, arc_literals, total = _model(tables, exclude, True, limits,
-                                                               crossing)
-    model.Add(total == best)
-    density = _density(model, cell, tables, place_of)
-    if density is None:
-        return [nodes[k][1] for k in first]
-    _hint(model, tables, first, active, at, arc_literals)
-    model.Minimize(density)
-    solver = _solver(DENSITY_LIMIT)
-    status = solver.Solve(model)
+    # Routing density at that width, with every stage kept whole where the width
+    # allows it. Otherwise, or when no better order is found in the deterministic
+    # limit, the width solution stands.
+    for whole in ((True, False) if tables.whole and tables.entering() else (False,)):
+        model, active, at, place_of, arc_literals, total = _model(
+            tables, exclude, True, limits, crossing, whole)
+        model.Add(total == best)
+        density = _density(model, cell, tables, place_of)
+        if density is None:
+            if not whole:
+                return [nodes[k][1] for k in first]
+            density = 0
+        if not whole:
+            _hint(model, tables, first, active, at, arc_literals)
+        model.Minimize(density)
+        solver = _solver(DENSITY_LIMIT)
+        status = solver.Solve(model)
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return [nodes[k][1] for k in _order(solver, arc_literals)]
+    return [nodes[k][1] for k in first]
 
-    # Fall back to the width solution when no better one is found in the limit, which
-    # stays reproducible because the limit is deterministic.
-    order = _order(solver, arc_literals) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) \
-        else first
-    return [nodes[k][1] for k in order]
 
-
-def _model(tables, exclude, positions, limits=None, crossing=None):
+def _model(tables, exclude, positions, limits=None, crossing=None, whole=False):
     model = cp_model.CpModel()
     count = len(tables.units)
     nodes = tables.nodes
@@ -673,6 +771,8 @@ def _model(tables, exclude, positions, limits=None, crossing=None):
     model.AddCircuit(arcs)
     for i in range(count):
         model.AddExactlyOne(active[k] for k, (j, _) in enumerate(nodes) if j == i)
+    for entries in (tables.entering().values() if whole else ()):
+        model.AddExactlyOne(arc_literals[key] for key in entries)
     total = sum(terms) if terms else 0
     if limits is not None:
         low, high = limits
@@ -921,22 +1021,25 @@ def _site_limits(sites, rules, template):
     return (sites - 1) * site - 2 * rules.margin + 1, sites * site - 2 * rules.margin
 
 
-def place(cell, template, exclude=(), sites=None, crossed=None):
+def place(cell, template, exclude=(), sites=None, crossed=None, whole=None):
     """The least-width placement, or with sites the least one of exactly that width.
 
     With sites, None means that no placement outside exclude has that width. Neighbours
-    with crossed split gates are taken only where nothing else places, and the
-    placement says whether it needed them; crossed fixes that choice for later calls.
+    with crossed split gates are kept apart unless nothing places that way, and stages
+    are kept whole where the width allows. The placement says what it needed, and
+    crossed fixes that choice for later calls; whole=False gives up whole stages.
     """
     lists, nets, rules = _unit_lists(cell, template)
     exclude = [tuple(key) for key in exclude]
     limits = None if sites is None else _site_limits(sites, rules, template)
 
     order = None
-    for allowed in ((False, True) if crossed is None else (crossed,)):
+    levels = [(allowed, whole is not False)
+              for allowed in ((False, True) if crossed is None else (crossed,))]
+    for allowed, kept in levels:
         placeable = False
         for units in lists:
-            tables = _Tables(units, nets, rules, allowed)
+            tables = _Tables(units, nets, rules, allowed, kept)
             if not tables.placeable():
                 continue
             crossing = _crossing(cell, tables.units, tables.nodes, nets, template)
@@ -958,6 +1061,9 @@ def place(cell, template, exclude=(), sites=None, crossed=None):
 
     placement = arrange(cell, order, template)
     placement.crossed = allowed
+    groups = _groups(placement.units, nets.rails)
+    runs = [g for k, g in enumerate(groups) if k == 0 or groups[k - 1] != g]
+    placement.whole = len(runs) == len(set(runs))
     check_rail_spacing(placement, cell, template)
     return placement
 
@@ -990,12 +1096,12 @@ def _programme(tables):
 def exact_width(cell, template):
     """Least cell width in um, before rounding to sites, by a dynamic programme."""
     lists, nets, rules = _unit_lists(cell, template)
-    for crossed in (False, True):
+    for crossed, whole in ((False, False), (True, False)):
         for units in lists:
             if len(units) > EXACT_UNITS:
                 raise PlacementError(f"cell {cell.name} has {len(units)} units, more than the "
                                      f"{EXACT_UNITS} the exact programme takes")
-            tables = _Tables(units, nets, rules, crossed)
+            tables = _Tables(units, nets, rules, crossed, whole)
             if not tables.placeable():
                 continue
             best = _programme(tables)

@@ -40,6 +40,27 @@ CONTACTS = ("contact", "dcontact", "via1")
 CUT_LAYERS = ("cont", "via1")
 
 
+@dataclass(frozen=True)
+class Negotiation:
+    """Settings of one negotiated-congestion run; the defaults are the module's."""
+    passes: int | None = None
+    stall: int | None = None
+    present_start: float | None = None
+    present_growth: float | None = None
+    history_step: float | None = None
+
+    def get(self, name):
+        value = getattr(self, name)
+        return globals()[name.upper()] if value is None else value
+
+
+# A stored placement gets a longer negotiation, because there is no other placement to
+# fall back on. The present factor grows slowly so that the history can settle the
+# last few shared resources of a flip-flop.
+PATIENT = Negotiation(passes=150, stall=60, present_start=0.5, present_growth=1.3,
+                      history_step=1.0)
+
+
 @dataclass
 class Resource:
     index: int
@@ -175,8 +196,9 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
                    ("metal1", centred(c, y, template.metal_pad_long, template.metal_width)),
                    ("poly", centred(c, y, template.poly_pad, template.poly_pad))]
             grid.add("contact", pad, CONTACT_COST, (grid.poly[c, y], grid.metal[c, y]), x=c)
-        grid.add("poly_edge", [("poly", box(c - half_poly, band[0], c + half_poly, band[1]))],
-                 POLY_COST * (band[1] - band[0]), (grid.poly[c, band[0]], grid.poly[c, band[1]]), x=c)
+        for low, high in zip(band, band[1:]):
+            grid.add("poly_edge", [("poly", box(c - half_poly, low, c + half_poly, high))],
+                     POLY_COST * (high - low), (grid.poly[c, low], grid.poly[c, high]), x=c)
     for left, right in zip(grid.columns, grid.columns[1:]):
         for y in band:
             grid.add("poly_edge", [("poly", box(left, y - half_poly, right, y + half_poly))],
@@ -227,17 +249,23 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
         for finger, row in ((unit.nmos, 0), (unit.pmos, 1)):
             if finger is None:
                 continue
+            y = band[0] if row == 0 else band[-1]
             if row == 0:
                 line = box(x - half_poly, template.n_active_bottom - template.poly_endcap,
-                           x + half_poly, band[0] + half_poly)
+                           x + half_poly, y + half_poly)
             else:
-                line = box(x - half_poly, band[1] - half_poly,
+                line = box(x - half_poly, y - half_poly,
                            x + half_poly, template.p_active_top + template.poly_endcap)
             grid.fixed.setdefault(finger.gate, []).append(("poly", line))
-            node = grid.poly[x, band[row]]
+            node = grid.poly[x, y]
             grid.resources[node].owner = finger.gate
             nodes[row] = (finger.gate, node)
-        if len(nodes) == 2 and nodes[0][0] == nodes[1][0]:
+        if len(nodes) == 2 and nodes[0][0] != nodes[1][0] and len(band) == 1:
+            raise RoutingError(f"gates {nodes[0][0]} and {nodes[1][0]} share the column at "
+                               f"x = {x:.3f}, and a one-row gate band cannot split it")
+        if len(nodes) == 2 and nodes[0][1] == nodes[1][1]:
+            grid.terminals.setdefault(nodes[0][0], []).append({nodes[0][1]})
+        elif len(nodes) == 2 and nodes[0][0] == nodes[1][0]:
             edge = _edge_between(grid, nodes[0][1], nodes[1][1])
             grid.resources[edge].owner = nodes[0][0]
             grid.terminals.setdefault(nodes[0][0], []).append({nodes[0][1], nodes[1][1], edge})
@@ -252,16 +280,41 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
     return grid
 
 
+def metal2_rows(template):
+    """Metal1 rows that also carry a Metal2 line, from the bottom.
+
+    Lines on neighbouring Metal1 rows would break Mn.b, so a row is taken only when it
+    lies a Metal2 width and space above the last one taken.
+    """
+    rows = []
+    for y in template.metal_rows:
+        if not rows or y - rows[-1] >= template.metal2_width + template.metal2_space - 1e-9:
+            rows.append(y)
+    return tuple(rows)
+
+
 def _add_metal2(grid, template):
-    """Metal2 over the Metal1 grid, reached by a Via1 from each Metal1 node."""
-    rows = template.metal_rows
+    """Metal2 over the Metal1 grid on the rows of metal2_rows, reached by a Via1 from
+    each Metal1 node there.
+
+    Each via's Metal2 takes its M2.c1 endcap along the row, so a via stays within the
+    line width and lines on neighbouring rows keep Mn.b.
+    """
+    rows = metal2_rows(template)
     half = template.metal2_width / 2
+
+    # A via on a contact may be all the Metal1 there is, so its pad alone meets M1.d.
+    # The longer pad blocks no column that the plain one leaves free.
+    step = template.grid
+    landing = max(template.via1_pad_long, template.metal_area / template.via1_pad)
+    landing = round(math.ceil(round(landing / step, 6)) * step, 6)
+
     for c in grid.columns:
         for y in rows:
             grid.metal2[c, y] = grid.add("metal2", [("metal2", centred(
-                c, y, template.metal2_pad, template.metal2_pad_long))], x=c)
+                c, y, template.metal2_pad_long, template.metal2_pad))], x=c)
             via = [("via1", centred(c, y, template.via1, template.via1)),
-                   ("metal1", centred(c, y, template.via1_pad_long, template.via1_pad))]
+                   ("metal1", centred(c, y, landing, template.via1_pad))]
             grid.add("via1", via, VIA1_COST, (grid.metal[c, y], grid.metal2[c, y]), x=c)
         for low, high in zip(rows, rows[1:]):
             grid.add("metal2_edge", [("metal2", box(c - half, low, c + half, high))],
@@ -365,12 +418,12 @@ class _Load:
     and every used neighbour belongs to another net.
     """
 
-    def __init__(self, grid):
+    def __init__(self, grid, present=None):
         self.grid = grid
         self.users = [set() for _ in grid.resources]
         self.pressure = [0] * len(grid.resources)
         self.history = [0.0] * len(grid.resources)
-        self.present = PRESENT_START
+        self.present = PRESENT_START if present is None else present
 
     def add(self, net, indices):
         for index in indices:
@@ -396,16 +449,19 @@ class _Load:
         return (resource.cost + 0.01) * (1.0 + history) * (1.0 + self.present * others) + history
 
 
-def route(grid, order=None):
+def route(grid, order=None, negotiation=Negotiation()):
     """Route every net on the grid; returns net -> set of resources."""
     nets = sorted(grid.terminals, key=lambda n: (-len(grid.terminals[n]), n)) if order is None \
         else list(order)
     nets = [n for n in nets if len(grid.terminals[n]) > 1 or n in grid.pins]
-    load = _Load(grid)
+    load = _Load(grid, negotiation.get("present_start"))
     routes = {}
+    stall = negotiation.get("stall")
+    history_step = negotiation.get("history_step")
+    growth = negotiation.get("present_growth")
 
     fewest, since = math.inf, 0
-    for number in range(PASSES):
+    for number in range(negotiation.get("passes")):
         for net in nets:
             load.remove(net, routes.get(net, ()))
             routes[net] = _route_net(grid, net, load)
@@ -415,13 +471,13 @@ def route(grid, order=None):
         if not clashes:
             return routes
         for index in clashes:
-            load.history[index] += HISTORY_STEP
-        load.present *= PRESENT_GROWTH
+            load.history[index] += history_step
+        load.present *= growth
 
-        # A negotiation that has not improved for STALL passes is given up.
+        # A negotiation that has not improved for a stall of passes is given up.
         if len(clashes) < fewest:
             fewest, since = len(clashes), number
-        elif number - since >= STALL:
+        elif number - since >= stall:
             break
 
     raise RoutingError(f"{len(clashes)} resources still shared after {number + 1} passes",

@@ -25,12 +25,16 @@ METAL1_PITCH = 0.42
 METAL2_PITCH = 0.48
 METAL2_OFFSET = 0.24
 TAP_DISTANCE = 15.0
-NMOS_FINGER = 0.70
-PMOS_FINGER = 1.12
+
+# Gate bands and the widest fingers they leave: two contact rows carry split gates,
+# one row gives the height to the devices. BAND is the one the library is built on.
+BANDS = {"two-row": (2, 0.70, 1.12), "one-row": (1, 0.75, 1.37)}
+BAND = "two-row"
 
 
 @dataclass(frozen=True)
 class Template:
+    band: str
     grid: float
     height: float
     site_width: float
@@ -77,6 +81,7 @@ class Template:
     pitch_break: float
     pitch_empty: float
     pitch_stepped: float
+    pitch_pads: float
     end_margin: float
     diffusion_end: float
     active_space: float
@@ -90,6 +95,7 @@ class Template:
     well_overhang: float
     psd_enclosure: float
     psd_width: float
+    psd_space: float
     psd_tie_enclosure: float
     psd_tie_space: float
     tap_distance: float
@@ -161,7 +167,10 @@ def _require(condition, rule, message):
         raise TemplateError(f"template no longer holds under rule {rule}: {message}")
 
 
-def build_template(rules):
+def build_template(rules, band=BAND):
+    if band not in BANDS:
+        raise TemplateError(f"gate band {band!r} is not one of {', '.join(BANDS)}")
+    row_count, nmos_finger, pmos_finger = BANDS[band]
     r = rules.value
     grid = r("grid")
     half_rail = RAIL_WIDTH / 2
@@ -178,34 +187,40 @@ def build_template(rules):
     _require(poly_endcap_edge >= r("Gat.b") / 2 - 1e-9, "Gat.c",
              f"poly endcap reaches {poly_endcap_edge:.3f} um from the cell edge, less than half of Gat.b")
 
-    # gate band with two poly contact rows
+    # gate band with one or two poly contact rows
     poly_pad = r("Cnt.a") + 2 * r("Cnt.d")
-    band = 2 * r("Cnt.e") + 2 * r("Cnt.a") + 2 * r("Cnt.d") + r("Gat.b")
+    band_need = row_count * (r("Cnt.a") + 2 * r("Cnt.d")) + (row_count - 1) * r("Gat.b") \
+        + 2 * (r("Cnt.e") - r("Cnt.d"))
     _require(r("Cnt.e") >= r("Cnt.d") + r("Gat.d") - 1e-9, "Cnt.e",
              "a poly pad at the contact row would come closer to active than Gat.d")
 
     # actives at their widest, with the gate band between
     p_contact_top = HEIGHT - n_contact_bottom
     p_active_top = HEIGHT - n_active_bottom
-    n_active_top = snap(n_active_bottom + NMOS_FINGER, grid)
-    p_active_bottom = snap(p_active_top - PMOS_FINGER, grid)
+    n_active_top = snap(n_active_bottom + nmos_finger, grid)
+    p_active_bottom = snap(p_active_top - pmos_finger, grid)
     room = p_active_bottom - n_active_top
-    _require(band <= room + 1e-9, "Cnt.e",
-             f"the gate band needs {band:.3f} um (2 Cnt.e + 2 Cnt.a + 2 Cnt.d + Gat.b) "
-             f"but the {NMOS_FINGER} and {PMOS_FINGER} um fingers leave {room:.3f} um")
-    band_rows = (snap(n_active_top + r("Cnt.e") + r("Cnt.a") / 2, grid),
-                 snap(p_active_bottom - r("Cnt.e") - r("Cnt.a") / 2, grid))
+    _require(band_need <= room + 1e-9, "Cnt.e",
+             f"the {band} gate band needs {band_need:.3f} um of Cnt.e, Cnt.a, Cnt.d and Gat.b "
+             f"but the {nmos_finger} and {pmos_finger} um fingers leave {room:.3f} um")
+    _require(r("NW.c") + r("NW.d") <= room + 1e-9, "NW.c",
+             f"the {band} gate band is {room:.3f} um, less than NW.c + NW.d")
+    lowest = snap(n_active_top + r("Cnt.e") + r("Cnt.a") / 2, grid)
+    highest = snap(p_active_bottom - r("Cnt.e") - r("Cnt.a") / 2, grid)
+    band_rows = (lowest, highest) if row_count == 2 else \
+        (snap((n_active_top + p_active_bottom) / 2, grid),)
 
     # Metal1 rows in the band against the diffusion stacks
     metal_half = r("M1.a") / 2
     n_contact_top = snap(band_rows[0] - metal_half - r("M1.b") - r("M1.c1"), grid)
-    p_contact_bottom = snap(band_rows[1] + metal_half + r("M1.b") + r("M1.c1"), grid)
-    _require(band_rows[1] - band_rows[0] >= r("M1.a") + r("M1.b") - 1e-9, "M1.b",
-             "the two band rows of Metal1 are closer than M1.b")
-    _require(band_rows[1] - band_rows[0] >= poly_pad + r("Gat.b") - 1e-9, "Gat.b",
-             "the poly pads of the two band rows are closer than Gat.b")
-    _require(band_rows[1] - band_rows[0] >= r("Cnt.a") + r("Cnt.b") - 1e-9, "Cnt.b",
-             "the contacts of the two band rows are closer than Cnt.b")
+    p_contact_bottom = snap(band_rows[-1] + metal_half + r("M1.b") + r("M1.c1"), grid)
+    if row_count == 2:
+        _require(band_rows[1] - band_rows[0] >= r("M1.a") + r("M1.b") - 1e-9, "M1.b",
+                 "the two band rows of Metal1 are closer than M1.b")
+        _require(band_rows[1] - band_rows[0] >= poly_pad + r("Gat.b") - 1e-9, "Gat.b",
+                 "the poly pads of the two band rows are closer than Gat.b")
+        _require(band_rows[1] - band_rows[0] >= r("Cnt.a") + r("Cnt.b") - 1e-9, "Cnt.b",
+                 "the contacts of the two band rows are closer than Cnt.b")
 
     # Metal1 tracks over the actives, one contact row each, from the rail side inwards
     track_pitch = snap(max(r("M1.a") + r("M1.b"), r("Cnt.a") + r("Cnt.b")), grid)
@@ -215,7 +230,7 @@ def build_template(rules):
                        track_pitch, grid)
     p_tracks = tuple(sorted(_tracks(p_contact_top - r("Cnt.a") / 2,
                                     max(p_active_bottom + r("Cnt.c") + r("Cnt.a") / 2,
-                                        band_rows[1] + metal_half + r("M1.b") + metal_half),
+                                        band_rows[-1] + metal_half + r("M1.b") + metal_half),
                                     -track_pitch, grid)))
     _require(len(n_tracks) >= 1, "M1.b", "no Metal1 track fits over the NMOS active")
     _require(len(p_tracks) >= 1, "M1.b", "no Metal1 track fits over the PMOS active")
@@ -241,7 +256,13 @@ def build_template(rules):
     # column pitches
     gate = r("Gat.a")
     gate_to_contact = snap(gate / 2 + r("Cnt.f") + r("Cnt.a") / 2, grid)
+    # Gates closer than pitch_pads cannot both hold a poly pad on one band row, so a
+    # split-gate column, which needs both rows, keeps it from its neighbours, and with
+    # one band row every gate does.
+    pitch_pads = snap(poly_pad + r("Gat.b"), grid)
     pitch_series = snap(gate + r("Gat.b"), grid)
+    if row_count == 1:
+        pitch_series = max(pitch_series, pitch_pads)
     pitch_contacted = snap(2 * gate_to_contact, grid)
     diffusion_end = snap(gate_to_contact + r("Cnt.a") / 2 + r("Cnt.c"), grid)
     pitch_break = snap(2 * diffusion_end + r("Act.b"), grid)
@@ -261,7 +282,7 @@ def build_template(rules):
              "neighbouring diffusion stacks are closer than M1.b")
 
     return Template(
-        grid=grid, height=HEIGHT, site_width=SITE_WIDTH, rail_width=RAIL_WIDTH,
+        band=band, grid=grid, height=HEIGHT, site_width=SITE_WIDTH, rail_width=RAIL_WIDTH,
         n_active_bottom=snap(n_active_bottom, grid), n_active_top=n_active_top,
         p_active_bottom=p_active_bottom, p_active_top=snap(p_active_top, grid),
         min_width=max(r("Act.a"), snap(r("Cnt.a") + 2 * r("Cnt.c"), grid)),
@@ -277,6 +298,7 @@ def build_template(rules):
         gate_length=gate, gate_to_contact=gate_to_contact,
         pitch_series=pitch_series, pitch_contacted=pitch_contacted,
         pitch_break=pitch_break, pitch_empty=pitch_empty, pitch_stepped=pitch_stepped,
+        pitch_pads=pitch_pads,
         end_margin=end_margin,
         diffusion_end=diffusion_end, active_space=r("Act.b"),
         edge_keepout_active=edge_active,
@@ -285,7 +307,7 @@ def build_template(rules):
         edge_keepout_metal2=snap(r("Mn.b") / 2, grid),
         metal_area=r("M1.d"),
         well_overhang=snap(max(r("NW.c") - edge_active, 0.0) + 0.0, grid),
-        psd_enclosure=r("pSD.c"), psd_width=r("pSD.a"),
+        psd_enclosure=r("pSD.c"), psd_width=r("pSD.a"), psd_space=r("pSD.b"),
         psd_tie_enclosure=r("pSD.c1"), psd_tie_space=r("pSD.d1"),
         tap_distance=TAP_DISTANCE,
         metal1_pitch=METAL1_PITCH, metal2_pitch=METAL2_PITCH, metal2_offset=METAL2_OFFSET,
@@ -307,8 +329,8 @@ def _tracks(first, last, pitch, grid):
 
 
 @lru_cache(maxsize=None)
-def load_template():
-    return build_template(load_rules())
+def load_template(band=BAND):
+    return build_template(load_rules(), band)
 
 
 def site_lef(template):

@@ -7,6 +7,7 @@ import pytest
 from snarl.netlist import (
     Device,
     NetlistError,
+    check_library,
     evaluate,
     expression_names,
     fingers,
@@ -224,6 +225,63 @@ def test_bad_library_is_refused(tmp_path, text, words):
         assert word in str(error.value)
 
 
+FLOP_ENTRY = """
+power = "VDD"
+ground = "VSS"
+
+[cell.snarl_sdfrq_1]
+kind = "flop"
+inputs = ["D", "SI", "SE", "CLK", "RN"]
+outputs = ["Q"]
+clock = "CLK"
+next_state = "(SE & SI) | (!SE & D)"
+clear = "!RN"
+functions = { Q = "IQ" }
+counterpart = ["sg13g2_sdfrbpq_1"]
+"""
+
+
+def test_flop_reads(tmp_path):
+    library = read_library(write_library(tmp_path, FLOP_ENTRY))
+    cell = read_cell("snarl_sdfrq_1", cells_dir=CELLS, library=library, limits=LIMITS)
+    assert cell.kind == "flop" and cell.devices
+    assert cell.ports == ("D", "SI", "SE", "CLK", "RN", "Q", "VDD", "VSS")
+    assert (cell.clock, cell.next_state, cell.clear, cell.preset) == ("CLK", "(SE & SI) | (!SE & D)", "!RN", "")
+    assert cell.functions == {"Q": "IQ"}
+
+
+@pytest.mark.parametrize("old, new", [
+    ('next_state = "(SE & SI) | (!SE & D)"', 'next_state = "(SE & SI) | (!SE & IQ)"'),
+    ('clear = "!RN"', 'preset = "!RN"'),
+    ('clear = "!RN"', 'clear = "!RN & SE"\npreset = "!SI"'),
+    ('{ Q = "IQ" }', '{ Q = "!IQ & D" }'),
+])
+def test_flop_variants_read(tmp_path, old, new):
+    read_library(write_library(tmp_path, FLOP_ENTRY.replace(old, new)))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('clock = "CLK"', 'clock = "CK"', ["clock 'CK'"]),
+    ('next_state = "(SE & SI) | (!SE & D)"\n', "", ["needs next_state"]),
+    ("!SE & D)", "!SE & DX)", ["next_state", "DX"]),
+    ("!SE & D)", "!SE & CLK)", ["next_state", "clock CLK"]),
+    ("!SE & D)", "!SE &)", ["next_state", "unexpected"]),
+    ('clear = "!RN"', 'clear = "!RN & IQ"', ["clear", "IQ"]),
+    ('clear = "!RN"', 'clear = "!RN | CLK"', ["clear", "clock CLK"]),
+    ('clear = "!RN"', 'preset = "IQ"', ["preset", "IQ"]),
+    ('{ Q = "IQ" }', "{}", ["output Q", "no function"]),
+    ('{ Q = "IQ" }', '{ Q = "IQN" }', ["function of Q", "IQN"]),
+    ('outputs = ["Q"]', 'outputs = ["Q", "IQ"]', ["pin IQ"]),
+    ('"D", "SI"', '"iq", "SI"', ["pin iq"]),
+])
+def test_bad_flop_is_refused(tmp_path, old, new, words):
+    with pytest.raises(NetlistError) as error:
+        read_library(write_library(tmp_path, FLOP_ENTRY.replace(old, new)))
+    assert "snarl_sdfrq_1" in str(error.value)
+    for word in words:
+        assert word in str(error.value)
+
+
 def test_library_without_supplies_is_refused():
     library = read_library(CASES / "library.toml")
     del library["ground"]
@@ -265,3 +323,10 @@ def test_unknown_name_is_refused():
 
 def test_expression_names():
     assert expression_names("(B & !A) | (!B & !A_N)") == {"A", "A_N", "B"}
+
+
+def test_flop_pin_named_as_a_model_signal_is_refused_early():
+    entry = {"kind": "flop", "inputs": ["D", "CLK", "preset"], "outputs": ["Q"], "clock": "CLK",
+             "next_state": "D", "clear": "!preset", "functions": {"Q": "IQ"}}
+    with pytest.raises(NetlistError, match="pin preset is refused"):
+        check_library({"power": "VDD", "ground": "VSS", "cell": {"snarl_dfq_1": entry}})

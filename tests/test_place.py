@@ -529,3 +529,87 @@ def test_crossed_split_gates_neighbour_when_nothing_else_places(template):
     placement = place(alone, template)
     assert len(placement.units) == 2
     assert snarl.place._crossed(*placement.units)
+
+
+# stages, clocked inverters and the one-row band
+
+def clocked_latch():
+    """A transmission gate into a node held by a clocked inverter, with its inverter."""
+    return cell("latch", [
+        nmos("N1", "c", "D", "m", 0.5), pmos("P1", "c_n", "D", "m", 0.8),
+        nmos("N2", "m", "VSS", "q", 0.5), pmos("P2", "m", "VDD", "q", 0.8),
+        nmos("N3", "c_n", "m", "k", 0.4), nmos("N4", "q", "k", "VSS", 0.4),
+        pmos("P3", "c", "m", "j", 0.4), pmos("P4", "q", "j", "VDD", 0.4),
+        nmos("N5", "c", "VSS", "c_n", 0.5), pmos("P5", "c", "VDD", "c_n", 0.8),
+    ], ports=("D", "c", "q"))
+
+
+def pairs_of(units):
+    return {(u.nmos.device if u.nmos else None, u.pmos.device if u.pmos else None) for u in units}
+
+
+def test_clock_devices_of_a_clocked_inverter_share_a_column(template):
+    assert pairs_of(build_units(clocked_latch(), template)) == {
+        ("N1", "P1"), ("N2", "P2"), ("N3", "P3"), ("N4", "P4"), ("N5", "P5")}
+
+
+def test_one_row_band_pairs_only_on_the_gate_net(template):
+    one_row = load_template("one-row")
+    units = build_units(clocked_latch(), one_row)
+    for unit in units:
+        if unit.nmos and unit.pmos:
+            assert unit.nmos.gate == unit.pmos.gate
+    assert ("N2", "P2") in pairs_of(units) and ("N5", "P5") in pairs_of(units)
+
+
+def test_split_gate_column_keeps_the_pad_pitch(template):
+    placement = place(clocked_latch(), template)
+    for i, (left, right) in enumerate(zip(placement.units, placement.units[1:])):
+        split = [u.nmos and u.pmos and u.nmos.gate != u.pmos.gate for u in (left, right)]
+        if any(split):
+            assert placement.x[i + 1] - placement.x[i] >= template.pitch_pads - 1e-9
+
+
+def test_stages_are_placed_whole(template):
+    case = clocked_latch()
+    placement = place(case, template)
+    assert placement.whole
+    groups = snarl.place._groups(placement.units, frozenset(("VDD", "VSS")))
+    runs = [g for k, g in enumerate(groups) if k == 0 or groups[k - 1] != g]
+    assert len(runs) == len(set(runs))
+
+
+def test_stages_give_way_when_nothing_else_places(template):
+    placement = place(crossed_gates(), template)
+    assert not placement.crossed and not placement.whole
+
+
+def test_whole_stages_never_cost_width(template):
+    """A mirror carry with a two-finger inverter, whose columns share both rails."""
+    case = cell("mirror_carry_x2", [
+        nmos("N1", "A", "CO_N", "n1", 0.7), nmos("N2", "B", "n1", "VSS", 0.7),
+        nmos("N3", "C", "CO_N", "n2", 0.7), nmos("N4", "A", "n2", "VSS", 0.7),
+        nmos("N5", "B", "n2", "VSS", 0.7),
+        pmos("P1", "A", "VDD", "p1", 1.12), pmos("P2", "B", "p1", "CO_N", 1.12),
+        pmos("P3", "A", "VDD", "p2", 1.12), pmos("P4", "B", "VDD", "p2", 1.12),
+        pmos("P5", "C", "p2", "CO_N", 1.12),
+        nmos("N6", "CO_N", "CO", "VSS", 1.4), pmos("P6", "CO_N", "CO", "VDD", 2.24),
+    ], ports=("A", "B", "C", "CO"))
+    assert used_width(place(case, template), template) == pytest.approx(4.39, abs=1e-9)
+    assert exact_width(case, template) == pytest.approx(4.39, abs=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as synth:pairing_width")
+def test_shared_net_pairing_costs_no_width(template):
+    """Review case: a one-stage gate whose shared-output pairing splits two gate nets."""
+    case = cell("random_26", [
+        nmos("N1", "A", "Y0", "x1", 0.7), nmos("N2", "B", "x1", "VSS", 0.7),
+        nmos("N3", "D", "Y0", "x2", 1.4), nmos("N4", "B", "x2", "x3", 0.7),
+        nmos("N5", "A", "x3", "VSS", 0.7), nmos("N6", "B", "Y0", "x4", 0.7),
+        nmos("N7", "B", "x4", "VSS", 0.7),
+        pmos("P8", "A", "Y0", "x5", 1.12), pmos("P9", "B", "Y0", "x5", 1.12),
+        pmos("P10", "D", "x5", "x6", 1.5), pmos("P11", "B", "x5", "x6", 1.12),
+        pmos("P12", "A", "x5", "x6", 1.12), pmos("P13", "B", "x6", "VDD", 1.12),
+        pmos("P14", "B", "x6", "VDD", 1.12),
+    ], ports=("A", "B", "D", "Y0"))
+    assert used_width(place(case, template), template) <= 4.68 + 1e-9

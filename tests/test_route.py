@@ -223,3 +223,90 @@ def test_checker_halves_are_refused_and_passed_over(template):
     # no placement of the count routes on poly and Metal1, so the checker takes Metal2
     assert not any(line.endswith("poly and Metal1: routed") for line in lines)
     assert drawing.metal2_um2 > 0
+
+
+# one-row gate band
+
+def test_one_row_band_refuses_a_split_gate_column():
+    one_row = load_template("one-row")
+    case = Cell(name="split", kind="logic", ports=("A", "c", "c_n", "Z", "VDD", "VSS"),
+                devices=(nmos("N1", "c", "A", "Z", 0.5), pmos("P1", "c_n", "A", "Z", 0.8)),
+                inputs=("A", "c", "c_n"), outputs=("Z",))
+    unit = build_units(case, load_template())
+    assert len(unit) == 1 and unit[0].nmos.gate != unit[0].pmos.gate
+    placement = arrange(case, unit, one_row)
+    with pytest.raises(RoutingError, match="one-row gate band"):
+        build_grid(case, placement, diffusions(placement, case, one_row), one_row)
+
+
+def test_one_row_band_routes_an_inverter_with_one_pad():
+    one_row = load_template("one-row")
+    case = Cell(name="inv", kind="logic", ports=("A", "Z", "VDD", "VSS"),
+                devices=(nmos("N1", "A", "VSS", "Z", 0.75), pmos("P1", "A", "VDD", "Z", 1.37)),
+                inputs=("A",), outputs=("Z",), functions={"Z": "!A"})
+    drawing = synthesise(case, one_row)
+    assert drawing.metal2_um2 == 0
+    assert drawing.width == pytest.approx(1.44)
+
+
+# Metal2 rows and the stored flip-flop placement
+
+def test_metal2_rows_keep_their_spacing(template):
+    from snarl.route import metal2_rows
+    rows = metal2_rows(template)
+    assert set(rows) <= set(template.metal_rows)
+    assert len(rows) >= 4
+    for low, high in zip(rows, rows[1:]):
+        assert high - low >= template.metal2_width + template.metal2_space - 1e-9
+
+
+def test_via_pad_alone_meets_metal1_area(dxor2, template):
+    placement = _recentre(place(dxor2, template), template)
+    grid = build_grid(dxor2, placement, diffusions(placement, dxor2, template), template,
+                      metal2=True)
+    vias = [r for r in grid.resources if r.kind == "via1"]
+    assert vias
+    for via in vias:
+        (x0, y0, x1, y1), = [shape for layer, shape in via.shapes if layer == "metal1"]
+        assert (x1 - x0) * (y1 - y0) >= template.metal_area - 1e-9
+
+
+@pytest.fixture(scope="module")
+def sdfrq():
+    return read_cell("snarl_sdfrq_1", cells_dir=ROOT / "cells",
+                     library=read_library(ROOT / "cells" / "library.toml"))
+
+
+def test_stored_placement_reads_back(sdfrq, template):
+    from snarl.layout import read_placement, write_placement
+    text = (ROOT / "cells" / "snarl_sdfrq_1.place").read_text()
+    placement = read_placement(text, sdfrq, template)
+    stored = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("#"))
+    assert write_placement(placement) == stored
+    assert placement.width <= 39 * template.site_width
+    assert sorted(f.device for u in placement.units for f in (u.nmos, u.pmos) if f) == \
+        sorted(d.name for d in sdfrq.devices)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("width 15.84\n", ""), "width"),
+    (lambda text: text.replace("N3:VSS:SEN", "N3:VSS:X"), "N3:VSS:X"),
+    (lambda text: text.replace("N3:VSS:SEN", "N1:CLKN:VSS"), "placed twice"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "leaves out N18, P18"),
+    (lambda text: text.replace("1.150 N2", "0.900 N2"), "under their pitch"),
+])
+def test_stored_placement_refused(sdfrq, template, change, message):
+    from snarl.layout import read_placement
+    from snarl.place import PlacementError
+    text = (ROOT / "cells" / "snarl_sdfrq_1.place").read_text()
+    with pytest.raises(PlacementError, match=message):
+        read_placement(change(text), sdfrq, template)
+
+
+def test_stored_flop_routes_in_its_width(sdfrq, template):
+    from snarl.layout import read_placement
+    stored = read_placement((ROOT / "cells" / "snarl_sdfrq_1.place").read_text(), sdfrq,
+                            template)
+    drawing = synthesise(sdfrq, template, stored=stored)
+    assert drawing.width == pytest.approx(stored.width)
+    assert drawing.metal2_um2 > 0

@@ -180,3 +180,55 @@ def test_stepped_pitch_keeps_cnt_c_and_gat_d(template, rules):
     assert active_end - contact_right == pytest.approx(rules.value("Cnt.c"))
     assert template.pitch_stepped - template.gate_to_contact - template.contact / 2 \
         - template.gate_length / 2 >= rules.value("Cnt.f") - 1e-9
+
+
+# one-row gate band
+
+@pytest.fixture(scope="module")
+def one_row(rules):
+    return build_template(rules, "one-row")
+
+
+def test_one_row_band_numbers(one_row):
+    assert (one_row.n_active_top, one_row.p_active_bottom) == (1.06, 1.68)
+    assert round(one_row.p_active_bottom - one_row.n_active_top, 6) == 0.62
+    assert (one_row.max_width_n, one_row.max_width_p) == (0.75, 1.37)
+    assert one_row.band_rows == (1.37,)
+    assert one_row.well_edge == 1.37
+    assert one_row.n_tracks == (0.46, 0.80)
+    assert one_row.p_tracks == (1.88, 2.22, 2.56, 2.90)
+    assert one_row.track_widths("pmos") == (0.30, 0.64, 0.98, 1.32)
+    assert (one_row.pitch_series, one_row.pitch_pads) == (0.48, 0.48)
+
+
+def test_one_row_band_row_keeps_its_rules(one_row, rules):
+    y = one_row.band_rows[0]
+    contact = centred(0, y, one_row.contact, one_row.contact)
+    poly = centred(0, y, one_row.poly_pad, one_row.poly_pad)
+    metal = centred(0, y, one_row.metal_pad_long, one_row.metal_width)
+    for active in ((-1, one_row.n_active_bottom, 1, one_row.n_active_top),
+                   (-1, one_row.p_active_bottom, 1, one_row.p_active_top)):
+        assert distance(contact, active) >= rules.value("Cnt.e") - 1e-9
+        assert distance(poly, active) >= rules.value("Gat.d") - 1e-9
+    for track in (one_row.n_tracks[-1], one_row.p_tracks[0]):
+        wire = centred(0, track, one_row.metal_pad_long, one_row.metal_width)
+        assert distance(metal, wire) >= rules.value("M1.b") - 1e-9
+    assert one_row.well_edge - one_row.n_active_top >= rules.value("NW.d") - 1e-9
+    assert one_row.p_active_bottom - one_row.well_edge >= rules.value("NW.c") - 1e-9
+
+
+def test_one_row_band_needs_both_well_rules(rules):
+    build_template(rules.with_values({"NW.d": 0.31}), "one-row")
+    with pytest.raises(TemplateError, match=r"NW\.c"):
+        build_template(rules.with_values({"NW.d": 0.315}), "one-row")
+    build_template(rules.with_values({"NW.d": 0.315}), "two-row")
+
+
+def test_unknown_band_is_refused(rules):
+    with pytest.raises(TemplateError, match="three-row"):
+        build_template(rules, "three-row")
+
+
+def test_pad_pitch_keeps_gat_b_between_pads(template, rules):
+    assert template.pitch_pads - template.poly_pad >= rules.value("Gat.b") - 1e-9
+    assert template.pitch_pads - template.grid - template.poly_pad < rules.value("Gat.b")

@@ -7,13 +7,28 @@ from types import SimpleNamespace
 
 import pytest
 
-from snarl.netlist import NetlistError, evaluate, read_cell, read_library
+from snarl.netlist import Cell, NetlistError, evaluate, read_cell, read_library
 from snarl.verilog import expression, write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 BENCH = ROOT / "tests" / "cases" / "verilog" / "dxor2_tb.v"
+FLOP_BENCH = ROOT / "tests" / "cases" / "verilog" / "sdfrq_tb.v"
 LIMITS = SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.005)
+
+
+SDFRQ = Cell(
+    name="snarl_sdfrq_1",
+    kind="flop",
+    ports=("D", "SI", "SE", "CLK", "RN", "Q", "VDD", "VSS"),
+    devices=(),
+    inputs=("D", "SI", "SE", "CLK", "RN"),
+    outputs=("Q",),
+    functions={"Q": "IQ"},
+    clock="CLK",
+    next_state="(SE & SI) | (!SE & D)",
+    clear="!RN",
+)
 
 
 def cell(name):
@@ -50,6 +65,61 @@ def test_tap_and_fill_have_no_pins():
         assert f"module {name} ();" in write_verilog(cell(name)).splitlines()
 
 
+def test_sdfrq_module():
+    body = write_verilog(SDFRQ).split("`celldefine\n")[1]
+    assert body == """\
+module snarl_sdfrq_1 (D, SI, SE, CLK, RN, Q);
+
+\toutput Q;
+\tinput D, SI, SE, CLK, RN;
+\treg IQ;
+\twire clear = ~RN;
+
+\talways @(posedge CLK or posedge clear)
+\t\tif (clear) IQ <= 1'b0;
+\t\telse IQ <= (SE & SI) | (~SE & D);
+
+\tassign Q = IQ;
+
+endmodule
+`endcelldefine
+"""
+
+
+def test_flop_with_preset():
+    lines = write_verilog(dataclasses.replace(SDFRQ, clear="", preset="!RN")).splitlines()
+    assert "\twire preset = ~RN;" in lines
+    assert "\talways @(posedge CLK or posedge preset)" in lines
+    assert "\t\tif (preset) IQ <= 1'b1;" in lines
+    assert "clear" not in "\n".join(lines)
+
+
+def test_flop_with_clear_and_preset():
+    flop = dataclasses.replace(SDFRQ, ports=("D", "SI", "SE", "CLK", "RN", "SN", "Q", "VDD", "VSS"),
+                               inputs=("D", "SI", "SE", "CLK", "RN", "SN"), preset="!SN")
+    lines = write_verilog(flop).splitlines()
+    assert "\twire clear = ~RN;" in lines
+    assert "\twire preset = ~SN & ~clear;" in lines
+    assert any("Clear wins" in line for line in lines)
+    start = lines.index("\talways @(posedge CLK or posedge clear or posedge preset)")
+    assert lines[start + 1:start + 4] == [
+        "\t\tif (clear) IQ <= 1'b0;",
+        "\t\telse if (preset) IQ <= 1'b1;",
+        "\t\telse IQ <= (SE & SI) | (~SE & D);",
+    ]
+
+
+def test_flop_reading_its_state():
+    flop = dataclasses.replace(SDFRQ, name="snarl_edfq_1", ports=("D", "E", "CLK", "Q", "QN", "VDD", "VSS"),
+                               inputs=("D", "E", "CLK"), outputs=("Q", "QN"),
+                               functions={"Q": "IQ", "QN": "!IQ"},
+                               next_state="(E & D) | (!E & IQ)", clear="")
+    lines = write_verilog(flop).splitlines()
+    start = lines.index("\talways @(posedge CLK)")
+    assert lines[start + 1] == "\t\tIQ <= (E & D) | (~E & IQ);"
+    assert "\tassign QN = ~IQ;" in lines
+
+
 @pytest.mark.parametrize("expr, text", [
     ("!A", "~A"),
     ("A & B | C", "(A & B) | C"),
@@ -80,6 +150,21 @@ def test_garbled_function_is_refused():
     broken = dataclasses.replace(cell("snarl_dxor2_1"), functions={"Z": "!A", "Z_N": "(A"})
     with pytest.raises(NetlistError, match="Z_N"):
         write_verilog(broken)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"clock": "CK"}, ["clock 'CK'"]),
+    ({"next_state": ""}, ["next_state"]),
+    ({"next_state": "D & CLK"}, ["next_state", "CLK"]),
+    ({"clear": "!RN & IQ"}, ["clear", "IQ"]),
+    ({"preset": "SX"}, ["preset", "SX"]),
+    ({"functions": {"Q": "IQN"}}, ["function of Q", "IQN"]),
+])
+def test_broken_flop_is_refused(change, words):
+    with pytest.raises(NetlistError) as error:
+        write_verilog(dataclasses.replace(SDFRQ, **change))
+    for word in ["snarl_sdfrq_1", *words]:
+        assert word in str(error.value)
 
 
 def test_unknown_kind_is_refused():
@@ -116,3 +201,25 @@ def test_dxor2_matches_the_evaluator(tmp_path):
         outputs = [str(int(evaluate(dxor.functions[pin], values))) for pin in dxor.outputs]
         expected.append([*bits, *outputs])
     assert words == expected
+
+
+def test_sdfrq_matches_the_flop_semantics(tmp_path):
+    module = tmp_path / "snarl_sdfrq_1.v"
+    module.write_text(write_verilog(SDFRQ))
+    compile_verilog([FLOP_BENCH, module], tmp_path / "bench.vvp")
+    result = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    # clear is a level, the clock an edge, and IQ starts unknown
+    words = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("word ")]
+    assert len(words) == 21
+    state, clock = "x", 0
+    for word in words:
+        values = dict(zip(SDFRQ.inputs, map(int, word[:5])))
+        if evaluate(SDFRQ.clear, values):
+            state = "0"
+        elif values["CLK"] and not clock:
+            state = str(int(evaluate(SDFRQ.next_state, values)))
+        clock = values["CLK"]
+        assert word[5] == state, word

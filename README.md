@@ -19,11 +19,16 @@ Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN m
 
 ## Figures
 
-| cell | size | area | kit counterpart | ratio |
-| --- | --- | --- | --- | --- |
-| snarl_dxor2_1 | 3.84 x 3.36 um | 12.90 um2 | sg13g2_xor2_1 + sg13g2_xnor2_1, 29.03 um2 | 0.44 |
+| cell | size | area | Metal2 | kit counterpart | ratio |
+| --- | --- | --- | --- | --- | --- |
+| snarl_dxor2_1 | 3.84 x 3.36 um | 12.90 um2 | none | sg13g2_xor2_1 + sg13g2_xnor2_1, 29.03 um2 | 0.44 |
+| snarl_dcarry_1 | 5.28 x 3.36 um | 17.74 um2 | none | two sg13g2_a22oi_1, 21.77 um2 | 0.81 |
+| snarl_trc_1 | 5.28 x 3.36 um | 17.74 um2 | 2.75 um2 | two sg13g2_a22oi_1, 21.77 um2 | 0.81 |
+| snarl_sdfrq_1 | 15.84 x 3.36 um | 53.22 um2 | 10.59 um2 | sg13g2_sdfrbpq_1, 63.50 um2 | 0.84 |
 
-The area is the figure `snarl_dxor2_1.area_um2 = 12.902` of `signoff run signoff/snarl.toml` at commit 7e6b57d. The cell is 3.84 um wide against 7.68 um for the two kit cells side by side. It is the fifth placement that the synthesiser tried, the first of 3.84 um, after four placements of 3.36 um that did not route (`snarl build` prints every attempt).
+The areas are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at the commit that added snarl_dcarry_1, snarl_trc_1 and snarl_sdfrq_1, and the Metal2 areas are from `snarl build` in the same tree. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there. All four are built on the two-row gate band, which doc/template.rst compares with the one-row band.
+
+snarl_trc_1 and snarl_sdfrq_1 use Metal2 because poly and Metal1 alone do not route them (signoff/pending, `synth:metal1_routing`). Their LEF covers every Metal2 shape with OBS. snarl_sdfrq_1 is routed from the stored placement in `cells/snarl_sdfrq_1.place`, which a one-off search outside `snarl build` found; the synthesiser's own search does not yet route it (`synth:sdfrq_search`).
 
 ### Gate suite
 
@@ -43,18 +48,18 @@ The area is the figure `snarl_dxor2_1.area_um2 = 12.902` of `signoff run signoff
 | case_aoi22 | 8 | 2.88 um | 9.68 um2 | none | sg13g2_a22oi_1 | 10.89 um2 | pass | pass |
 | case_oai22 | 8 | 2.88 um | 9.68 um2 | none | none in the kit | | pass | pass |
 | case_aoi221 | 10 | 3.84 um | 12.90 um2 | none | sg13g2_a221oi_1 | 14.52 um2 | pass | pass |
-| case_mux2 | 8, inverting | 4.32 um | 14.52 um2 | 2.79 um2 | sg13g2_mux2_1 (12 devices) | 18.14 um2 | pass | pass |
+| case_mux2 | 8, inverting | 4.80 um | 16.13 um2 | yes | sg13g2_mux2_1 (12 devices) | 18.14 um2 | fail (M1.a), listed | pass |
 | case_xor2 | 10 | 3.84 um | 12.90 um2 | none | sg13g2_xor2_1 | 14.52 um2 | pass | pass |
 | case_buf | 4, unequal stages | 1.92 um | 6.45 um2 | none | sg13g2_buf_1 | 7.26 um2 | pass | pass |
 | case_nand2_3f | 4, three fingers each | 3.84 um | 12.90 um2 | 1.89 um2 | sg13g2_nand2_2 | 10.89 um2 | pass | pass |
 | snarl_aoi22 | 8, 0.60 um NMOS | 2.88 um | 9.68 um2 | none | sg13g2_a22oi_1 | 10.89 um2 | pass | pass |
-| snarl_checker | 16 | 5.28 um | 17.74 um2 | 2.63 um2 | two sg13g2_a22oi_1 | 21.77 um2 | pass | pass |
+| snarl_checker | 16 | 5.28 um | 17.74 um2 | yes | two sg13g2_a22oi_1 | 21.77 um2 | pass | pass |
 
-Three cases route only with the Metal2 fallback, and case_nand2_3f is larger than its kit counterpart. Both are listed in signoff/pending (`synth:metal1_routing`). The suite's run is partial by design, because signoff cannot leave liberty, arcs and routed out of a cells configuration, and the test gates have no Liberty and no block.
+Three cases route only with the Metal2 fallback, and case_nand2_3f is larger than its kit counterpart. After the Metal2 grid kept only rows 0.41 um apart, case_mux2 was rebuilt at 4.80 um with one Metal1 piece under M1.a; the case stays in the suite and signoff/pending lists the miss. The case_mux2 and snarl_checker rows come from `signoff run signoff/cases.toml` at the commit that added snarl_sdfrq_1, and the other rows are as before. Both are listed in signoff/pending (`synth:metal1_routing`). The suite's run is partial by design, because signoff cannot leave liberty, arcs and routed out of a cells configuration, and the test gates have no Liberty and no block.
 
 ### Build and check times
 
-`snarl build --all` took 5 s on 2 cores (`taskset -c 0,1`) at commit 7e6b57d, against a budget of 3 minutes.
+`snarl build --all` took 5 s on 2 cores (`taskset -c 0,1`) at commit 7e6b57d, against a budget of 3 minutes. With snarl_dcarry_1, snarl_trc_1 and snarl_sdfrq_1 it took 88 s of wall clock in one process (GNU time) in a working copy just before the commit that added them; it has not been measured on 2 cores since.
 
 `.ci/run` on a clean clone of commit 7e6b57d, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, took 8 s to install and 400 s for `make check`. Within the check, the unit tests took 133 s (246 tests). The rest went to the two builds and the two signoff runs, which were not timed apart.
 
