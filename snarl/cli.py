@@ -4,10 +4,11 @@ import argparse
 from pathlib import Path
 import sys
 
-from snarl.layout import read_placement, synthesise, write_gds
+from snarl.layout import synthesise, write_gds
 from snarl.lef import write_lef
 from snarl.netlist import read_cell, read_library
 from snarl.physical import draw_fill, draw_tap
+from snarl.place import read_placement
 from snarl.pins import access, required_tracks
 from snarl.template import BAND, BANDS, load_template, site_lef
 from snarl.verilog import write_verilog

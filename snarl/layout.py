@@ -13,10 +13,9 @@ import statistics
 import klayout.db as db
 
 from snarl import layers
-from snarl.place import (Placement, PlacementError, Unit, boundary, check_rail_spacing,
-                         diffusions, equivalents, fold, place, signature)
-from snarl.route import (PATIENT, Negotiation, RoutingError, add_contacts, build_grid,
-                         net_shapes, route)
+from snarl.place import (PlacementError, check_rail_spacing, diffusions, equivalents, place,
+                         signature)
+from snarl.route import PATIENT, RoutingError, add_contacts, build_grid, net_shapes, route
 
 DBU = 0.001
 MAX_GAPS = 4
@@ -188,7 +187,7 @@ def _route_stored(cell, placement, template, report):
     """A stored placement on poly and Metal1, then with Metal2, then with Metal2 and the
     patient negotiation."""
     chain = _Chain(0, placement, template)
-    for metal2, negotiation in ((False, Negotiation()), (True, Negotiation()), (True, PATIENT)):
+    for metal2, negotiation in ((False, None), (True, None), (True, PATIENT)):
         result = _attempt(cell, chain, template, report, metal2, negotiation)
         if not isinstance(result, LayoutError):
             return result
@@ -216,7 +215,7 @@ def _route_chain(cell, chain, sites, template, report, metal2=False):
     return None
 
 
-def _attempt(cell, chain, template, report, metal2, negotiation=Negotiation()):
+def _attempt(cell, chain, template, report, metal2, negotiation=None):
     """A drawing, or the LayoutError that says where routing failed."""
     placement = chain.current
     layers_used = "poly, Metal1 and Metal2" if metal2 else "poly and Metal1"
@@ -236,65 +235,6 @@ def _attempt(cell, chain, template, report, metal2, negotiation=Negotiation()):
     report(f"{cell.name}: placement {chain.number}, {placement.width:.2f} um, "
            f"{chain.gaps} gaps, {layers_used}: routed")
     return drawing
-
-
-# stored placements
-
-def read_placement(text, cell, template):
-    """A placement from its stored text.
-
-    The first line gives the width in um, and every further line one unit from the
-    left: its gate x, then its NMOS and its PMOS finger as device:left:right, or "-"
-    where the unit has none. Lines from "#" on are comments.
-    """
-    folded = fold(cell, template)
-    used = set()
-
-    def take(word):
-        key = tuple(word.split(":"))
-        for k, f in enumerate(folded):
-            if k in used or len(key) != 3 or f.device != key[0]:
-                continue
-            if (f.left, f.right) == key[1:]:
-                used.add(k)
-                return f
-            if (f.right, f.left) == key[1:]:
-                used.add(k)
-                return replace(f, left=f.right, right=f.left)
-        raise PlacementError(f"stored placement of {cell.name}: {word} is no finger of the "
-                             "cell, or is placed twice")
-
-    lines = [line.split("#")[0].split() for line in text.splitlines()]
-    lines = [words for words in lines if words]
-    if not lines or len(lines[0]) != 2 or lines[0][0] != "width":
-        raise PlacementError(f"stored placement of {cell.name} does not begin with its width")
-
-    units, x = [], []
-    for words in lines[1:]:
-        if len(words) != 3:
-            raise PlacementError(f"stored placement of {cell.name}: line {' '.join(words)!r} "
-                                 "is not a gate x and two fingers")
-        units.append(Unit(*(None if word == "-" else take(word) for word in words[1:])))
-        x.append(float(words[0]))
-    missing = sorted({f.device for k, f in enumerate(folded) if k not in used})
-    if missing:
-        raise PlacementError(f"stored placement of {cell.name} leaves out {', '.join(missing)}")
-
-    sides = [boundary(left, right, cell, template)[1] for left, right in zip(units, units[1:])]
-    placement = Placement(cell=cell.name, units=units, x=x, width=float(lines[0][1]),
-                          sides=sides)
-    diffusions(placement, cell, template)
-    return placement
-
-
-def write_placement(placement):
-    """The stored text of a placement, as read_placement reads it."""
-    def finger(f):
-        return "-" if f is None else f"{f.device}:{f.left}:{f.right}"
-    lines = [f"width {placement.width:.2f}"]
-    for x, unit in zip(placement.x, placement.units):
-        lines.append(f"{x:.3f} {finger(unit.nmos)} {finger(unit.pmos)}")
-    return "\n".join(lines) + "\n"
 
 
 # shapes

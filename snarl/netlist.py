@@ -31,6 +31,7 @@ CELL_KEYS = {
 }
 LIBRARY_KEYS = {"power", "ground", "cell"}
 STATE = "IQ"
+MODEL_SIGNALS = ("clear", "preset")
 
 
 @dataclass(frozen=True)
@@ -263,7 +264,7 @@ def _check_state(entry, inputs, pins, where):
     for pin in pins:
         if pin.upper() == STATE:
             raise NetlistError(f"{where}: pin {pin} is refused, because {STATE} names the state of a flop")
-        if pin in ("clear", "preset"):
+        if pin in MODEL_SIGNALS:
             raise NetlistError(f"{where}: pin {pin} is refused, because the flop's Verilog model "
                                "names its own signal so")
     clock = entry.get("clock")

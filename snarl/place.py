@@ -8,7 +8,7 @@ the nets over as few columns as it can. exact_width is a dynamic programme over 
 units and rules, against which the tests hold CP-SAT.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 import math
 
 from ortools.sat.python import cp_model
@@ -129,7 +129,8 @@ def _rules(template):
     return _Rules(
         series=_nm(template.pitch_series), contacted=_nm(template.pitch_contacted),
         brk=_nm(template.pitch_break), empty=_nm(template.pitch_empty),
-        stepped=_nm(template.pitch_stepped), pads=_nm(template.pitch_pads), poly_active=_nm(template.poly_active_space),
+        stepped=_nm(template.pitch_stepped), pads=_nm(template.pitch_pads),
+        poly_active=_nm(template.poly_active_space),
         margin=_nm(template.end_margin), half_gate=_nm(template.gate_length) // 2,
         to_contact=_nm(template.gate_to_contact), diffusion_end=_nm(template.diffusion_end),
         n_bottom=_nm(template.n_active_bottom), p_top=_nm(template.p_active_top),
@@ -177,7 +178,8 @@ def _nets(cell, folded):
 
 # fingers and units
 
-def _fold(cell, template):
+def fold(cell, template):
+    """Every finger of the cell, as the placer folds its devices."""
     folded = []
     for device in cell.devices:
         if device.kind not in ROWS:
@@ -208,9 +210,12 @@ def orientations(unit):
     return [Unit(n, p) for n in both(unit.nmos) for p in both(unit.pmos)]
 
 
-def _stages(folded, rails):
-    """Index of the channel-connected stage of each finger."""
-    parent = list(range(len(folded)))
+def _stages(net_sets):
+    """Channel-connected stage of each item, given the diffusion nets of each.
+
+    Items that share a net are in one stage, and a stage is named by its first item.
+    """
+    parent = list(range(len(net_sets)))
 
     def root(i):
         while parent[i] != i:
@@ -219,15 +224,14 @@ def _stages(folded, rails):
         return i
 
     seen = {}
-    for i, finger in enumerate(folded):
-        for net in (finger.left, finger.right):
-            if net in rails:
-                continue
+    for i, nets in enumerate(net_sets):
+        for net in sorted(nets):
             if net in seen:
-                parent[root(i)] = root(seen[net])
+                first, second = sorted((root(i), root(seen[net])))
+                parent[second] = first
             else:
                 seen[net] = i
-    return [root(i) for i in range(len(folded))]
+    return tuple(root(i) for i in range(len(net_sets)))
 
 
 def _pair(folded, rails=frozenset(), split_gates=True):
@@ -239,10 +243,10 @@ def _pair(folded, rails=frozenset(), split_gates=True):
     those that share an output first. A clock device of a clocked inverter is left
     without a partner there, and pairs with the other clock device of its stage, which
     shares its output and touches no rail, in a split-gate column. Only then do gate
-    nets pair across stages, which would pull two stages into one another. A one-row gate band cannot contact two gates in one
-    column, so there only the gate net pairs.
+    nets pair across stages, which would pull two stages into one another. A one-row
+    gate band cannot contact two gates in one column, so there only the gate net pairs.
     """
-    stage = _stages(folded, rails)
+    stage = _stages([{f.left, f.right} - rails for f in folded])
     fingers_of = {id(f): i for i, f in enumerate(folded)}
 
     def shared(a, b):
@@ -305,7 +309,7 @@ def _split(units, nets, rules, listed):
 
 def _unit_lists(cell, template):
     rules = _rules(template)
-    folded = _fold(cell, template)
+    folded = fold(cell, template)
     nets = _nets(cell, folded)
     paired = _pair(folded, frozenset((cell.power, cell.ground)),
                    split_gates=len(template.band_rows) > 1)
@@ -315,11 +319,6 @@ def _unit_lists(cell, template):
     if len(second) != len(first):
         lists.append(second)
     return lists, nets, rules
-
-
-def fold(cell, template):
-    """Every finger of the cell, as the placer folds its devices."""
-    return _fold(cell, template)
 
 
 def build_units(cell, template):
@@ -358,7 +357,7 @@ def _boundary(left, right, nets, rules):
 
 def boundary(left, right, cell, template):
     """Pitch (um) and side kinds between two oriented units placed side by side."""
-    pitch, sides = _boundary(left, right, _nets(cell, _fold(cell, template)), _rules(template))
+    pitch, sides = _boundary(left, right, _nets(cell, fold(cell, template)), _rules(template))
     return _um(pitch), sides
 
 
@@ -553,7 +552,7 @@ def _crossed(left, right):
 class _Tables:
     """Orientations that meet the rail spacing alone, and allowed neighbours with pitch."""
 
-    def __init__(self, units, nets, rules, crossed=False, whole=True):
+    def __init__(self, units, nets, rules, crossed=False, whole=False):
         self.units = units
         self.whole = whole
         self.nodes = []
@@ -578,7 +577,7 @@ class _Tables:
         sizes = {}
         for g in self.groups:
             sizes[g] = sizes.get(g, 0) + 1
-        if len(sizes) < 2 or not self.whole:
+        if len(sizes) < 2:
             return {}
         into = {g: [] for g, size in sizes.items() if size > 1}
         for b, (j, _) in enumerate(self.nodes):
@@ -597,15 +596,15 @@ def _groups(units, rails):
     Among the placements of least width, one that keeps every stage in one piece is
     taken, which keeps the nets of a flip-flop's latches within their latch.
     """
-    nets = [{net for finger in (u.nmos, u.pmos) if finger is not None
-             for net in (finger.left, finger.right)} - rails for u in units]
-    group = list(range(len(units)))
-    for i in range(len(units)):
-        for j in range(i):
-            if nets[i] & nets[j]:
-                old, new = group[i], group[j]
-                group = [new if g == old else g for g in group]
-    return tuple(group)
+    return _stages([{net for finger in (u.nmos, u.pmos) if finger is not None
+                     for net in (finger.left, finger.right)} - rails for u in units])
+
+
+def _whole(units, rails):
+    """Whether every stage of the units lies in one piece."""
+    groups = _groups(units, rails)
+    runs = [g for k, g in enumerate(groups) if k == 0 or groups[k - 1] != g]
+    return len(runs) == len(set(runs))
 
 
 def arrange(cell, units, template):
@@ -1034,12 +1033,10 @@ def place(cell, template, exclude=(), sites=None, crossed=None, whole=None):
     limits = None if sites is None else _site_limits(sites, rules, template)
 
     order = None
-    levels = [(allowed, whole is not False)
-              for allowed in ((False, True) if crossed is None else (crossed,))]
-    for allowed, kept in levels:
+    for allowed in ((False, True) if crossed is None else (crossed,)):
         placeable = False
         for units in lists:
-            tables = _Tables(units, nets, rules, allowed, kept)
+            tables = _Tables(units, nets, rules, allowed, whole is not False)
             if not tables.placeable():
                 continue
             crossing = _crossing(cell, tables.units, tables.nodes, nets, template)
@@ -1061,9 +1058,7 @@ def place(cell, template, exclude=(), sites=None, crossed=None, whole=None):
 
     placement = arrange(cell, order, template)
     placement.crossed = allowed
-    groups = _groups(placement.units, nets.rails)
-    runs = [g for k, g in enumerate(groups) if k == 0 or groups[k - 1] != g]
-    placement.whole = len(runs) == len(set(runs))
+    placement.whole = _whole(placement.units, nets.rails)
     check_rail_spacing(placement, cell, template)
     return placement
 
@@ -1096,12 +1091,12 @@ def _programme(tables):
 def exact_width(cell, template):
     """Least cell width in um, before rounding to sites, by a dynamic programme."""
     lists, nets, rules = _unit_lists(cell, template)
-    for crossed, whole in ((False, False), (True, False)):
+    for crossed in (False, True):
         for units in lists:
             if len(units) > EXACT_UNITS:
                 raise PlacementError(f"cell {cell.name} has {len(units)} units, more than the "
                                      f"{EXACT_UNITS} the exact programme takes")
-            tables = _Tables(units, nets, rules, crossed, whole)
+            tables = _Tables(units, nets, rules, crossed)
             if not tables.placeable():
                 continue
             best = _programme(tables)
@@ -1109,3 +1104,62 @@ def exact_width(cell, template):
                 return _um(2 * rules.margin + best)
     raise PlacementError(f"cell {cell.name}: no placement keeps listed rail pairs "
                          f"{RAIL_SPACING} um apart")
+
+
+# stored placements
+
+def read_placement(text, cell, template):
+    """A placement from its stored text.
+
+    The first line gives the width in um, and every further line one unit from the
+    left: its gate x, then its NMOS and its PMOS finger as device:left:right, or "-"
+    where the unit has none. Lines from "#" on are comments.
+    """
+    folded = fold(cell, template)
+    used = set()
+
+    def take(word):
+        key = tuple(word.split(":"))
+        for k, f in enumerate(folded):
+            if k in used or len(key) != 3 or f.device != key[0]:
+                continue
+            if (f.left, f.right) == key[1:]:
+                used.add(k)
+                return f
+            if (f.right, f.left) == key[1:]:
+                used.add(k)
+                return replace(f, left=f.right, right=f.left)
+        raise PlacementError(f"stored placement of {cell.name}: {word} is no finger of the "
+                             "cell, or is placed twice")
+
+    lines = [line.split("#")[0].split() for line in text.splitlines()]
+    lines = [words for words in lines if words]
+    if not lines or len(lines[0]) != 2 or lines[0][0] != "width":
+        raise PlacementError(f"stored placement of {cell.name} does not begin with its width")
+
+    units, x = [], []
+    for words in lines[1:]:
+        if len(words) != 3:
+            raise PlacementError(f"stored placement of {cell.name}: line {' '.join(words)!r} "
+                                 "is not a gate x and two fingers")
+        units.append(Unit(*(None if word == "-" else take(word) for word in words[1:])))
+        x.append(float(words[0]))
+    missing = sorted({f.device for k, f in enumerate(folded) if k not in used})
+    if missing:
+        raise PlacementError(f"stored placement of {cell.name} leaves out {', '.join(missing)}")
+
+    sides = [boundary(left, right, cell, template)[1] for left, right in zip(units, units[1:])]
+    placement = Placement(cell=cell.name, units=units, x=x, width=float(lines[0][1]),
+                          sides=sides)
+    diffusions(placement, cell, template)
+    return placement
+
+
+def write_placement(placement):
+    """The stored text of a placement, as read_placement reads it."""
+    def finger(f):
+        return "-" if f is None else f"{f.device}:{f.left}:{f.right}"
+    lines = [f"width {placement.width:.2f}"]
+    for x, unit in zip(placement.x, placement.units):
+        lines.append(f"{x:.3f} {finger(unit.nmos)} {finger(unit.pmos)}")
+    return "\n".join(lines) + "\n"

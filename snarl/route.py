@@ -42,16 +42,12 @@ CUT_LAYERS = ("cont", "via1")
 
 @dataclass(frozen=True)
 class Negotiation:
-    """Settings of one negotiated-congestion run; the defaults are the module's."""
-    passes: int | None = None
-    stall: int | None = None
-    present_start: float | None = None
-    present_growth: float | None = None
-    history_step: float | None = None
-
-    def get(self, name):
-        value = getattr(self, name)
-        return globals()[name.upper()] if value is None else value
+    """Settings of one negotiated-congestion run."""
+    passes: int
+    stall: int
+    present_start: float
+    present_growth: float
+    history_step: float
 
 
 # A stored placement gets a longer negotiation, because there is no other placement to
@@ -418,12 +414,12 @@ class _Load:
     and every used neighbour belongs to another net.
     """
 
-    def __init__(self, grid, present=None):
+    def __init__(self, grid, present):
         self.grid = grid
         self.users = [set() for _ in grid.resources]
         self.pressure = [0] * len(grid.resources)
         self.history = [0.0] * len(grid.resources)
-        self.present = PRESENT_START if present is None else present
+        self.present = present
 
     def add(self, net, indices):
         for index in indices:
@@ -449,19 +445,21 @@ class _Load:
         return (resource.cost + 0.01) * (1.0 + history) * (1.0 + self.present * others) + history
 
 
-def route(grid, order=None, negotiation=Negotiation()):
-    """Route every net on the grid; returns net -> set of resources."""
+def route(grid, order=None, negotiation=None):
+    """Route every net on the grid; returns net -> set of resources.
+
+    Without a negotiation the module's settings apply, read at the call.
+    """
+    settings = negotiation or Negotiation(PASSES, STALL, PRESENT_START, PRESENT_GROWTH,
+                                          HISTORY_STEP)
     nets = sorted(grid.terminals, key=lambda n: (-len(grid.terminals[n]), n)) if order is None \
         else list(order)
     nets = [n for n in nets if len(grid.terminals[n]) > 1 or n in grid.pins]
-    load = _Load(grid, negotiation.get("present_start"))
+    load = _Load(grid, settings.present_start)
     routes = {}
-    stall = negotiation.get("stall")
-    history_step = negotiation.get("history_step")
-    growth = negotiation.get("present_growth")
 
     fewest, since = math.inf, 0
-    for number in range(negotiation.get("passes")):
+    for number in range(settings.passes):
         for net in nets:
             load.remove(net, routes.get(net, ()))
             routes[net] = _route_net(grid, net, load)
@@ -471,13 +469,13 @@ def route(grid, order=None, negotiation=Negotiation()):
         if not clashes:
             return routes
         for index in clashes:
-            load.history[index] += history_step
-        load.present *= growth
+            load.history[index] += settings.history_step
+        load.present *= settings.present_growth
 
         # A negotiation that has not improved for a stall of passes is given up.
         if len(clashes) < fewest:
             fewest, since = len(clashes), number
-        elif number - since >= stall:
+        elif number - since >= settings.stall:
             break
 
     raise RoutingError(f"{len(clashes)} resources still shared after {number + 1} passes",

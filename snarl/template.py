@@ -189,7 +189,7 @@ def build_template(rules, band=BAND):
 
     # gate band with one or two poly contact rows
     poly_pad = r("Cnt.a") + 2 * r("Cnt.d")
-    band_need = row_count * (r("Cnt.a") + 2 * r("Cnt.d")) + (row_count - 1) * r("Gat.b") \
+    band_need = row_count * poly_pad + (row_count - 1) * r("Gat.b") \
         + 2 * (r("Cnt.e") - r("Cnt.d"))
     _require(r("Cnt.e") >= r("Cnt.d") + r("Gat.d") - 1e-9, "Cnt.e",
              "a poly pad at the contact row would come closer to active than Gat.d")
@@ -205,10 +205,11 @@ def build_template(rules, band=BAND):
              f"but the {nmos_finger} and {pmos_finger} um fingers leave {room:.3f} um")
     _require(r("NW.c") + r("NW.d") <= room + 1e-9, "NW.c",
              f"the {band} gate band is {room:.3f} um, less than NW.c + NW.d")
-    lowest = snap(n_active_top + r("Cnt.e") + r("Cnt.a") / 2, grid)
-    highest = snap(p_active_bottom - r("Cnt.e") - r("Cnt.a") / 2, grid)
-    band_rows = (lowest, highest) if row_count == 2 else \
-        (snap((n_active_top + p_active_bottom) / 2, grid),)
+    if row_count == 2:
+        band_rows = (snap(n_active_top + r("Cnt.e") + r("Cnt.a") / 2, grid),
+                     snap(p_active_bottom - r("Cnt.e") - r("Cnt.a") / 2, grid))
+    else:
+        band_rows = (snap((n_active_top + p_active_bottom) / 2, grid),)
 
     # Metal1 rows in the band against the diffusion stacks
     metal_half = r("M1.a") / 2

@@ -278,7 +278,7 @@ def sdfrq():
 
 
 def test_stored_placement_reads_back(sdfrq, template):
-    from snarl.layout import read_placement, write_placement
+    from snarl.place import read_placement, write_placement
     text = (ROOT / "cells" / "snarl_sdfrq_1.place").read_text()
     placement = read_placement(text, sdfrq, template)
     stored = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("#"))
@@ -296,7 +296,7 @@ def test_stored_placement_reads_back(sdfrq, template):
     (lambda text: text.replace("1.150 N2", "0.900 N2"), "under their pitch"),
 ])
 def test_stored_placement_refused(sdfrq, template, change, message):
-    from snarl.layout import read_placement
+    from snarl.place import read_placement
     from snarl.place import PlacementError
     text = (ROOT / "cells" / "snarl_sdfrq_1.place").read_text()
     with pytest.raises(PlacementError, match=message):
@@ -304,7 +304,7 @@ def test_stored_placement_refused(sdfrq, template, change, message):
 
 
 def test_stored_flop_routes_in_its_width(sdfrq, template):
-    from snarl.layout import read_placement
+    from snarl.place import read_placement
     stored = read_placement((ROOT / "cells" / "snarl_sdfrq_1.place").read_text(), sdfrq,
                             template)
     drawing = synthesise(sdfrq, template, stored=stored)
