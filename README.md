@@ -59,7 +59,7 @@ Three cases route only with the Metal2 fallback, and case_nand2_3f is larger tha
 
 ### Build and check times
 
-`snarl build --all` took 78 s on 2 cores (`taskset -c 0,1`, GNU time, wall clock) at commit a5663a0, against a budget of 3 minutes. Most of it goes to the searches of snarl_trc_1 and snarl_dcarry_1; snarl_sdfrq_1 is routed from its stored placement.
+`snarl build --all` took 78 s on 2 cores (`taskset -c 0,1`, GNU time, wall clock) at commit a5663a0, against a budget of 3 minutes. snarl_sdfrq_1 is routed from its stored placement, not searched.
 
 `.ci/run` on a clean clone of commit a5663a0, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, took 7 s to install and 640 s for `make check` (10 min 47 s in all). Within the check, the unit tests took 208 s (302 tests and one listed miss). The rest went to the two builds and the two signoff runs, which were not timed apart.
 
