@@ -9,17 +9,27 @@ CASES := signoff/cases.toml
 # arcs and routed out of a cells configuration, so the suite runs the drawn checks.
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef,original,logic
 
-.PHONY: all cells views cases test signoff check clean
+.PHONY: all cells lib verilog views cases test signoff check clean
 .NOTPARALLEL:
 
-all: cells views
+all: views
 
 cells:
 	$(SNARL) build --all
 
-views: cells
-	mkdir -p lef verilog
+# Liberty of every corner, from ngspice on the netlists of signoff extract
+lib: cells
+	$(PYTHON) -m snarl.liberty --all
+
+# path delays from the committed typical Liberty, which rebuilt holds to a fresh one
+verilog: cells
+	$(SNARL) verilog --all --liberty lib/snarl_tt_1p20V_25C.lib
+
+views: cells lib
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(MAKE) verilog
 	cp build/verilog/*.v verilog/
 
 # gate test cases, built past any cell that fails
@@ -38,7 +48,7 @@ signoff:
 
 # check builds the GDS but never copies views, so that the rebuilt check
 # compares what is committed with what was just built
-check: cells cases
+check: cells lib verilog cases
 	@status=0; \
 	$(PYTHON) -m pytest -q && $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	$(SIGNOFF) run $(CASES) --only $(CASE_CHECKS) || status=$$?; \

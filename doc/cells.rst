@@ -24,14 +24,18 @@ Library entries
      - meaning
    * - ``kind``
      - all
-     - ``logic``, ``flop``, ``tap`` or ``fill``
+     - ``logic``, ``flop``, ``tie``, ``tap`` or ``fill``
    * - ``inputs``, ``outputs``
-     - logic, flop
+     - logic, flop (a tie cell has one output and no inputs)
      - signal pins, each of which must be a port of the ``.subckt``
    * - ``functions``
-     - logic, flop
+     - logic, flop, tie
      - one expression per output over the inputs, with ``&``, ``|``, ``^``, ``!`` and
-       parentheses; in a flop it may name the state ``IQ``
+       parentheses; in a flop it may name the state ``IQ``, and a tie output is
+       ``"0"`` or ``"1"``
+   * - ``drive``
+     - logic
+     - drive strength (default 1), which scales the loads of the Liberty tables
    * - ``clock``
      - flop
      - the input whose rising edge loads the state
@@ -312,6 +316,94 @@ the transmission gates. The clock inverters and transmission gates use 0.50 and
 1.12 um, the drive of the kit's ``sg13g2_inv_1``.
 
 
+Inverters and buffers (snarl_inv_1 to _8, snarl_buf_1 to _8)
+-------------------------------------------------------------
+
+The inverters and buffers are the cells that OpenROAD inserts for drive and for
+the clock tree. Every output finger is 0.70 um NMOS and 1.12 um PMOS, the widest
+single fingers of the two-row band, and a drive of N has N of them in parallel.
+The kit's cells use 0.74 and 1.12 um fingers, so our pull-down is about 5 %
+weaker at the same drive and our pull-up is the same. The first stage of each
+buffer keeps about the kit's ratio to its output stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - first stage (NMOS / PMOS)
+     - output stage (NMOS / PMOS)
+     - width
+     - area
+     - kit area
+   * - snarl_inv_1
+     -
+     - 0.70 / 1.12 um
+     - 1.44 um
+     - 4.84 um2
+     - 5.44 um2
+   * - snarl_inv_2
+     -
+     - 2 x 0.70 / 2 x 1.12 um
+     - 1.92 um
+     - 6.45 um2
+     - 7.26 um2
+   * - snarl_inv_4
+     -
+     - 4 x 0.70 / 4 x 1.12 um
+     - 2.88 um
+     - 9.68 um2
+     - 10.89 um2
+   * - snarl_inv_8
+     -
+     - 8 x 0.70 / 8 x 1.12 um
+     - 4.80 um
+     - 16.13 um2
+     - 18.14 um2
+   * - snarl_buf_1
+     - 0.50 / 0.80 um
+     - 0.70 / 1.12 um
+     - 1.92 um
+     - 6.45 um2
+     - 7.26 um2
+   * - snarl_buf_2
+     - 0.64 / 1.00 um
+     - 2 x 0.70 / 2 x 1.12 um
+     - 2.40 um
+     - 8.06 um2
+     - 9.07 um2
+   * - snarl_buf_4
+     - 2 x 0.50 / 2 x 0.84 um
+     - 4 x 0.70 / 4 x 1.12 um
+     - 3.84 um
+     - 12.90 um2
+     - 14.52 um2
+   * - snarl_buf_8
+     - 3 x 0.70 / 3 x 1.12 um
+     - 8 x 0.70 / 8 x 1.12 um
+     - 6.24 um
+     - 20.97 um2
+     - 23.59 um2
+
+Every one is as wide as its kit counterpart, so each area is 0.889 of the kit's,
+the ratio of the row heights. The widths and areas are from ``snarl build`` and
+the figures ``CELL.area_um2`` of ``signoff run signoff/snarl.toml`` at the commit
+that added these cells.
+
+
+Tie cells (snarl_tiehi, snarl_tielo)
+------------------------------------
+
+A tie cell holds a constant on its output without tying a gate to a rail. In
+``snarl_tiehi`` a 1.12 um PMOS drives ``HI`` from ``VDD``, and its gate ``hold``
+is pulled to ``VSS`` by a 0.50 um NMOS whose gate is ``HI`` itself, so each device
+keeps the other on. ``snarl_tielo`` is the mirror, with a 0.70 um NMOS driving
+``LO`` and a 0.50 um PMOS keeper. The only DC solution has the output at its rail,
+because the keeper node has no path to the other rail. Both cells are 1.92 um
+wide (6.45 um2, against 7.26 um2 for ``sg13g2_tiehi`` and ``sg13g2_tielo``), and
+their library entries are of kind ``tie``, with one output and a constant
+function.
+
+
 Tap cell (snarl_tap)
 --------------------
 
@@ -332,3 +424,257 @@ The fill cells are 1, 2, 4 and 8 sites wide. They continue the rails, NWell and
 pSD across gaps in a row so that neighbouring cells meet the well and implant
 rules, and they hold no active area and no devices. Like the tap cell, their
 schematics have only ``VDD`` and ``VSS`` and their Verilog modules are empty.
+
+
+Liberty views
+-------------
+
+``make lib`` writes one Liberty file per corner into ``build/lib``, and the copies
+in ``lib/`` are committed. Every combinational cell is characterised with our own
+ngspice decks (``snarl/liberty/``) on the netlist that ``signoff extract`` writes
+from the layout, with the kit's transistor models of the corner. The tap and fill
+cells are in the files with their area only, and the flip-flop is not in them yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - supply
+     - temperature
+   * - tt_1p20V_25C
+     - ``mos_tt``
+     - 1.20 V
+     - 25 C
+   * - ss_1p08V_125C
+     - ``mos_ss``
+     - 1.08 V
+     - 125 C
+   * - ff_1p32V_m40C
+     - ``mos_ff``
+     - 1.32 V
+     - -40 C
+
+Delay and output slew tables hold 5 input slews (0.0186, 0.0966, 0.3294, 0.6408
+and 1.263 ns) by 5 loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, times the
+cell's ``drive``). Delays are taken at 50 % of the supply and slews from 20 % to
+80 %, as in the kit's Liberty, and the input is a straight ramp whose 20 to 80 %
+time is the table's slew. Each edge is a transient of its own that starts from the
+operating point 0.5 ns before the ramp, with a largest step of 10 ps. The
+transient runs on for 0.5 ns plus 20 ns/pF times the load over the drive (twice
+that at the slow corner), and a point whose output has not come within 2 % of its
+rail by then is simulated again with four times that time, up to three times. A point that still fails, a measure
+that does not resolve or an ngspice run that stops early ends the characterisation
+with the cell, arc, side state and point named, and no file is written.
+
+An arc runs from each input to each output whose function uses it. Its side
+states are the levels of the other inputs that reach the output's stages, through
+a gate or a channel, under which the input switches the output. For
+``snarl_dxor2_1`` that takes in all four inputs, because ``A`` and ``A_N`` feed
+both pass nodes, and for ``snarl_dcarry_1`` only the four inputs of the rail's
+own gate. Each side state is one ngspice process with the whole sweep in its
+control section, and the processes are spread over the cores, one thread each.
+The tables give, point by point, the delay and slew of the slowest side state, so
+a Liberty arc has no ``when``. An arc whose input switches the output both ways
+(``B`` to ``Z`` of the XOR) is ``non_unate``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - ``rise_power``, ``fall_power``
+     - energy drawn from ``VDD`` over the transient, less the leakage of the
+       states before and after the edge (each from an operating point of its own,
+       split at the middle of the ramp) and less ``VDD`` times the charge that
+       went onto a load that rose; an event that switches both outputs of a
+       dual-rail cell is shared between them, and the table holds the mean over
+       the side states that give that output edge
+   * - input ``capacitance``
+     - charge delivered by the input's source over the whole transient, over the
+       swing, at 0.0966 ns and 0.0234 pF times the drive, as the mean over all
+       side states of all arcs of the pin; ``rise_capacitance`` and
+       ``fall_capacitance`` for each input edge
+   * - ``leakage_power``
+     - power delivered by every source in each input word, at the operating
+       point; ``cell_leakage_power`` is their mean over every input word, code
+       word or not
+   * - ``max_capacitance``
+     - the load at which the slower output transition at the fastest input slew
+       reaches 1.263 ns, the library's ``default_max_transition``, found in the
+       tables by a bracketed search; where the transition stays below that up to
+       the largest load, none is written, and a comment on the pin says how far
+       the transition got
+
+The inputs ``A`` and ``A_N`` of ``snarl_dxor2_1`` drive the channels of the pass
+network, not gates. Their Liberty pins carry a comment that says so, and their
+capacitance is the charge that a driver delivers through the pass devices, which
+includes the pass node and the gate of the restoring inverter behind it.
+
+Our cells carry no well ties, and in a row the tap cell holds the NWell at
+``VDD``. By default signoff simulates each cell alone with its NWell as a floating
+node, which settles near 0.97 V at the typical corner and makes every PMOS
+stronger. The rising delay of ``snarl_inv_1`` at 0.0966 ns and 1 fF was 34.2 ps
+in signoff's simulation against 39.3 ps in ours, with the well on ``VDD``, in a run
+of ``signoff run --only liberty,arcs`` with a configuration of ``snarl_inv_1`` and
+``snarl_dxor2_1`` alone, without ``extracted``, on the working tree before the
+commit that added the Liberty views. The
+configuration therefore names the netlists of ``signoff extract`` (``extracted``
+in ``signoff/snarl.toml``), in which the wells and the substrate are on the rails,
+so that signoff's logic and arcs checks simulate the netlist that we characterise.
+
+The Verilog views take their ``specify`` delays from the typical Liberty. Each
+path delay is the arc's ``cell_rise`` and ``cell_fall`` at 0.0966 ns and 0.0234 pF
+times the drive, written with 4 decimals in ns, and a comment in the module names
+that point.
+
+
+Comparison with the kit's cells
+-------------------------------
+
+The table holds our figure over the kit's at the typical corner, for one point
+that both sets of tables hold: an input slew of 0.0966 ns and a load of 0.0234 pF
+times the drive. Energy is the mean of ``rise_power`` and ``fall_power`` of the
+arc, so the split of the load's charge between the two edges does not matter.
+The XOR is set against ``sg13g2_xor2_1`` with ``Z`` taken as its output, and
+its arcs are those without ``when`` on both sides. The table was printed by
+``python3 -m snarl.liberty.compare --ratios lib/snarl_tt_1p20V_25C.lib`` with the
+kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at the commit that added the Liberty
+views.
+
+.. list-table:: Ours over the kit's at input slew 0.0966 ns and load 0.0234 pF times the drive
+   :header-rows: 1
+
+   * - Cell
+     - Kit cell
+     - Arc
+     - Delay rise
+     - Delay fall
+     - Slew rise
+     - Slew fall
+     - Energy
+     - Input cap.
+     - Leakage
+   * - snarl_inv_1
+     - sg13g2_inv_1
+     - A -> Y
+     - 0.90
+     - 0.90
+     - 0.93
+     - 0.92
+     - 0.99
+     - 1.04
+     - 0.90
+   * - snarl_inv_2
+     - sg13g2_inv_2
+     - A -> Y
+     - 0.90
+     - 0.90
+     - 0.92
+     - 0.91
+     - 0.92
+     - 1.01
+     - 0.90
+   * - snarl_inv_4
+     - sg13g2_inv_4
+     - A -> Y
+     - 0.90
+     - 0.89
+     - 0.92
+     - 0.91
+     - 0.96
+     - 1.02
+     - 0.90
+   * - snarl_inv_8
+     - sg13g2_inv_8
+     - A -> Y
+     - 0.90
+     - 0.89
+     - 0.92
+     - 0.90
+     - 0.94
+     - 1.04
+     - 0.90
+   * - snarl_buf_1
+     - sg13g2_buf_1
+     - A -> X
+     - 0.96
+     - 0.97
+     - 0.99
+     - 1.04
+     - 0.94
+     - 1.09
+     - 0.87
+   * - snarl_buf_2
+     - sg13g2_buf_2
+     - A -> X
+     - 0.90
+     - 0.91
+     - 0.98
+     - 1.02
+     - 0.88
+     - 1.09
+     - 0.90
+   * - snarl_buf_4
+     - sg13g2_buf_4
+     - A -> X
+     - 0.81
+     - 0.90
+     - 0.96
+     - 1.01
+     - 0.86
+     - 1.21
+     - 0.91
+   * - snarl_buf_8
+     - sg13g2_buf_8
+     - A -> X
+     - 0.90
+     - 0.89
+     - 0.98
+     - 1.01
+     - 0.86
+     - 1.02
+     - 0.90
+   * - snarl_dxor2_1
+     - sg13g2_xor2_1
+     - A -> Z
+     - 0.63
+     - 4.20
+     - 0.47
+     - 5.59
+     - 1.37
+     - 1.20
+     - 8.23
+   * - snarl_dxor2_1
+     - sg13g2_xor2_1
+     - B -> Z
+     - 3.39
+     - 4.54
+     - 3.74
+     - 5.51
+     - 1.31
+     - 0.38
+     - 8.23
+
+The inverters and buffers are about a tenth faster than the kit's and draw about
+a tenth less leakage, with slews within a tenth and energy a little lower. Their
+NMOS fingers are 0.70 um against the kit's 0.74 um, which accounts for the lower
+leakage but not for the speed, and we have not traced the rest. The input
+capacitance of ``snarl_buf_4`` is a fifth higher, because its first stage has a
+wider NMOS than the kit's.
+
+The XOR is far slower than ``sg13g2_xor2_1`` wherever the pass network passes a
+weak level. An NMOS pass device lifts its node only to about a threshold below
+``VDD``, so the restoring inverter's output falls slowly (``A`` to ``Z`` falling),
+and the same holds for a PMOS passing a low level. Its arcs are also the slowest
+over every side state, non-code words included. Its leakage, the mean over all
+sixteen input words, is eight times the kit's, because weak pass levels leave
+both devices of a restoring inverter partly on. The kit's cell is a static XOR of
+ten devices.
+
+The kit's own inverter was simulated from its CDL in our testbench at the same
+point (``tests/test_kit_second_run.py``). Its delays and slews came out 8 to 14 %
+below the kit's Liberty, because the CDL has no wiring, its energy and leakage
+within 5 %, and its input capacitance 31 % above. The kit's Liberty takes less
+input charge than the charge over swing that we and signoff take, so the
+capacitance ratios above carry that difference.

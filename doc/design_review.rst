@@ -322,3 +322,73 @@ below. Everything else the reviewer tried held.
      - minor
      - None. snarl_sdfrq_1 is built from its stored placement, which has split-gate columns, so it is not built on the one-row band. Listed as ``doc:template_bands``.
      - none
+
+
+Review of the characteriser
+---------------------------
+
+The characteriser, the Liberty reader, the Verilog path delays and the kit comparison
+were given to a fresh reviewer with the plan's characterisation requirements only. The
+reviewer wrote a failing test for each fault below, several of them on real ngspice
+runs of the extracted cells. The search's bracket, the units, OpenSTA's reading of the
+three files, the Verilog delays' table entries, the side states of the carry gate and
+the XOR, and the reproducibility of a rebuild held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - The energy of a rising output depended on the window and went negative. On snarl_dcarry_1 A_N to CO at the fastest slew and 0.3 pF it read -9.5 fJ and +8.3 fJ at one and four times the window, because the supply current at the window's end, still charging the load, was taken as leakage over the whole window, and the load's full C VDD^2 was taken off an output that the settle check let stop 2 % short.
+     - serious
+     - Leakage is the operating-point current of the state before the edge up to the ramp's middle and of the state after it from there on, each from an operating point of its own, and the load's energy is C VDD times the swing it made. The case now reads 10.33 fJ at one, four and sixteen times the window.
+     - ``tests/test_characterise.py::test_rise_energy_does_not_depend_on_the_window`` and ``test_energy_takes_off_only_the_charge_the_load_received``.
+   * - K2
+     - The energy of snarl_dxor2_1 A to Z falling grows with the window, 17, 30 and 46 fJ at four, sixteen and sixty-four times it, because the NMOS pass device leaves xpn near 0.69 V and the restoring inverter draws a current that decays over tens of nanoseconds.
+     - serious
+     - None in the characteriser. The tail belongs to the cell, whose pass levels also cost it its speed and leakage, and the Liberty holds the energy within the window that the table's point gives. Listed as ``liberty:dxor2_energy_tail`` and ``cells:dxor2_pass_levels``.
+     - ``tests/test_characterise.py::test_dxor2_fall_energy_does_not_depend_on_the_window``, a listed miss.
+   * - K3
+     - max_capacitance returned the largest load of the tables when the transition stayed below the limit, an end of the search's bracket.
+     - serious
+     - No max_capacitance is written then, and a comment on the pin says in words how far the transition got.
+     - ``tests/test_characterise.py::test_max_capacitance_inside_and_past_the_table``.
+   * - K4
+     - The committed Liberty files came from an older writer.
+     - minor
+     - They are rebuilt from the reviewed code, and signoff's rebuilt check holds them to a fresh run.
+     - ``signoff run signoff/snarl.toml`` (rebuilt).
+   * - K5
+     - Every failed point was run again with a longer window, so a settled point whose delay measure failed passed on its second try.
+     - serious
+     - Only a point whose output has not settled is run again. Any other failure stops the run.
+     - ``tests/test_characterise.py::test_a_failed_measure_stops_the_run_with_cell_arc_and_point`` and ``test_an_unsettled_point_is_tried_again_a_fixed_number_of_times``.
+   * - K6
+     - ngspice prints a failed alter on stderr only and exits 0, and the characteriser read stderr after the end mark, so the error went unseen.
+     - minor
+     - An error line on stderr stops the run, except a measure's own complaint, which stdout repeats for its point.
+     - ``tests/test_characterise.py::test_an_error_on_stderr_stops_the_run``.
+   * - K7
+     - The slew table takes the slew of the side state with the longest delay, and another state with a 0.5 % shorter delay can have a slower edge (snarl_dcarry_1 C_N to CO, 197.6 against 231.9 ps at 1.263 ns and 1 fF).
+     - minor
+     - None. Signoff's arcs check holds the slew to the state of the slowest delay, and a static timer pairs each delay with its own slew.
+     - ``signoff run signoff/snarl.toml`` (arcs).
+   * - K8
+     - The kit comparison was missing from doc/cells.rst, and its XOR leakage sets our mean over sixteen words, twelve of them no code word, against the kit's mean over four.
+     - minor
+     - The table is in doc/cells.rst, and the text says which words each mean covers.
+     - doc/cells.rst.
+   * - K9
+     - A table value of nan was read as a number and written into a Verilog path delay.
+     - minor
+     - The reader refuses a number that is not finite.
+     - ``tests/test_liberty_read.py::test_non_finite_number_is_refused``.
+
+The reviewer also saw that a run of some cells wrote a one-cell library over build/lib,
+which now only a run with ``--all`` does, and that an event switching both outputs of a
+dual-rail cell put its whole energy into each output's arc, which is now shared among
+the outputs that switched.

@@ -1,4 +1,5 @@
-"""Command line: snarl build CELL... writes the GDS, LEF and Verilog of each cell."""
+"""Command line: snarl build CELL... writes the GDS, LEF and Verilog of each cell, and
+snarl verilog CELL... --liberty FILE rewrites the Verilog with path delays from FILE."""
 
 import argparse
 from pathlib import Path
@@ -6,12 +7,13 @@ import sys
 
 from snarl.layout import synthesise, write_gds
 from snarl.lef import write_lef
+from snarl.liberty.read import read_liberty
 from snarl.netlist import read_cell, read_library
 from snarl.physical import draw_fill, draw_tap
 from snarl.place import read_placement
 from snarl.pins import access, required_tracks
 from snarl.template import BAND, BANDS, load_template, site_lef
-from snarl.verilog import write_verilog
+from snarl.verilog import path_delays, write_verilog
 
 
 def build(names, out, library_path="cells/library.toml", cells_dir="cells", keep_going=False,
@@ -65,7 +67,7 @@ def _build_cell(name, out, template, library, cells_dir):
     write_gds(drawing, template, out / "gds" / f"{name}.gds")
     area = drawing.width * template.height
     print(f"{name}: draw {drawing.width:.2f} x {template.height:.2f} um, {area:.2f} um2", flush=True)
-    if cell.kind in ("logic", "flop"):
+    if cell.kind in ("logic", "flop", "tie"):
         reach = access(drawing, template)
         landed = sum(1 for _, lands in reach.values() if lands)
         need = required_tracks(drawing.width, template)
@@ -76,6 +78,26 @@ def _build_cell(name, out, template, library, cells_dir):
     print(f"{name}: lef", flush=True)
     (out / "verilog" / f"{name}.v").write_text(write_verilog(cell))
     print(f"{name}: verilog", flush=True)
+
+
+def verilog(names, liberty_path, out="build", library_path="cells/library.toml",
+            cells_dir="cells"):
+    library = read_library(library_path)
+    liberty = read_liberty(liberty_path)
+    corner = liberty.args[0]
+    limits = load_template()
+    folder = Path(out) / "verilog"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    for name in names:
+        cell = read_cell(name, cells_dir=cells_dir, library=library, limits=limits)
+        text = write_verilog(cell, liberty)
+        (folder / f"{name}.v").write_text(text)
+        if liberty.children("cell", name):
+            delays, _ = path_delays(cell, liberty)
+            print(f"{name}: verilog with {len(delays)} path delays of {corner}", flush=True)
+        else:
+            print(f"{name}: verilog without delays, not in {corner}", flush=True)
 
 
 def main(argv=None):
@@ -91,15 +113,25 @@ def main(argv=None):
                          help="build every cell that builds and name the others")
     builder.add_argument("--band", default=BAND, choices=sorted(BANDS),
                          help=f"gate band of the row template (default {BAND})")
+    writer = commands.add_parser("verilog", help="rewrite the Verilog views with path delays")
+    writer.add_argument("cells", nargs="*")
+    writer.add_argument("--all", action="store_true", help="every cell of cells/library.toml")
+    writer.add_argument("--liberty", required=True, help="typical-corner Liberty of our cells")
+    writer.add_argument("--out", default="build")
+    writer.add_argument("--library", default="cells/library.toml")
+    writer.add_argument("--cells-dir", default="cells")
     args = parser.parse_args(argv)
 
-    names = list(args.cells)
-    if args.all:
-        names += [n for n in read_library(args.library)["cell"] if n not in names]
-    if not names:
-        parser.error("name at least one cell, or --all")
     try:
-        build(names, args.out, args.library, args.cells_dir, args.keep_going, args.band)
+        names = list(args.cells)
+        if args.all:
+            names += [n for n in read_library(args.library)["cell"] if n not in names]
+        if not names:
+            parser.error("name at least one cell, or --all")
+        if args.command == "verilog":
+            verilog(names, args.liberty, args.out, args.library, args.cells_dir)
+        else:
+            build(names, args.out, args.library, args.cells_dir, args.keep_going, args.band)
     except ValueError as error:
         print(f"snarl: {error}", file=sys.stderr)
         return 1

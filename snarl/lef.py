@@ -2,7 +2,7 @@
 
 from snarl.layout import rectangles, pin_nets
 
-CLASSES = {"logic": "CORE", "flop": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASSES = {"logic": "CORE", "flop": "CORE", "tie": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 def _rect(box):

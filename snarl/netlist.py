@@ -21,11 +21,12 @@ class NetlistError(ValueError):
 
 
 MODELS = {"SG13_LV_NMOS": "nmos", "SG13_LV_PMOS": "pmos"}
-KINDS = ("logic", "flop", "tap", "fill")
+KINDS = ("logic", "flop", "tie", "tap", "fill")
 CELL_KEYS = {
-    "logic": {"kind", "inputs", "outputs", "functions", "rail_pairs", "labels", "counterpart"},
+    "logic": {"kind", "inputs", "outputs", "functions", "rail_pairs", "labels", "counterpart", "drive"},
     "flop": {"kind", "inputs", "outputs", "clock", "next_state", "clear", "preset", "functions",
              "rail_pairs", "labels", "counterpart"},
+    "tie": {"kind", "outputs", "functions", "counterpart"},
     "tap": {"kind", "sites", "counterpart"},
     "fill": {"kind", "sites", "counterpart"},
 }
@@ -222,10 +223,17 @@ def _check_entry(name, entry, where):
             raise NetlistError(f"{where}: sites must be a whole number of at least 1")
         return
 
+    if kind == "tie":
+        _check_tie(entry, where)
+        return
+
     inputs = _names(entry.get("inputs", []), f"{where}: inputs")
     outputs = _names(entry.get("outputs", []), f"{where}: outputs")
     if not inputs or not outputs:
         raise NetlistError(f"{where}: a {kind} cell needs inputs and outputs")
+    drive = entry.get("drive", 1)
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise NetlistError(f"{where}: drive must be a whole number of at least 1")
     pins = inputs + outputs
     folded = [pin.upper() for pin in pins]
     if len(set(folded)) != len(folded):
@@ -258,6 +266,18 @@ def _check_entry(name, entry, where):
         if len(_names(pair, f"{where}: rail pair {pair!r}")) != 2:
             raise NetlistError(f"{where}: rail pair {pair!r} must name two nets")
     _names(entry.get("labels", []), f"{where}: labels")
+
+
+def _check_tie(entry, where):
+    outputs = _names(entry.get("outputs", []), f"{where}: outputs")
+    if len(outputs) != 1:
+        raise NetlistError(f"{where}: a tie cell has exactly one output")
+    functions = entry.get("functions")
+    if not isinstance(functions, dict) or set(functions) != set(outputs):
+        raise NetlistError(f"{where}: functions must give the output {outputs[0]} and nothing else")
+    expr = functions[outputs[0]]
+    if expr not in ("0", "1"):
+        raise NetlistError(f"{where}: a tie output's function is \"0\" or \"1\", not {expr!r}")
 
 
 def _check_state(entry, inputs, pins, where):

@@ -196,6 +196,19 @@ functions = { Y = "!A" }
 """
 
 
+TIE = """
+[cell.snarl_tiehi]
+kind = "tie"
+outputs = ["HI"]
+functions = { HI = "1" }
+"""
+
+
+def test_tie_entry_reads(tmp_path):
+    library = read_library(write_library(tmp_path, GOOD_ENTRY + TIE))
+    assert library["cell"]["snarl_tiehi"]["functions"] == {"HI": "1"}
+
+
 def write_library(tmp_path, text):
     path = tmp_path / "library.toml"
     path.write_text(text)
@@ -217,6 +230,12 @@ def test_good_library_reads(tmp_path):
     (GOOD_ENTRY + '\n[cell.snarl_fill_1]\nkind = "fill"\nsites = 0\n', ["snarl_fill_1", "sites"]),
     (GOOD_ENTRY + "rail_pairs = [[\"A\", \"Y\", \"A\"]]\n", ["snarl_inv_1", "rail pair"]),
     ("power = \"VDD\"\n[cell.snarl_inv_1\n", ["library.toml"]),
+    (GOOD_ENTRY + "drive = 0\n", ["snarl_inv_1", "drive"]),
+    (GOOD_ENTRY + "drive = 1.5\n", ["snarl_inv_1", "drive"]),
+    (GOOD_ENTRY + TIE.replace('"1"', '"!A"'), ["snarl_tiehi", "not '!A'"]),
+    (GOOD_ENTRY + TIE.replace('["HI"]', '["HI", "LO"]'), ["snarl_tiehi", "exactly one output"]),
+    (GOOD_ENTRY + TIE + 'inputs = ["A"]\n', ["snarl_tiehi", "inputs"]),
+    (GOOD_ENTRY + TIE.replace('{ HI = "1" }', '{ LO = "1" }'), ["snarl_tiehi", "HI"]),
 ])
 def test_bad_library_is_refused(tmp_path, text, words):
     with pytest.raises(NetlistError) as error:

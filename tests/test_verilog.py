@@ -1,5 +1,6 @@
 import dataclasses
 import itertools
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,13 +8,19 @@ from types import SimpleNamespace
 
 import pytest
 
-from snarl.netlist import Cell, NetlistError, evaluate, read_cell, read_library
+from snarl.cli import main
+from snarl.liberty.read import Group, LibertyError, arc_without_when, find_cell, find_pin, \
+    read_liberty, table
+from snarl.netlist import Cell, NetlistError, evaluate, expression_names, read_cell, read_library
 from snarl.verilog import expression, write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 BENCH = ROOT / "tests" / "cases" / "verilog" / "dxor2_tb.v"
 FLOP_BENCH = ROOT / "tests" / "cases" / "verilog" / "sdfrq_tb.v"
+DELAY_BENCH = ROOT / "tests" / "cases" / "verilog" / "inv_delay_tb.v"
+LIBERTY = ROOT / "tests" / "cases" / "liberty" / "snarl_tt.lib"
+PATH = re.compile(r"^\t\t\((\w+) ([+-]?=>) (\w+)\) = \((\d+\.\d{4}), (\d+\.\d{4})\);$")
 LIMITS = SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.005)
 
 
@@ -223,3 +230,222 @@ def test_sdfrq_matches_the_flop_semantics(tmp_path):
             state = str(int(evaluate(SDFRQ.next_state, values)))
         clock = values["CLK"]
         assert word[5] == state, word
+
+
+# Path delays from Liberty
+
+def liberty():
+    return read_liberty(LIBERTY)
+
+
+def specify_paths(text):
+    return {(match[1], match[3]): (match[2], match[4], match[5])
+            for match in map(PATH.match, text.splitlines()) if match}
+
+
+def timing_table(library, name, source, target, table_name):
+    return table(arc_without_when(find_cell(library, name), target, source), table_name)
+
+
+@pytest.mark.parametrize("name, operator", [
+    ("snarl_inv_1", "-=>"),
+    ("snarl_buf_2", "+=>"),
+    ("snarl_dxor2_1", "=>"),
+])
+def test_path_delays_equal_the_liberty(name, operator):
+    library = liberty()
+    view = cell(name)
+    text = write_verilog(view, library)
+    paths = specify_paths(text)
+    assert text.count("=>") == len(paths)
+
+    expected = {(source, output) for output in view.outputs for source in view.inputs
+                if source in expression_names(view.functions[output])}
+    assert set(paths) == expected
+    for (source, output), (written, rise, fall) in paths.items():
+        assert written == operator
+        tables = [timing_table(library, name, source, output, which)
+                  for which in ("cell_rise", "cell_fall")]
+        assert (rise, fall) == tuple(f"{grid.at(grid.index_1[1], grid.index_2[1]):.4f}"
+                                     for grid in tables)
+
+
+def test_path_delay_values():
+    inverter = specify_paths(write_verilog(cell("snarl_inv_1"), liberty()))
+    assert inverter == {("A", "Y"): ("-=>", "0.1500", "0.1000")}
+    buffer = specify_paths(write_verilog(cell("snarl_buf_2"), liberty()))
+    assert buffer == {("A", "X"): ("+=>", "0.1400", "0.1600")}
+    xor = specify_paths(write_verilog(cell("snarl_dxor2_1"), liberty()))
+    assert xor[("B", "Z")] == ("=>", "0.2200", "0.1900")
+    assert xor[("A_N", "Z")] == ("=>", "0.1235", "0.1876")
+
+
+def test_delay_comment_names_corner_and_point():
+    lines = write_verilog(cell("snarl_buf_2"), liberty()).splitlines()
+    start = lines.index("\tspecify")
+    assert lines[start - 1] == ("\t// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns "
+                                "and load 0.0468 pF")
+    assert lines[start + 2:start + 5] == ["\tendspecify", "", "endmodule"]
+
+
+@pytest.mark.parametrize("name", ["snarl_inv_2", "snarl_tap", "snarl_fill_1", "snarl_tiehi"])
+def test_cell_without_arcs_has_no_delays(name):
+    text = write_verilog(cell(name), liberty())
+    assert text == write_verilog(cell(name))
+    assert "=>" not in text and "Delays" not in text
+
+
+def test_flop_in_the_liberty_is_refused():
+    library = liberty()
+    library.groups.append(Group("cell", ("snarl_sdfrq_1",), 1, "made up"))
+    with pytest.raises(NetlistError, match="snarl_sdfrq_1: no path delays for kind 'flop'"):
+        write_verilog(SDFRQ, library)
+
+
+@pytest.mark.parametrize("source, output", [("B", "Z"), ("A_N", "Z_N")])
+def test_missing_arc_is_refused(source, output):
+    library = liberty()
+    pin = find_pin(find_cell(library, "snarl_dxor2_1"), output)
+    pin.groups.remove(arc_without_when(find_cell(library, "snarl_dxor2_1"), output, source))
+    with pytest.raises(LibertyError, match=f"timing arc {source} -> {output} of cell snarl_dxor2_1"):
+        write_verilog(cell("snarl_dxor2_1"), library)
+
+
+def test_arc_from_outside_the_function_is_refused():
+    library = liberty()
+    arc_without_when(find_cell(library, "snarl_dxor2_1"), "Z", "A").attributes["related_pin"] = "A B_N"
+    with pytest.raises(LibertyError, match="timing arc B_N -> Z is from no input of the function"):
+        write_verilog(cell("snarl_dxor2_1"), library)
+
+
+def test_missing_output_pin_is_refused():
+    library = liberty()
+    tie = find_cell(library, "snarl_tiehi")
+    tie.groups.remove(find_pin(tie, "HI"))
+    with pytest.raises(LibertyError, match="no pin HI"):
+        write_verilog(cell("snarl_tiehi"), library)
+
+
+def test_arc_with_only_a_when_is_refused():
+    library = liberty()
+    arc_without_when(find_cell(library, "snarl_inv_1"), "Y", "A").attributes["when"] = "1"
+    with pytest.raises(LibertyError, match="A -> Y of cell snarl_inv_1 without when"):
+        write_verilog(cell("snarl_inv_1"), library)
+
+
+@pytest.mark.parametrize("value, fails", [("-0.0001", True), ("0", False)])
+def test_negative_delay_is_refused(value, fails):
+    library = liberty()
+    fall = arc_without_when(find_cell(library, "snarl_inv_1"), "Y", "A").children("cell_fall")[0]
+    fall.complex["values"] = [("0.02, 0.07", f"0.04, {value}")]
+    if fails:
+        with pytest.raises(LibertyError, match="-0.0001 ns is no Verilog path delay"):
+            write_verilog(cell("snarl_inv_1"), library)
+    else:
+        assert specify_paths(write_verilog(cell("snarl_inv_1"), library))[("A", "Y")][2] == "0.0000"
+
+
+def test_unequal_index_points_are_refused():
+    library = liberty()
+    timing = arc_without_when(find_cell(library, "snarl_dxor2_1"), "Z_N", "B_N")
+    timing.children("cell_fall")[0].complex["index_2"] = [("0.001, 0.0235",)]
+    with pytest.raises(LibertyError, match="snarl_dxor2_1: tables differ.*0.0234.*0.0235"):
+        write_verilog(cell("snarl_dxor2_1"), library)
+
+
+def test_table_without_a_second_point_is_refused():
+    library = liberty()
+    rise = arc_without_when(find_cell(library, "snarl_inv_1"), "Y", "A").children("cell_rise")[0]
+    rise.complex["index_1"] = [("0.0186",)]
+    rise.complex["values"] = [("0.021, 0.085",)]
+    with pytest.raises(LibertyError, match="cell_rise.*needs a second index_1 and index_2 point"):
+        write_verilog(cell("snarl_inv_1"), library)
+
+
+def test_unknown_timing_sense_is_refused():
+    library = liberty()
+    arc_without_when(find_cell(library, "snarl_inv_1"), "Y", "A").attributes["timing_sense"] = "both"
+    with pytest.raises(LibertyError, match="A -> Y has timing_sense both"):
+        write_verilog(cell("snarl_inv_1"), library)
+
+
+def test_every_module_with_delays_compiles(tmp_path):
+    library = liberty()
+    sources = []
+    for name in read_library(CELLS / "library.toml")["cell"]:
+        path = tmp_path / f"{name}.v"
+        path.write_text(write_verilog(cell(name), library))
+        sources.append(path)
+    compile_verilog(sources, tmp_path / "all.vvp")
+
+
+def test_inverter_delays_in_simulation(tmp_path):
+    module = tmp_path / "snarl_inv_1.v"
+    module.write_text(write_verilog(cell("snarl_inv_1"), liberty()))
+    result = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(tmp_path / "bench.vvp"),
+                             str(DELAY_BENCH), str(module)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    # A rises at 1 ns and falls at 2 ns, and Y follows by cell_fall and cell_rise
+    edges = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("edge ")]
+    assert edges == [["0.1500", "1"], ["1.1000", "0"], ["2.1500", "1"]]
+
+
+# snarl verilog
+
+def test_verilog_command(tmp_path, capsys):
+    assert main(["verilog", "snarl_inv_1", "snarl_inv_2", "snarl_tiehi", "--liberty", str(LIBERTY),
+                 "--out", str(tmp_path), "--library", str(CELLS / "library.toml"),
+                 "--cells-dir", str(CELLS)]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "snarl_inv_1: verilog with 1 path delays of snarl_tt_1p20V_25C",
+        "snarl_inv_2: verilog without delays, not in snarl_tt_1p20V_25C",
+        "snarl_tiehi: verilog with 0 path delays of snarl_tt_1p20V_25C",
+    ]
+    folder = tmp_path / "verilog"
+    assert specify_paths((folder / "snarl_inv_1.v").read_text()) == {
+        ("A", "Y"): ("-=>", "0.1500", "0.1000")}
+    assert "specify" not in (folder / "snarl_inv_2.v").read_text()
+
+
+@pytest.mark.parametrize("liberty_name, message", [
+    ("nothing.lib", "nothing.lib"),
+    ("garbled_semicolon.lib", "garbled_semicolon.lib:4: attribute area"),
+])
+def test_verilog_command_without_a_readable_liberty_fails(tmp_path, capsys, liberty_name, message):
+    path = LIBERTY.parent / liberty_name
+    assert main(["verilog", "snarl_inv_1", "--liberty", str(path), "--out", str(tmp_path),
+                 "--library", str(CELLS / "library.toml"), "--cells-dir", str(CELLS)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "verilog" / "snarl_inv_1.v").exists()
+
+
+def test_committed_views_take_their_delays_from_the_committed_liberty():
+    """Every specify path of verilog/ against its table entry in lib/, both edges."""
+    library = read_liberty(ROOT / "lib" / "snarl_tt_1p20V_25C.lib")
+    cells = [group.args[0] for group in library.children("cell")]
+    checked = 0
+    for name in cells:
+        paths = specify_paths((ROOT / "verilog" / f"{name}.v").read_text())
+        cell_group = find_cell(library, name)
+        for output_group in cell_group.children("pin"):
+            for timing in output_group.children("timing"):
+                source, target = timing.attributes["related_pin"], output_group.args[0]
+                rise = table(timing, "cell_rise")
+                drive_load = rise.index_2[1]
+                assert (source, target) in paths, f"{name}: no path {source} to {target}"
+                _, written_rise, written_fall = paths[source, target]
+                assert float(written_rise) == pytest.approx(rise.at(rise.index_1[1], drive_load), abs=5e-5)
+                fall = table(timing, "cell_fall")
+                assert float(written_fall) == pytest.approx(fall.at(fall.index_1[1], drive_load), abs=5e-5)
+                checked += 1
+    assert checked == 30
+
+
+@pytest.mark.parametrize("name, line", [("snarl_tiehi", "\tassign HI = 1'b1;"), ("snarl_tielo", "\tassign LO = 1'b0;")])
+def test_tie_module_has_no_inputs(name, line):
+    lines = write_verilog(cell(name)).splitlines()
+    assert line in lines and not any(text.lstrip().startswith("input") for text in lines)

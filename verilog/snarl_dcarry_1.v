@@ -9,5 +9,17 @@ module snarl_dcarry_1 (A, A_N, B, B_N, P, P_N, C, C_N, CO, CO_N);
 	assign CO = ~((A_N | B_N) & (P_N | C_N));
 	assign CO_N = ~((A & B) | (P & C));
 
+	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0234 pF
+	specify
+		(A_N -=> CO) = (0.1995, 0.1699);
+		(B_N -=> CO) = (0.1970, 0.1652);
+		(P_N -=> CO) = (0.2143, 0.1804);
+		(C_N -=> CO) = (0.2121, 0.1760);
+		(A -=> CO_N) = (0.2161, 0.1745);
+		(B -=> CO_N) = (0.2211, 0.1765);
+		(P -=> CO_N) = (0.2007, 0.1603);
+		(C -=> CO_N) = (0.2067, 0.1629);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -9,5 +9,15 @@ module snarl_dxor2_1 (A, A_N, B, B_N, Z, Z_N);
 	assign Z = (B & ~A) | (~B & ~A_N);
 	assign Z_N = (B_N & ~A) | (~B_N & ~A_N);
 
+	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0234 pF
+	specify
+		(A -=> Z) = (0.1415, 0.7413);
+		(A_N -=> Z) = (0.6736, 0.1361);
+		(B => Z) = (0.7299, 0.7997);
+		(A -=> Z_N) = (0.1416, 0.7388);
+		(A_N -=> Z_N) = (0.6717, 0.1362);
+		(B_N => Z_N) = (0.7280, 0.7973);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -9,5 +9,17 @@ module snarl_trc_1 (X0, X1, Y0, Y1, Z0, Z1);
 	assign Z0 = ~((X0 & Y0) | (X1 & Y1));
 	assign Z1 = ~((X0 & Y1) | (X1 & Y0));
 
+	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0234 pF
+	specify
+		(X0 -=> Z0) = (0.2157, 0.1743);
+		(X1 -=> Z0) = (0.2017, 0.1611);
+		(Y0 -=> Z0) = (0.2213, 0.1768);
+		(Y1 -=> Z0) = (0.2082, 0.1641);
+		(X0 -=> Z1) = (0.2152, 0.1738);
+		(X1 -=> Z1) = (0.2009, 0.1606);
+		(Y0 -=> Z1) = (0.2072, 0.1635);
+		(Y1 -=> Z1) = (0.2211, 0.1766);
+	endspecify
+
 endmodule
 `endcelldefine

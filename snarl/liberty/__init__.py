@@ -1,0 +1,1 @@
+"""Liberty views of the SNARL cells, characterised with ngspice on the extracted netlists."""

@@ -1,0 +1,5 @@
+import sys
+
+from snarl.liberty.characterise import main
+
+sys.exit(main())

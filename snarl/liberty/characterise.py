@@ -1,0 +1,471 @@
+"""Characterise the library at each corner and write one Liberty file per corner.
+
+The netlists are the ones `signoff extract` writes, so that we simulate what signoff
+re-simulates. Every arc family and every cell's leakage is one ngspice process with
+one thread, run from a folder of its own, and the processes are shared over the
+cores. A run that fails or a measure that does not resolve stops the whole run with
+the cell, arc and point named, and no Liberty file is written.
+"""
+
+import argparse
+import os
+import statistics
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from snarl.liberty.arcs import arcs, input_states, when
+from snarl.liberty.deck import (LEAD, SIDE_LOAD, TIMING_NAMES, Corner, DeckError, grid, leakage_deck,
+                                read_leakage, read_timing, timing_deck, write_run)
+from snarl.liberty.search import Outside, bracketed
+from snarl.liberty.writer import write_liberty
+from snarl.netlist import NetlistError, read_cell, read_library
+
+SLEWS_NS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)
+LOADS_PF = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+SHARED_POINT = (1, 1)
+SEARCH_STEPS = 8
+SETTLED = 0.02
+RETRIES = 3
+STRETCH = 4
+SLOW_CORNER_STRETCH = 2
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass
+class ArcData:
+    pin: str
+    output: str
+    sense: str
+    tables: dict[str, list[list[float]]] = field(default_factory=dict)
+
+
+@dataclass
+class CellData:
+    name: str
+    kind: str
+    area: float
+    inputs: tuple[str, ...] = ()
+    outputs: tuple[str, ...] = ()
+    functions: dict = field(default_factory=dict)
+    drive: int = 1
+    loads: tuple[float, ...] = ()
+    arcs: list[ArcData] = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    leakage: list[tuple[str, float]] = field(default_factory=list)
+    max_capacitance: dict = field(default_factory=dict)
+    notes: dict = field(default_factory=dict)
+
+
+# Corners and views
+
+def read_corners(path="signoff/snarl.limits.toml") -> list[Corner]:
+    try:
+        with open(path, "rb") as stream:
+            limits = tomllib.load(stream)
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no such limits file, so there are no corners") from None
+    corners = []
+    for entry in limits.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except KeyError as error:
+            raise CharacteriseError(f"{path}: a corner has no {error.args[0]}") from None
+    if not corners:
+        raise CharacteriseError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def lef_area(path: Path) -> float:
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no LEF, so the cell has no area") from None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+            return round(float(words[1]) * float(words[3]), 6)
+    raise CharacteriseError(f"{path}: no SIZE line")
+
+
+def drive_of(entry) -> int:
+    drive = entry.get("drive", 1)
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise CharacteriseError(f"drive {drive!r} is not a whole number of at least 1")
+    return drive
+
+
+def extraction_config(config: str, out: Path) -> Path:
+    """The sign-off configuration without its extracted key, which names the very netlists
+    that signoff extract is to write."""
+    try:
+        with open(config, "rb") as stream:
+            settings = tomllib.load(stream)
+    except FileNotFoundError:
+        raise CharacteriseError(f"{config}: no such configuration") from None
+    library = settings.get("library", {})
+    if "layout" not in library or "schematic" not in library:
+        raise CharacteriseError(f"{config}: [library] names no layout or schematic")
+
+    # cells not drawn yet are left out, or signoff extract fails on them
+    drawn = [cell for cell in library.get("cells", [])
+             if Path(library["layout"].format(cell=cell)).exists()
+             and Path(library["schematic"].format(cell=cell)).exists()]
+    lines = [f"# Written by snarl/liberty from {config} for signoff extract.",
+             f"include = {_toml(settings['include'])}" if "include" in settings else "", "[library]",
+             f"cells = {_toml(drawn)}"]
+    for key in ("layout", "schematic", "tap"):
+        if key in library:
+            lines.append(f"{key} = {_toml(library[key])}")
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "extract.toml"
+    path.write_text("\n".join(line for line in lines if line) + "\n")
+    return path
+
+
+def _toml(value):
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml(item) for item in value) + "]"
+    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def extract(config: str, cells: list[str], out: Path, netlists: Path):
+    """Extract every cell of the configuration that has a layout, so that signoff finds each
+    netlist it is told to simulate, and check that the characterised cells are among them."""
+    command = ["signoff", "extract", str(extraction_config(config, out)), "--out", str(out / "extract"),
+               "--to", str(netlists)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CharacteriseError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    for cell in cells:
+        if not (netlists / f"{cell}.spice").exists():
+            raise CharacteriseError(f"signoff extract wrote no netlist for {cell}")
+
+
+# Running
+
+def run_ngspice(folder: Path) -> str:
+    """What ngspice printed on stdout. An error on stderr stops the run, except a measure's
+    own complaint, which stdout repeats as a failed measure of its point."""
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise DeckError(f"ngspice exited with {result.returncode}; see {folder / 'ngspice.log'}")
+    for line in result.stderr.splitlines():
+        if line.lstrip().lower().startswith("error") and "measure" not in line.lower():
+            raise DeckError(f"ngspice: {line.strip()}; see {folder / 'ngspice.log'}")
+    return result.stdout
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: Corner
+    family: object = None
+
+
+def _run_job(job, context):
+    cell = context["cells"][job.cell]
+    corner, pdk_root = job.corner, context["pdk_root"]
+    netlist = (context["netlists"] / f"{job.cell}.spice").resolve()
+    runs = context["out"] / "runs" / corner.name / job.cell
+    if job.family is None:
+        states = input_states(cell)
+        folder = runs / "leakage"
+        write_run(folder, leakage_deck(cell, states, corner, netlist, pdk_root), pdk_root)
+        where = f"{job.cell} leakage at {corner.name}"
+        return read_leakage(run_ngspice(folder), len(states), where)
+
+    # A point whose output has not settled is run again with a longer window, a fixed
+    # number of times. Any other failure stops the run at once.
+    family = job.family
+    drive = context["drives"][job.cell]
+    slews = [s * 1e-9 for s in SLEWS_NS]
+    loads = [c * drive * 1e-12 for c in LOADS_PF]
+    where = f"{job.cell} arc {family.pin} to {family.output} ({family.name}) at {corner.name}"
+    sides = [o.lower() for o in cell.outputs if o != family.output]
+    names = TIMING_NAMES + tuple(f"side_{o}" for o in sides) + tuple(f"start_{o}" for o in sides)
+    done = {}
+    todo = grid(slews, loads, drive, SLOW_CORNER_STRETCH if corner.process == "ss" else 1)
+    for attempt in range(RETRIES + 1):
+        folder = runs / family.name / f"try{attempt}"
+        write_run(folder, timing_deck(cell, family, corner, netlist, pdk_root, slews, loads, todo), pdk_root)
+        results = read_timing(run_ngspice(folder), todo, names, where)
+        again = []
+        for point, (values, problem) in zip(todo, results):
+            at = f"{where}, slew {point.slew}, load {point.load}, input {point.edge}"
+            late = unsettled(family, point, values, corner) if "final" in values else None
+            if late and attempt < RETRIES:
+                edge_end = LEAD + slews[point.slew] / 0.6
+                again.append(replace(point, stop=edge_end + STRETCH * (point.stop - edge_end)))
+            elif late or problem:
+                raise DeckError(f"{at}: {late or problem}")
+            else:
+                values = dict(values)
+                values["energy"] = energy(values, point, corner.vdd, slews[point.slew], loads[point.load],
+                                          sides, SIDE_LOAD)
+                done[(point.slew, point.load, point.edge)] = (point, values)
+        if not again:
+            break
+        todo = again
+    order = grid(slews, loads, drive)
+    chosen = [done[(p.slew, p.load, p.edge)] for p in order]
+    return [point for point, _ in chosen], [record for _, record in chosen]
+
+
+def unsettled(family, point, record, corner):
+    rising = (point.edge == "rise") == (family.sense == "positive")
+    target = corner.vdd if rising else 0.0
+    if abs(record["final"] - target) > SETTLED * corner.vdd:
+        return f"the output ends at {record['final']:.3f} V, not settled"
+    return None
+
+
+def run_jobs(jobs, context, workers):
+    results = {}
+    errors = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_run_job, job, context): job for job in jobs}
+        for future, job in futures.items():
+            try:
+                results[job] = future.result()
+            except (DeckError, OSError) as error:
+                errors.append(str(error))
+                pool.shutdown(cancel_futures=True)
+                break
+    if errors:
+        raise CharacteriseError(errors[0])
+    return results
+
+
+# Tables
+
+def energy(record, point, vdd, slew, load, sides, side_load):
+    """Energy (joules) from VDD over the transient, less the leakage of the states before and
+    after the edge and the charge that VDD put on the loads, shared among the outputs that
+    switched so that a power tool summing the arcs counts it once."""
+    middle = LEAD + slew / 0.6 / 2
+    leakage = -vdd * (record["begin"] * middle + record["held"] * (point.stop - middle))
+    spent = -vdd * record["charge"] - leakage
+    spent -= vdd * load * max(record["final"] - record["start"], 0.0)
+    switched = 1
+    for side in sides:
+        swing = record[f"side_{side}"] - record[f"start_{side}"]
+        spent -= vdd * side_load * max(swing, 0.0)
+        if abs(swing) > vdd / 2:
+            switched += 1
+    return spent / switched
+
+
+def slowest(candidates):
+    """The record with the longest delay; ties keep the first."""
+    best = None
+    for candidate in candidates:
+        if best is None or candidate["delay"] > best["delay"]:
+            best = candidate
+    return best
+
+
+def arc_tables(arc, results, corner, loads, where):
+    vdd = corner.vdd
+    shape = (len(SLEWS_NS), len(LOADS_PF))
+    by_edge = {"rise": {}, "fall": {}}
+    inputs = {"rise": [], "fall": []}
+    for family in arc.families:
+        points, records = results[family]
+        for point, record in zip(points, records):
+            rising = (point.edge == "rise") == (family.sense == "positive")
+            edge = "rise" if rising else "fall"
+            by_edge[edge].setdefault((point.slew, point.load), []).append(record)
+            if (point.slew, point.load) == SHARED_POINT:
+                inputs[point.edge].append(abs(record["input"]) / vdd)
+    tables = {}
+    for edge in ("rise", "fall"):
+        if not by_edge[edge]:
+            continue
+        cell_table, slew_table, power_table = ([[0.0] * shape[1] for _ in range(shape[0])] for _ in range(3))
+        for (i, j), records in by_edge[edge].items():
+            worst = slowest(records)
+            cell_table[i][j] = worst["delay"]
+            slew_table[i][j] = worst["slew"]
+            power_table[i][j] = statistics.fmean(r["energy"] for r in records)
+        if len(by_edge[edge]) != shape[0] * shape[1]:
+            raise CharacteriseError(f"{where}: the output {edge} table is not full")
+        tables[f"cell_{edge}"] = cell_table
+        tables[f"{edge}_transition"] = slew_table
+        tables[f"{edge}_power"] = power_table
+    return tables, inputs
+
+
+def max_capacitance(transitions, loads, limit, where):
+    """Load (pF) at which the output transition (ns) at the fastest input slew reaches the
+    limit, and a note. transitions holds the rise and fall transition tables of the output.
+
+    Where the transition stays below the limit up to the largest load, there is no value,
+    and the note says so; past the tables we know nothing to bound the load with."""
+    def transition(load):
+        return max(_interpolate(loads, table[0], load) for table in transitions)
+
+    try:
+        value = bracketed(transition, loads[0], loads[-1], limit, SEARCH_STEPS,
+                          "the output transition at the fastest input", " pF", " ns")
+        return value, f"the output transition reaches {limit:g} ns here"
+    except Outside as miss:
+        if miss.side == "high":
+            return None, f"none written: {miss}"
+        raise CharacteriseError(f"{where}: {miss}") from None
+
+
+def _interpolate(xs, ys, x):
+    for k in range(len(xs) - 1):
+        if xs[k] <= x <= xs[k + 1]:
+            share = (x - xs[k]) / (xs[k + 1] - xs[k])
+            return ys[k] + share * (ys[k + 1] - ys[k])
+    raise ValueError(f"{x:g} lies outside the table")
+
+
+# Whole library
+
+def characterise(names, corners, out: Path, config: str, workers: int, library_path="cells/library.toml",
+                 cells_dir="cells", lef_dir=Path("build/lef"), netlists=Path("build/extracted")):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set, so the kit's models cannot be found")
+    library = read_library(library_path)
+    cells = {}
+    data = {}
+    for name in names:
+        entry = library["cell"].get(name)
+        if entry is None:
+            raise CharacteriseError(f"cell {name} is not in {library_path}")
+        kind = entry["kind"]
+        area = lef_area(lef_dir / f"{name}.lef")
+        if kind in ("tap", "fill"):
+            data[name] = CellData(name, kind, area)
+            continue
+        if kind not in ("logic", "tie"):
+            raise CharacteriseError(f"cell {name}: kind {kind} has no Liberty yet")
+        cell = read_cell(name, cells_dir, library)
+        cells[name] = cell
+        data[name] = CellData(name, kind, area, cell.inputs, cell.outputs, dict(cell.functions),
+                              drive_of(entry))
+
+    # extraction and runs
+    simulated = sorted(cells)
+    if simulated:
+        extract(config, simulated, out, netlists)
+    drives = {name: data[name].drive for name in simulated}
+    context = {"cells": cells, "pdk_root": pdk_root, "out": out, "drives": drives, "netlists": netlists}
+    jobs = []
+    cell_arcs = {name: arcs(cells[name]) if cells[name].kind == "logic" else [] for name in simulated}
+    for corner in corners:
+        for name in simulated:
+            jobs.append(Job(name, corner))
+            jobs += [Job(name, corner, family) for arc in cell_arcs[name] for family in arc.families]
+    results = run_jobs(jobs, context, workers)
+
+    # tables per corner
+    libraries = {}
+    for corner in corners:
+        corner_data = {}
+        for name in names:
+            cell_data = data[name]
+            if name not in cells:
+                corner_data[name] = cell_data
+                continue
+            cell = cells[name]
+            item = CellData(**{**cell_data.__dict__, "arcs": [], "capacitance": {}, "leakage": [],
+                               "max_capacitance": {}, "notes": {}})
+            loads = [c * item.drive * 1e-12 for c in LOADS_PF]
+            item.loads = tuple(loads)
+            states = input_states(cell)
+            powers = results[Job(name, corner)]
+            for state, power in zip(states, powers):
+                if power < 0:
+                    raise CharacteriseError(f"{name} at {corner.name}: input state {when(state) or 'none'} "
+                                            f"returns {-power:.3g} W to its sources")
+                item.leakage.append((when(state), power))
+            pin_charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+            for arc in cell_arcs[name]:
+                where = f"{name} arc {arc.pin} to {arc.output} at {corner.name}"
+                arc_results = {family: results[Job(name, corner, family)] for family in arc.families}
+                tables, charges = arc_tables(arc, arc_results, corner, loads, where)
+                item.arcs.append(ArcData(arc.pin, arc.output, arc.timing_sense, tables))
+                for edge in ("rise", "fall"):
+                    pin_charges[arc.pin][edge] += charges[edge]
+            for pin, charges in pin_charges.items():
+                if not charges["rise"] or not charges["fall"]:
+                    raise CharacteriseError(f"{name} at {corner.name}: input {pin} has no arc to measure its charge")
+                item.capacitance[pin] = (statistics.fmean(charges["rise"]), statistics.fmean(charges["fall"]))
+            for output in cell.outputs:
+                output_arcs = [arc for arc in item.arcs if arc.output == output]
+                if not output_arcs:
+                    continue
+                transitions = [[[value * 1e9 for value in row] for row in arc.tables[key]]
+                               for arc in output_arcs for key in ("rise_transition", "fall_transition")
+                               if key in arc.tables]
+                value, note = max_capacitance(transitions, [c * item.drive for c in LOADS_PF], SLEWS_NS[-1],
+                                              f"{name} output {output} at {corner.name}")
+                if value is not None:
+                    item.max_capacitance[output] = value * 1e-12
+                item.notes[output] = note
+            corner_data[name] = item
+        libraries[corner.name] = corner_data
+    return libraries
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m snarl.liberty")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--all", action="store_true", help="every cell of the library that has a Liberty")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner)")
+    parser.add_argument("--out", default="build/liberty")
+    parser.add_argument("--lib-dir", help="default build/lib with --all, else build/liberty/lib, "
+                        "so that a run of some cells never stands in for the library")
+    parser.add_argument("--config", default="signoff/snarl.toml")
+    parser.add_argument("--limits", default="signoff/snarl.limits.toml")
+    parser.add_argument("--library", default="cells/library.toml")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+
+    try:
+        library = read_library(args.library)
+        names = list(args.cells)
+        if args.all:
+            names += [name for name, entry in library["cell"].items()
+                      if entry["kind"] in ("logic", "tie", "tap", "fill") and name not in names]
+        if not names:
+            parser.error("name at least one cell, or --all")
+        corners = read_corners(args.limits)
+        if args.corner:
+            unknown = sorted(set(args.corner) - {corner.name for corner in corners})
+            if unknown:
+                raise CharacteriseError(f"corner {unknown[0]} is not in {args.limits}")
+            corners = [corner for corner in corners if corner.name in args.corner]
+        out = Path(args.out)
+        started = time.monotonic()
+        libraries = characterise(names, corners, out, args.config, args.jobs, args.library, args.cells_dir)
+        print(f"characterised {len(names)} cells at {len(corners)} corners on {args.jobs} cores "
+              f"in {time.monotonic() - started:.0f} s", flush=True)
+        lib_dir = Path(args.lib_dir or ("build/lib" if args.all else "build/liberty/lib"))
+        lib_dir.mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            path = lib_dir / f"snarl_{corner.name}.lib"
+            path.write_text(write_liberty(corner, libraries[corner.name], SLEWS_NS, LOADS_PF))
+            print(f"wrote {path}", flush=True)
+    except (CharacteriseError, NetlistError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,13 +7,13 @@ SNARL synthesises standard-cell layouts for the IHP SG13G2 kit and uses them to 
     python3 -m pip install -e '.[test]'
     make
 
-The kit is read where it is installed, at `$PDK_ROOT/ihp-sg13g2`. `make` runs `snarl build --all`, which writes each cell's GDS, LEF and Verilog into build/, and then copies the LEF and Verilog into lef/ and verilog/. Single cells are built with `snarl build CELL...`. The copies in lef/ and verilog/ are committed, because signoff compares them with a fresh build.
+The kit is read where it is installed, at `$PDK_ROOT/ihp-sg13g2`. `make` runs `snarl build --all`, which writes each cell's GDS, LEF and Verilog into build/, characterises the cells at three corners into build/lib/ (`python3 -m snarl.liberty --all`), and copies the LEF and Liberty into lef/ and lib/. It then writes the Verilog again with path delays from the typical Liberty (`snarl verilog --all --liberty lib/snarl_tt_1p20V_25C.lib`) and copies it into verilog/. Single cells are built with `snarl build CELL...` and characterised with `python3 -m snarl.liberty CELL... --corner NAME`. The copies in lef/, lib/ and verilog/ are committed, because signoff compares them with a fresh build.
 
 ## Testing
 
     make check
 
-This builds the cells and the gate suite, runs the unit tests in tests/, then `signoff run signoff/snarl.toml` and `signoff run signoff/cases.toml` on the drawn checks, and prints signoff/pending. `.ci/run` installs what is missing on a clean machine and runs the same command.
+This builds the cells, their Liberty and Verilog views and the gate suite, runs the unit tests in tests/, then `signoff run signoff/snarl.toml` and `signoff run signoff/cases.toml` on the drawn checks, and prints signoff/pending. `.ci/run` installs what is missing on a clean machine and runs the same command.
 
 Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, and that list also holds the cells, benches and faults of the release that are not built yet.
 
@@ -25,8 +25,20 @@ Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN m
 | snarl_dcarry_1 | 5.28 x 3.36 um | 17.74 um2 | none | two sg13g2_a22oi_1, 21.77 um2 | 0.81 |
 | snarl_trc_1 | 5.28 x 3.36 um | 17.74 um2 | 2.75 um2 | two sg13g2_a22oi_1, 21.77 um2 | 0.81 |
 | snarl_sdfrq_1 | 15.84 x 3.36 um | 53.22 um2 | 10.59 um2 | sg13g2_sdfrbpq_1, 63.50 um2 | 0.84 |
+| snarl_inv_1 | 1.44 x 3.36 um | 4.84 um2 | none | sg13g2_inv_1, 5.44 um2 | 0.89 |
+| snarl_inv_2 | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_inv_2, 7.26 um2 | 0.89 |
+| snarl_inv_4 | 2.88 x 3.36 um | 9.68 um2 | none | sg13g2_inv_4, 10.89 um2 | 0.89 |
+| snarl_inv_8 | 4.80 x 3.36 um | 16.13 um2 | none | sg13g2_inv_8, 18.14 um2 | 0.89 |
+| snarl_buf_1 | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_buf_1, 7.26 um2 | 0.89 |
+| snarl_buf_2 | 2.40 x 3.36 um | 8.06 um2 | none | sg13g2_buf_2, 9.07 um2 | 0.89 |
+| snarl_buf_4 | 3.84 x 3.36 um | 12.90 um2 | none | sg13g2_buf_4, 14.52 um2 | 0.89 |
+| snarl_buf_8 | 6.24 x 3.36 um | 20.97 um2 | none | sg13g2_buf_8, 23.59 um2 | 0.89 |
+| snarl_tiehi | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_tiehi, 7.26 um2 | 0.89 |
+| snarl_tielo | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_tielo, 7.26 um2 | 0.89 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at the commit that added snarl_dcarry_1, snarl_trc_1 and snarl_sdfrq_1, and the Metal2 areas are from `snarl build` in the same tree. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there. All four are built on the two-row gate band, which doc/template.rst compares with the one-row band.
+The areas of the first four cells are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at the commit that added snarl_dcarry_1, snarl_trc_1 and snarl_sdfrq_1, and the Metal2 areas are from `snarl build` in the same tree. The inverters, buffers and ties are from the same run at the commit that added them and their Liberty. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there, and every one but snarl_sdfrq_1 passes liberty and arcs at all three corners. All are built on the two-row gate band, which doc/template.rst compares with the one-row band.
+
+doc/cells.rst describes how the Liberty is characterised and compares the inverters, buffers and snarl_dxor2_1 with the kit's cells in delay, slew, energy, input capacitance and leakage.
 
 snarl_trc_1 and snarl_sdfrq_1 use Metal2 because poly and Metal1 alone do not route them (signoff/pending, `synth:metal1_routing`). Their LEF covers every Metal2 shape with OBS. snarl_sdfrq_1 is routed from the stored placement in `cells/snarl_sdfrq_1.place`, which a one-off search outside `snarl build` found; the synthesiser's own search does not yet route it (`synth:sdfrq_search`).
 
