@@ -360,7 +360,7 @@ the XOR, and the reproducibility of a rebuild held.
    * - K4
      - The committed Liberty files came from an older writer.
      - minor
-     - They are rebuilt from the reviewed code, and signoff's rebuilt check holds them to a fresh run.
+     - They are rebuilt with the characteriser of the commit that holds them, and signoff's rebuilt check holds them to a fresh run.
      - ``signoff run signoff/snarl.toml`` (rebuilt).
    * - K5
      - Every failed point was run again with a longer window, so a settled point whose delay measure failed passed on its second try.

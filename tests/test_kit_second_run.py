@@ -122,9 +122,9 @@ def on_current(corner, netlist, pdk, folder, input_level, output_level):
 
 
 def test_max_capacitance_of_the_inverter_against_a_hand_estimate(tmp_path):
-    """At the slow corner the search lands inside the table. By hand, an output
-    that swings from 20 to 80 % on the weaker device's on-current, of which about
-    0.85 is left on average over that swing, reaches the limit at
+    """At the slow corner the search lands inside the table. The hand estimate: an
+    output that swings from 20 to 80 % on the weaker device's on-current, of which
+    about 0.85 is left on average over that swing, reaches the limit at
     C = t * 0.85 * I / (0.6 * VDD)."""
     pdk = os.environ["PDK_ROOT"]
     slow = next(corner for corner in ch.read_corners(ROOT / "signoff" / "snarl.limits.toml")

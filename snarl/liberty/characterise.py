@@ -95,13 +95,6 @@ def lef_area(path: Path) -> float:
     raise CharacteriseError(f"{path}: no SIZE line")
 
 
-def drive_of(entry) -> int:
-    drive = entry.get("drive", 1)
-    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
-        raise CharacteriseError(f"drive {drive!r} is not a whole number of at least 1")
-    return drive
-
-
 def extraction_config(config: str, out: Path) -> Path:
     """The sign-off configuration without its extracted key, which names the very netlists
     that signoff extract is to write."""
@@ -355,7 +348,7 @@ def characterise(names, corners, out: Path, config: str, workers: int, library_p
         cell = read_cell(name, cells_dir, library)
         cells[name] = cell
         data[name] = CellData(name, kind, area, cell.inputs, cell.outputs, dict(cell.functions),
-                              drive_of(entry))
+                              entry.get("drive", 1))
 
     # extraction and runs
     simulated = sorted(cells)
@@ -371,54 +364,55 @@ def characterise(names, corners, out: Path, config: str, workers: int, library_p
             jobs += [Job(name, corner, family) for arc in cell_arcs[name] for family in arc.families]
     results = run_jobs(jobs, context, workers)
 
-    # tables per corner
     libraries = {}
     for corner in corners:
-        corner_data = {}
-        for name in names:
-            cell_data = data[name]
-            if name not in cells:
-                corner_data[name] = cell_data
-                continue
-            cell = cells[name]
-            item = CellData(**{**cell_data.__dict__, "arcs": [], "capacitance": {}, "leakage": [],
-                               "max_capacitance": {}, "notes": {}})
-            loads = [c * item.drive * 1e-12 for c in LOADS_PF]
-            item.loads = tuple(loads)
-            states = input_states(cell)
-            powers = results[Job(name, corner)]
-            for state, power in zip(states, powers):
-                if power < 0:
-                    raise CharacteriseError(f"{name} at {corner.name}: input state {when(state) or 'none'} "
-                                            f"returns {-power:.3g} W to its sources")
-                item.leakage.append((when(state), power))
-            pin_charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
-            for arc in cell_arcs[name]:
-                where = f"{name} arc {arc.pin} to {arc.output} at {corner.name}"
-                arc_results = {family: results[Job(name, corner, family)] for family in arc.families}
-                tables, charges = arc_tables(arc, arc_results, corner, loads, where)
-                item.arcs.append(ArcData(arc.pin, arc.output, arc.timing_sense, tables))
-                for edge in ("rise", "fall"):
-                    pin_charges[arc.pin][edge] += charges[edge]
-            for pin, charges in pin_charges.items():
-                if not charges["rise"] or not charges["fall"]:
-                    raise CharacteriseError(f"{name} at {corner.name}: input {pin} has no arc to measure its charge")
-                item.capacitance[pin] = (statistics.fmean(charges["rise"]), statistics.fmean(charges["fall"]))
-            for output in cell.outputs:
-                output_arcs = [arc for arc in item.arcs if arc.output == output]
-                if not output_arcs:
-                    continue
-                transitions = [[[value * 1e9 for value in row] for row in arc.tables[key]]
-                               for arc in output_arcs for key in ("rise_transition", "fall_transition")
-                               if key in arc.tables]
-                value, note = max_capacitance(transitions, [c * item.drive for c in LOADS_PF], SLEWS_NS[-1],
-                                              f"{name} output {output} at {corner.name}")
-                if value is not None:
-                    item.max_capacitance[output] = value * 1e-12
-                item.notes[output] = note
-            corner_data[name] = item
-        libraries[corner.name] = corner_data
+        libraries[corner.name] = {
+            name: corner_view(data[name], cells[name], cell_arcs[name], results, corner)
+            if name in cells else data[name] for name in names}
     return libraries
+
+
+def corner_view(cell_data, cell, cell_arcs, results, corner):
+    """One cell's Liberty figures at one corner, from the runs of every corner."""
+    name = cell.name
+    item = replace(cell_data, arcs=[], capacitance={}, leakage=[], max_capacitance={}, notes={})
+    loads = [c * item.drive * 1e-12 for c in LOADS_PF]
+    item.loads = tuple(loads)
+
+    # leakage of every input word
+    for state, power in zip(input_states(cell), results[Job(name, corner)]):
+        if power < 0:
+            raise CharacteriseError(f"{name} at {corner.name}: input state {when(state) or 'none'} "
+                                    f"returns {-power:.3g} W to its sources")
+        item.leakage.append((when(state), power))
+
+    # arcs and the charge each input takes
+    pin_charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    for arc in cell_arcs:
+        where = f"{name} arc {arc.pin} to {arc.output} at {corner.name}"
+        arc_results = {family: results[Job(name, corner, family)] for family in arc.families}
+        tables, charges = arc_tables(arc, arc_results, corner, loads, where)
+        item.arcs.append(ArcData(arc.pin, arc.output, arc.timing_sense, tables))
+        for edge in ("rise", "fall"):
+            pin_charges[arc.pin][edge] += charges[edge]
+    for pin, charges in pin_charges.items():
+        if not charges["rise"] or not charges["fall"]:
+            raise CharacteriseError(f"{name} at {corner.name}: input {pin} has no arc to measure its charge")
+        item.capacitance[pin] = (statistics.fmean(charges["rise"]), statistics.fmean(charges["fall"]))
+
+    # load limit of each output
+    for output in cell.outputs:
+        transitions = [[[value * 1e9 for value in row] for row in arc.tables[key]]
+                       for arc in item.arcs if arc.output == output
+                       for key in ("rise_transition", "fall_transition") if key in arc.tables]
+        if not transitions:
+            continue
+        value, note = max_capacitance(transitions, [c * item.drive for c in LOADS_PF], SLEWS_NS[-1],
+                                      f"{name} output {output} at {corner.name}")
+        if value is not None:
+            item.max_capacitance[output] = value * 1e-12
+        item.notes[output] = note
+    return item
 
 
 def main(argv=None):

@@ -7,8 +7,8 @@ slew 0.0966 ns and load 0.0234 pF times the drive, a point of both grids, so no 
 is interpolated. Arcs and internal power are the groups without `when`.
 """
 
-from dataclasses import dataclass
 import sys
+from dataclasses import dataclass
 
 from snarl.liberty.read import (Group, LibertyError, arc_without_when, find_cell, leakage_power,
                                 pin_capacitance, read_liberty, table)

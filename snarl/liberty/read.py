@@ -6,10 +6,10 @@ because some repeat) and its subgroups. The helpers below find cells, arcs and
 tables and raise LibertyError, naming what is missing, instead of returning nothing.
 """
 
-from dataclasses import dataclass, field
 import math
-from pathlib import Path
 import re
+from dataclasses import dataclass, field
+from pathlib import Path
 
 
 class LibertyError(ValueError):
