@@ -75,7 +75,7 @@ Three cases route only with the Metal2 fallback, and case_nand2_3f is larger tha
 
 `.ci/run` on a clean clone of commit a5663a0, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, took 7 s to install and 640 s for `make check` (10 min 47 s in all). Within the check, the unit tests took 208 s (302 tests and one listed miss). The rest went to the two builds and the two signoff runs, which were not timed apart.
 
-Since the Liberty views, `make check` characterises every combinational cell at all three corners. On a clean clone of commit c5cabd7, held to 2 cores and run with an empty HOME in the same way, `.ci/run` took 12 s to install and 2813 s for `make check` (47 min 5 s in all, against the limit of 60 minutes). Within the check, the characterisation took 1453 s (18 cells, three corners, as `python3 -m snarl.liberty --all` printed it) and the unit tests 409 s (433 tests and two listed misses). The build of the cells, which took 78 s at a5663a0, took about three minutes in this run, on the same command. The fast corner therefore stays in CI. On 8 cores the characterisation took 357 s in the working tree of that commit.
+Since the Liberty views, `make check` characterises every combinational cell at all three corners. On a clean clone of commit c5cabd7, held to 2 cores and run with an empty HOME in the same way, `.ci/run` took 12 s to install and 2813 s for `make check` (47 min 5 s in all, against the limit of 60 minutes). Within the check, the characterisation took 1453 s (18 cells, three corners, as `python3 -m snarl.liberty --all` printed it) and the unit tests 409 s (433 tests and two listed misses). The builds and the two signoff runs were not timed apart. The fast corner therefore stays in CI. On 8 cores the characterisation took 357 s in the working tree of that commit.
 
 ## Tools
 
