@@ -22,14 +22,16 @@ lib: cells
 	$(PYTHON) -m snarl.liberty --all
 
 # path delays from the committed typical Liberty, which rebuilt holds to a fresh one
+PATH_DELAYS := $(SNARL) verilog --all --liberty lib/snarl_tt_1p20V_25C.lib
+
 verilog: cells
-	$(SNARL) verilog --all --liberty lib/snarl_tt_1p20V_25C.lib
+	$(PATH_DELAYS)
 
 views: cells lib
 	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
-	$(MAKE) verilog
+	$(PATH_DELAYS)
 	cp build/verilog/*.v verilog/
 
 # gate test cases, built past any cell that fails

@@ -158,7 +158,7 @@ def families_results(inv, delays):
 @pytest.mark.parametrize("delays", [(10e-12, 30e-12), (30e-12, 10e-12)])
 def test_arc_tables_keep_the_slowest_side_state(delays):
     arc, results = families_results(cell("snarl_inv_1"), delays)
-    tables, _ = ch.arc_tables(arc, results, TT, LOADS, "snarl_inv_1")
+    tables, _ = ch.arc_tables(arc, results, TT, "snarl_inv_1")
     assert tables["cell_rise"][0][0] == pytest.approx(30e-12, abs=0)
     assert tables["rise_transition"][0][0] == pytest.approx(60e-12, abs=0)
     assert tables["cell_fall"][2][3] == pytest.approx(32e-12, abs=0)

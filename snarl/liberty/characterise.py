@@ -56,6 +56,7 @@ class CellData:
     outputs: tuple[str, ...] = ()
     functions: dict = field(default_factory=dict)
     drive: int = 1
+    pass_inputs: tuple[str, ...] = ()
     loads: tuple[float, ...] = ()
     arcs: list[ArcData] = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
@@ -186,7 +187,8 @@ def _run_job(job, context):
     sides = [o.lower() for o in cell.outputs if o != family.output]
     names = TIMING_NAMES + tuple(f"side_{o}" for o in sides) + tuple(f"start_{o}" for o in sides)
     done = {}
-    todo = grid(slews, loads, drive, SLOW_CORNER_STRETCH if corner.process == "ss" else 1)
+    planned = grid(slews, loads, drive, SLOW_CORNER_STRETCH if corner.process == "ss" else 1)
+    todo = planned
     for attempt in range(RETRIES + 1):
         folder = runs / family.name / f"try{attempt}"
         write_run(folder, timing_deck(cell, family, corner, netlist, pdk_root, slews, loads, todo), pdk_root)
@@ -208,8 +210,7 @@ def _run_job(job, context):
         if not again:
             break
         todo = again
-    order = grid(slews, loads, drive)
-    chosen = [done[(p.slew, p.load, p.edge)] for p in order]
+    chosen = [done[(p.slew, p.load, p.edge)] for p in planned]
     return [point for point, _ in chosen], [record for _, record in chosen]
 
 
@@ -266,7 +267,7 @@ def slowest(candidates):
     return best
 
 
-def arc_tables(arc, results, corner, loads, where):
+def arc_tables(arc, results, corner, where):
     vdd = corner.vdd
     shape = (len(SLEWS_NS), len(LOADS_PF))
     by_edge = {"rise": {}, "fall": {}}
@@ -347,8 +348,11 @@ def characterise(names, corners, out: Path, config: str, workers: int, library_p
             raise CharacteriseError(f"cell {name}: kind {kind} has no Liberty yet")
         cell = read_cell(name, cells_dir, library)
         cells[name] = cell
+        # inputs that drive channels, which the Liberty says in a comment
+        passing = tuple(pin for pin in cell.inputs
+                        if any(pin in (device.source, device.drain) for device in cell.devices))
         data[name] = CellData(name, kind, area, cell.inputs, cell.outputs, dict(cell.functions),
-                              entry.get("drive", 1))
+                              entry.get("drive", 1), passing)
 
     # extraction and runs
     simulated = sorted(cells)
@@ -376,8 +380,7 @@ def corner_view(cell_data, cell, cell_arcs, results, corner):
     """One cell's Liberty figures at one corner, from the runs of every corner."""
     name = cell.name
     item = replace(cell_data, arcs=[], capacitance={}, leakage=[], max_capacitance={}, notes={})
-    loads = [c * item.drive * 1e-12 for c in LOADS_PF]
-    item.loads = tuple(loads)
+    item.loads = tuple(c * item.drive * 1e-12 for c in LOADS_PF)
 
     # leakage of every input word
     for state, power in zip(input_states(cell), results[Job(name, corner)]):
@@ -391,7 +394,7 @@ def corner_view(cell_data, cell, cell_arcs, results, corner):
     for arc in cell_arcs:
         where = f"{name} arc {arc.pin} to {arc.output} at {corner.name}"
         arc_results = {family: results[Job(name, corner, family)] for family in arc.families}
-        tables, charges = arc_tables(arc, arc_results, corner, loads, where)
+        tables, charges = arc_tables(arc, arc_results, corner, where)
         item.arcs.append(ArcData(arc.pin, arc.output, arc.timing_sense, tables))
         for edge in ("rise", "fall"):
             pin_charges[arc.pin][edge] += charges[edge]
