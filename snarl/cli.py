@@ -11,6 +11,7 @@ from snarl.liberty.read import read_liberty
 from snarl.netlist import read_cell, read_library
 from snarl.physical import draw_fill, draw_tap
 from snarl.place import read_placement
+from snarl.goals import goal_width, kit_lef, kit_sizes
 from snarl.pins import access, required_tracks
 from snarl.template import BAND, BANDS, load_template, site_lef
 from snarl.verilog import path_delays, write_verilog
@@ -20,6 +21,7 @@ def build(names, out, library_path="cells/library.toml", cells_dir="cells", keep
           band=BAND):
     template = load_template(band)
     library = read_library(library_path)
+    sizes = kit_sizes(kit_lef())
     out = Path(out)
     for folder in ("gds", "lef", "verilog"):
         (out / folder).mkdir(parents=True, exist_ok=True)
@@ -28,7 +30,7 @@ def build(names, out, library_path="cells/library.toml", cells_dir="cells", keep
     failed = []
     for name in names:
         try:
-            _build_cell(name, out, template, library, cells_dir)
+            _build_cell(name, out, template, library, cells_dir, sizes)
         except ValueError as error:
             if not keep_going:
                 raise
@@ -45,7 +47,7 @@ def _progress(line):
     print(line, flush=True)
 
 
-def _build_cell(name, out, template, library, cells_dir):
+def _build_cell(name, out, template, library, cells_dir, sizes):
     for suffix, folder in ((".gds", "gds"), (".lef", "lef"), (".v", "verilog")):
         (out / folder / f"{name}{suffix}").unlink(missing_ok=True)
     cell = read_cell(name, cells_dir=cells_dir, library=library, limits=template)
@@ -59,7 +61,8 @@ def _build_cell(name, out, template, library, cells_dir):
         stored = Path(cells_dir) / f"{name}.place"
         placement = read_placement(stored.read_text(), cell, template) \
             if stored.exists() else None
-        drawing = synthesise(cell, template, report=_progress, stored=placement)
+        drawing = synthesise(cell, template, report=_progress, stored=placement,
+                             max_width=goal_width(cell, sizes, template))
         print(f"{name}: place {len(drawing.placement.units)} columns, "
               f"placement {drawing.attempt}", flush=True)
         print(f"{name}: route with {drawing.gaps} gaps opened, "
@@ -68,16 +71,23 @@ def _build_cell(name, out, template, library, cells_dir):
     area = drawing.width * template.height
     print(f"{name}: draw {drawing.width:.2f} x {template.height:.2f} um, {area:.2f} um2", flush=True)
     if cell.kind in ("logic", "flop", "tie"):
-        reach = access(drawing, template)
-        landed = sum(1 for _, lands in reach.values() if lands)
-        need = required_tracks(drawing.width, template)
-        tracked = sum(1 for found, _ in reach.values() if len(found) >= need)
-        print(f"{name}: pins {landed} of {len(reach)} take a Via1, "
-              f"{tracked} of {len(reach)} reach {need} Metal2 tracks", flush=True)
+        print(pin_line(drawing, template), flush=True)
     (out / "lef" / f"{name}.lef").write_text(write_lef(drawing, template))
     print(f"{name}: lef", flush=True)
     (out / "verilog" / f"{name}.v").write_text(write_verilog(cell))
     print(f"{name}: verilog", flush=True)
+
+
+def pin_line(drawing, template):
+    """Tracks and own tracks of every pin, and the pins short of the rule."""
+    reach = access(drawing, template)
+    count = len(template.metal2_tracks(drawing.width))
+    need = required_tracks(drawing.width, len(reach), template)
+    parts = [f"{net} {len(found)}/{len(own)}" for net, (found, own) in reach.items()]
+    short = sorted(net for net, (found, own) in reach.items() if not own or len(found) < need)
+    verdict = f"short: {' '.join(short)}" if short else "all met"
+    return (f"{drawing.cell.name}: pins on {count} tracks, {need} asked per pin, one own; "
+            f"tracks/own {', '.join(parts)}; {verdict}")
 
 
 def verilog(names, liberty_path, out="build", library_path="cells/library.toml",

@@ -12,3 +12,11 @@ PSD = (14, 0)
 VIA1 = (19, 0)
 NWELL = (31, 0)
 PRBOUNDARY = (189, 4)
+
+# database unit of our GDS, in um
+DBU = 0.001
+
+
+def um(value):
+    """A length in um as whole database units."""
+    return int(round(value / DBU))

@@ -12,12 +12,12 @@ import statistics
 
 import klayout.db as db
 
-from snarl import layers
+from snarl import layers, pins
+from snarl.layers import DBU, um
 from snarl.place import (PlacementError, check_rail_spacing, diffusions, equivalents, place,
                          signature)
 from snarl.route import PATIENT, RoutingError, add_contacts, build_grid, net_shapes, route
 
-DBU = 0.001
 MAX_GAPS = 4
 PER_WIDTH = 4
 WIDTHS = 3
@@ -41,10 +41,7 @@ class Drawing:
     implant_holes: list = field(default_factory=list)
     implant_islands: list = field(default_factory=list)
     metal2_um2: float = 0.0
-
-
-def um(value):
-    return int(round(value / DBU))
+    pin_shortfall: dict = field(default_factory=dict)   # pin -> tracks that reach it
 
 
 def to_box(shape):
@@ -130,69 +127,149 @@ def _shifted(placement, shift, template):
     return replace(placement, x=[template.snap(value + shift) for value in placement.x])
 
 
-def synthesise(cell, template, per_width=None, widths=None, report=None, stored=None):
-    """Place and route a cell at the least width that routes.
+def synthesise(cell, template, per_width=None, widths=None, report=None, stored=None,
+               max_width=None):
+    """Place and route a cell at the least width that routes and gives every pin its tracks.
 
-    Widths are taken in whole sites from the least placement upwards. At each width
-    the placements found so far are tried with the gaps that now fit, and then up to
+    Widths are taken in whole sites from the least placement upwards, never past
+    max_width (the area goal) unless the least placement is wider. At each width the
+    placements found so far are tried with the gaps that now fit, and then up to
     per_width new placements of exactly that width come from CP-SAT, one at a time,
     with placements equal under a mirror or a rail-pair swap counted once. When the
     widths run out, the placements are routed again with Metal2 as well. A stored
     placement is routed as it stands and replaces the search.
+
+    Where the cell asks two tracks of each pin and no drawing gives them, the search
+    runs again asking for the own track alone. A drawing that routes but leaves a pin
+    short is kept, and returned with its shortfall when nothing better routes.
     """
     per_width = PER_WIDTH if per_width is None else per_width
     widths = WIDTHS if widths is None else widths
-    report = report or (lambda line: None)
-    if stored is not None:
-        return _route_stored(cell, stored, template, report)
-
-    least = place(cell, template)
-    first = least
-    smallest = template.sites(_recentre(least, template).width)
-    chains = []
-    exclude = []
-    for sites in range(smallest, smallest + widths):
-        for chain in chains:
-            drawing = _route_chain(cell, chain, sites, template, report)
-            if drawing is not None:
-                return drawing
-        for _ in range(per_width):
-            placement = first or _next_placement(cell, template, exclude, sites, least, report)
-            first = None
-            if placement is None:
-                break
-            exclude += equivalents(signature(placement), cell)
-            chain = _Chain(len(chains) + 1, placement, template)
-            chains.append(chain)
-            report(f"{cell.name}: placement {chain.number} from CP-SAT, "
-                   f"{chain.first.width:.2f} um")
-            drawing = _route_chain(cell, chain, sites, template, report)
-            if drawing is not None:
-                return drawing
-
-    # the same placements and widths once more, with Metal2
-    if not chains:
-        chains.append(_Chain(1, least, template))
-    chains = [_Chain(chain.number, chain.first, template) for chain in chains]
-    for sites in range(smallest, smallest + max(widths, 1)):
-        for chain in chains:
-            drawing = _route_chain(cell, chain, sites, template, report, metal2=True)
-            if drawing is not None:
-                return drawing
-    raise LayoutError(f"{cell.name}: no routing in {len(chains)} placements over {widths} "
-                      f"widths, on poly and Metal1 or with Metal2")
+    search = _Search(cell, template, report or (lambda line: None))
+    for need in (None, 1, 0):
+        if (need == 1 and not search.asked_two) or (need == 0 and search.short is not None):
+            continue
+        search.need = need
+        if need == 0:
+            search.report(f"{cell.name}: no routing with pads on the Metal2 tracks; "
+                          f"pads go off the tracks")
+        if stored is not None:
+            drawing = search.stored(stored)
+        else:
+            drawing = search.widths(per_width, widths, max_width)
+        if drawing is not None:
+            drawing.pin_shortfall = pins.shortfalls(drawing, template)
+            return drawing
+    if search.short is not None:
+        return search.settle()
+    where = "the stored placement" if stored is not None else \
+        f"{search.placements} placements over {search.count} widths"
+    raise LayoutError(f"{cell.name}: no routing of {where}, on poly and Metal1 or with Metal2")
 
 
-def _route_stored(cell, placement, template, report):
-    """A stored placement on poly and Metal1, then with Metal2, then with Metal2 and the
-    patient negotiation."""
-    chain = _Chain(0, placement, template)
-    for metal2, negotiation in ((False, None), (True, None), (True, PATIENT)):
-        result = _attempt(cell, chain, template, report, metal2, negotiation)
-        if not isinstance(result, LayoutError):
+class _Search:
+    """Routing attempts of one cell, and the first drawing that routed short of pins."""
+
+    def __init__(self, cell, template, report):
+        self.cell = cell
+        self.template = template
+        self.report = report
+        self.short = None
+        self.placements = 0
+        self.count = 0
+        self.need = None
+        self.asked_two = False
+
+    def widths(self, per_width, widths, max_width):
+        cell, template = self.cell, self.template
+        least = place(cell, template)
+        first = least
+        smallest = template.sites(_recentre(least, template).width)
+        last = smallest + widths - 1
+        if max_width is not None:
+            last = max(smallest, min(last, int(round(max_width / template.site_width, 6) + 1e-9)))
+        self.count = last - smallest + 1
+        chains = []
+        exclude = []
+        for sites in range(smallest, last + 1):
+            for chain in chains:
+                drawing = self.chain(chain, sites)
+                if drawing is not None:
+                    return drawing
+            for _ in range(per_width):
+                placement = first or _next_placement(cell, template, exclude, sites, least,
+                                                     self.report)
+                first = None
+                if placement is None:
+                    break
+                exclude += equivalents(signature(placement), cell)
+                chain = _Chain(len(chains) + 1, placement, template)
+                chains.append(chain)
+                self.report(f"{cell.name}: placement {chain.number} from CP-SAT, "
+                            f"{chain.first.width:.2f} um")
+                drawing = self.chain(chain, sites)
+                if drawing is not None:
+                    return drawing
+
+        # the same placements and widths once more, with Metal2
+        if not chains:
+            chains.append(_Chain(1, least, template))
+        self.placements = len(chains)
+        chains = [_Chain(chain.number, chain.first, template) for chain in chains]
+        for sites in range(smallest, last + 1):
+            for chain in chains:
+                drawing = self.chain(chain, sites, metal2=True)
+                if drawing is not None:
+                    return drawing
+        return None
+
+    def stored(self, placement):
+        """A stored placement on poly and Metal1, then with Metal2, then with Metal2
+        and the patient negotiation."""
+        chain = _Chain(0, placement, self.template)
+        for metal2, negotiation in ((False, None), (True, None), (True, PATIENT)):
+            result = self.attempt(chain, metal2, negotiation)
+            if not isinstance(result, LayoutError):
+                return result
+        return None
+
+    def chain(self, chain, sites, metal2=False):
+        while not chain.dead and chain.sites() <= sites:
+            result = self.attempt(chain, metal2)
+            if not isinstance(result, LayoutError):
+                return result
+            chain.advance(result.hot_x)
+        return None
+
+    def attempt(self, chain, metal2, negotiation=None):
+        """A drawing that meets the pin rule, or the LayoutError that says where it failed."""
+        pin_count = len(self.cell.inputs) + len(self.cell.outputs)
+        if pins.required_tracks(chain.current.width, pin_count, self.template) > 1:
+            self.asked_two = True
+        result = _attempt(self.cell, chain, self.template, self.report, metal2, negotiation,
+                          self.need)
+        if isinstance(result, LayoutError) or self.need == 0:
             return result
-    raise LayoutError(f"{cell.name}: the stored placement does not route, on poly and "
-                      f"Metal1 or with Metal2")
+        short = pins.shortfalls(result, self.template, self.need)
+        if not short:
+            return result
+        result.pin_shortfall = pins.shortfalls(result, self.template)
+        if self.short is None:
+            self.short = result
+        self.report(f"{self.cell.name}: placement {chain.number}, {result.width:.2f} um: "
+                    f"pins {' '.join(sorted(short))} short of their tracks")
+        return LayoutError("pins short of their tracks", _pin_x(result, short))
+
+    def settle(self):
+        drawing = self.short
+        self.report(f"{self.cell.name}: no drawing gives every pin a track of its own; kept "
+                    f"placement {drawing.attempt} at {drawing.width:.2f} um with pins "
+                    f"{' '.join(sorted(drawing.pin_shortfall))} short")
+        return drawing
+
+
+def _pin_x(drawing, nets):
+    return [drawing.nets[net]["metal1"].bbox().center().x * DBU for net in sorted(nets)]
 
 
 def _next_placement(cell, template, exclude, sites, least, report):
@@ -206,22 +283,15 @@ def _next_placement(cell, template, exclude, sites, least, report):
         return None
 
 
-def _route_chain(cell, chain, sites, template, report, metal2=False):
-    while not chain.dead and chain.sites() <= sites:
-        result = _attempt(cell, chain, template, report, metal2=metal2)
-        if not isinstance(result, LayoutError):
-            return result
-        chain.advance(result.hot_x)
-    return None
-
-
-def _attempt(cell, chain, template, report, metal2, negotiation=None):
+def _attempt(cell, chain, template, report, metal2, negotiation=None, pin_tracks=None):
     """A drawing, or the LayoutError that says where routing failed."""
     placement = chain.current
     layers_used = "poly, Metal1 and Metal2" if metal2 else "poly and Metal1"
     regions = diffusions(placement, cell, template)
     try:
-        grid = build_grid(cell, placement, regions, template, metal2=metal2)
+        grid = build_grid(cell, placement, regions, template, metal2=metal2,
+                          pin_tracks=1 if pin_tracks == 0 else pin_tracks,
+                          on_tracks=pin_tracks != 0)
         routes = route(grid, negotiation=negotiation)
         check_rail_spacing(placement, cell, template)
         drawing = _draw(cell, placement, regions, grid, routes, template, chain.gaps,
@@ -266,7 +336,6 @@ def _draw(cell, placement, regions, grid, routes, template, gaps, attempt):
         for net in nets:
             if layer in nets[net]:
                 nets[net][layer] = close_gaps(nets[net][layer], space)
-    add_via_pads(nets, list(cell.inputs) + list(cell.outputs), placement.width, template)
     fix_metal_area(nets, placement.width, template, protect={cell.power, cell.ground})
     fix_metal_area(nets, placement.width, template, layer="metal2")
     for layer in ("metal1", "metal2"):
@@ -293,63 +362,6 @@ def close_gaps(region, spacing):
     """Fill gaps and notches narrower than the spacing rule inside one net."""
     size = um(spacing / 2) - 1
     return region.merged().sized(size, size, 2).sized(-size, -size, 2).merged()
-
-
-def via_pad_sizes(template):
-    """Metal1 that holds a Via1 with its enclosure, in both orientations (x, y)."""
-    return [(template.via1_pad, template.via1_pad_long),
-            (template.via1_pad_long, template.via1_pad)]
-
-
-def via_landing(region, template):
-    """The region of via centres whose Via1 and enclosure lie inside the Metal1."""
-    centres = db.Region()
-    for x, y in via_pad_sizes(template):
-        # one nanometre less, so that an exact fit leaves a thin line of centres
-        centres += region.merged().sized(1 - um(x / 2), 1 - um(y / 2), 2)
-    return centres.merged()
-
-
-def holds_via(region, template):
-    return not via_landing(region, template).is_empty()
-
-
-def add_via_pads(nets, pins, width, template):
-    """Give every pin somewhere a Via1 can land, where the pin has room for it."""
-    keep = um(template.edge_keepout_metal)
-    space = um(template.metal_space)
-    steps = [0, 25, -25, 50, -50, 75, -75, 100, -100]
-    for net in pins:
-        metal = nets[net]["metal1"]
-        if holds_via(metal, template):
-            continue
-        others = db.Region()
-        for other, layers_of in nets.items():
-            if other != net and "metal1" in layers_of:
-                others += layers_of["metal1"]
-        pad = _via_pad(metal, others, width, template, keep, space, steps)
-        if pad is not None:
-            nets[net]["metal1"] = (metal + db.Region(pad)).merged()
-
-
-def _via_pad(metal, others, width, template, keep, space, steps):
-    grid = um(template.grid)
-    for polygon in metal.each():
-        middle = polygon.bbox().center()
-        centre = db.Point(round(middle.x / grid) * grid, round(middle.y / grid) * grid)
-        for x, y in via_pad_sizes(template):
-            half_x, half_y = um(x / 2), um(y / 2)
-            for dy in steps:
-                for dx in steps:
-                    pad = db.Box(centre.x + dx - half_x, centre.y + dy - half_y,
-                                 centre.x + dx + half_x, centre.y + dy + half_y)
-                    if pad.left < keep or pad.right > um(width) - keep:
-                        continue
-                    if (db.Region(pad) & metal).is_empty():
-                        continue
-                    if (db.Region(pad).sized(space - 1) & others).is_empty():
-                        return pad
-    return None
 
 
 AREA_RULES = {"metal1": ("Metal1", "M1.d"), "metal2": ("Metal2", "M2.d")}

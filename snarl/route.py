@@ -16,6 +16,8 @@ from dataclasses import dataclass, field
 import heapq
 import math
 
+from snarl.pins import required_tracks
+
 
 class RoutingError(ValueError):
     def __init__(self, message, hot_x=()):
@@ -83,6 +85,10 @@ class Grid:
     fixed: dict = field(default_factory=dict)     # net -> list of shapes drawn anyway
     terminals: dict = field(default_factory=dict) # net -> list of node sets
     pins: set = field(default_factory=set)        # nets that need a Via1 pad of their own
+    pin_tracks: int = 1                           # distinct tracks each pin's pads take
+    pad_tracks: dict = field(default_factory=dict)  # pad -> its Metal2 track
+    pad_sides: dict = field(default_factory=dict)   # pad -> (row, side its wire comes from)
+    own_conflicts: list = field(default_factory=list)  # pads and Metal2 in their corridors
     conflicts: list = field(default_factory=list)
     cut_conflicts: list = field(default_factory=list)  # contacts and vias too close in one net
     width: float = 0.0
@@ -151,7 +157,8 @@ def free_columns(occupied, width, template):
     return sorted(columns)
 
 
-def build_grid(cell, placement, diffusions, template, metal2=False):
+def build_grid(cell, placement, diffusions, template, metal2=False, pin_tracks=None,
+               on_tracks=True):
     grid = Grid(width=placement.width)
     rows = template.metal_rows
     band = template.band_rows
@@ -201,13 +208,8 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
                      POLY_COST * (right - left), (grid.poly[left, y], grid.poly[right, y]),
                      x=(left + right) / 2)
 
-    # A pin reaches a pad that holds a Via1 with its Metal1 enclosure, so the pad's
-    # room is negotiated like any other wire.
-    for c in grid.columns:
-        for y in rows:
-            shape = centred(c, y, template.via1_pad_long, template.via1_pad)
-            pad = grid.add("pad", [("metal1", shape)], PAD_COST, x=c)
-            grid.add("pad_edge", [], 0.0, (grid.metal[c, y], pad), x=c)
+    if cell.inputs or cell.outputs:
+        _add_pads(grid, template, metal2, on_tracks)
 
     if metal2:
         _add_metal2(grid, template)
@@ -269,11 +271,41 @@ def build_grid(cell, placement, diffusions, template, metal2=False):
             for net, node in nodes.values():
                 grid.terminals.setdefault(net, []).append({node})
 
-    # every port needs a Via1 pad on Metal1 of its own, also one that reaches only gates
+    # every port needs Via1 pads on tracks of its own, also one that reaches only gates
     grid.pins.update(cell.inputs + cell.outputs)
+    grid.pin_tracks = pin_tracks or required_tracks(placement.width, len(grid.pins), template)
 
     _restrict(grid, template)
     return grid
+
+
+def _add_pads(grid, template, metal2, on_tracks=True):
+    """Via1 pads centred on the Metal2 router tracks, on every Metal1 row.
+
+    A pad holds a Via1 with its Metal1 enclosure and joins a grid column on its row,
+    with a Metal1 bar where the track lies beside the column. Its room is negotiated
+    like any other wire. With Metal2 in the cell, each pad comes twice, once reached
+    from below and once from above, so that routing can choose the side left clear.
+    Off the tracks, the last resort of a cell that routes no other way, a pad sits on
+    each grid column instead.
+    """
+    half = template.metal_width / 2
+    sides = ("below", "above") if metal2 and on_tracks else (None,)
+    centres = template.metal2_tracks(grid.width) if on_tracks else grid.columns
+    for track in centres:
+        near = [c for c in grid.columns if abs(c - track) <= template.metal2_pitch + 1e-9]
+        if not on_tracks:
+            near = [track]
+        for y in template.metal_rows:
+            for c in near:
+                shapes = [("metal1", centred(track, y, template.via1_pad_long, template.via1_pad))]
+                if abs(c - track) > 1e-9:
+                    shapes.append(("metal1", box(c, y - half, track, y + half)))
+                for side in sides:
+                    pad = grid.add("pad", shapes, PAD_COST + abs(c - track), x=track)
+                    grid.pad_tracks[pad] = track
+                    grid.pad_sides[pad] = (y, side)
+                    grid.add("pad_edge", [], 0.0, (grid.metal[c, y], pad), x=c)
 
 
 def metal2_rows(template):
@@ -379,6 +411,21 @@ def _restrict(grid, template):
                 grid.conflicts[i].append(j)
                 grid.conflicts[j].append(i)
 
+    # Pads of one track on other rows would let that track reach two pins, so they
+    # conflict between nets as overlapping wires do.
+    by_track = {}
+    for index, track in grid.pad_tracks.items():
+        if resources[index].allowed != "":
+            by_track.setdefault(track, []).append(index)
+    for members in by_track.values():
+        for position, i in enumerate(members):
+            for j in members[position + 1:]:
+                if j not in grid.conflicts[i]:
+                    grid.conflicts[i].append(j)
+                    grid.conflicts[j].append(i)
+
+    _block_pad_corridors(grid, template)
+
     # Contacts and vias of one net may share metal, but not come closer than their
     # own spacing on the cut layer.
     grid.cut_conflicts = [[] for _ in resources]
@@ -391,6 +438,55 @@ def _restrict(grid, template):
             if second.kind in CONTACTS and _shapes_conflict(
                     cuts, [shape for shape in second.shapes if shape[0] in CUT_LAYERS], spacing):
                 grid.cut_conflicts[i].append(j)
+
+
+def _block_pad_corridors(grid, template):
+    """A pad conflicts with in-cell Metal2 between it and the edge its wire comes from.
+
+    A router brings a vertical Metal2 wire along its track to the pad's via, so that
+    corridor, a wire width and a Metal2 space either side of the track, must stay clear
+    of the cell's own Metal2. The LEF covers all of it with OBS, so this holds for the
+    pad's own net too.
+    """
+    grid.own_conflicts = [[] for _ in grid.resources]
+    upper = [i for i, r in enumerate(grid.resources) if r.allowed != ""
+             and any(layer == "metal2" for layer, _ in r.shapes)]
+    if not upper:
+        return
+    reach = template.metal2_width / 2 + template.metal2_space
+    margin = template.metal2_pad_long / 2 + template.metal2_space
+    column = {}
+    for track in set(grid.pad_tracks.values()):
+        strip = (track - reach, -math.inf, track + reach, math.inf)
+        column[track] = []
+        for index in upper:
+            shapes = [shape for layer, shape in grid.resources[index].shapes
+                      if layer == "metal2" and _inside(shape, strip)]
+            if shapes:
+                column[track].append((index, shapes))
+    for pad, track in grid.pad_tracks.items():
+        if grid.resources[pad].allowed == "":
+            continue
+        y, side = grid.pad_sides[pad]
+        if side is None:
+            continue
+        if side == "below":
+            corridor = (track - reach, -math.inf, track + reach, y + margin)
+        else:
+            corridor = (track - reach, y - margin, track + reach, math.inf)
+        for index, shapes in column[track]:
+            if any(_inside(shape, corridor) for shape in shapes):
+                grid.own_conflicts[pad].append(index)
+                grid.own_conflicts[index].append(pad)
+                if index not in grid.conflicts[pad]:
+                    grid.conflicts[pad].append(index)
+                    grid.conflicts[index].append(pad)
+
+
+def _inside(shape, corridor):
+    """Whether a shape overlaps the open corridor."""
+    return shape[0] < corridor[2] - 1e-6 and corridor[0] < shape[2] - 1e-6 \
+        and shape[1] < corridor[3] - 1e-6 and corridor[1] < shape[3] - 1e-6
 
 
 def _bounds(shapes, margin):
@@ -495,6 +591,9 @@ def _clashes(grid, routes, users):
         for a in contacts:
             if any(b in grid.cut_conflicts[a] for b in contacts if b != a):
                 clashes.add(a)
+        for index in used:
+            if grid.own_conflicts[index] and not used.isdisjoint(grid.own_conflicts[index]):
+                clashes.add(index)
     return clashes
 
 
@@ -516,18 +615,21 @@ def _route_net(grid, net, load):
             if terminal & tree and "pin" not in terminal:
                 tree |= terminal
         remaining = [t for t in remaining
-                     if not (t & tree) and not ("pin" in t and _has_pad(grid, tree))]
+                     if not (t & tree)
+                     and not ("pin" in t and len(_pad_tracks(grid, tree)) >= grid.pin_tracks)]
     return tree
 
 
-def _has_pad(grid, tree):
-    return any(grid.resources[i].kind == "pad" for i in tree)
+def _pad_tracks(grid, tree):
+    return {grid.pad_tracks[i] for i in tree if i in grid.pad_tracks}
 
 
 def _search(grid, net, sources, targets, load):
-    """A* from a tree to the nearest target; 'pin' stands for any Via1 pad."""
+    """A* from a tree to the nearest target; 'pin' stands for a Via1 pad on a track
+    that the tree has no pad on yet."""
     resources = grid.resources
     want_pin = "pin" in targets
+    taken = _pad_tracks(grid, sources) if want_pin else set()
     target_x = sorted({resources[t].x for t in targets if t != "pin"})
 
     def estimate(node):
@@ -551,7 +653,8 @@ def _search(grid, net, sources, targets, load):
         _, spent, node, came = heapq.heappop(frontier)
         if spent > best.get(node, math.inf) + 1e-12:
             continue
-        reached = node in targets or (want_pin and resources[node].kind == "pad")
+        reached = node in targets or (want_pin and node in grid.pad_tracks
+                                      and grid.pad_tracks[node] not in taken)
         if reached and node not in sources:
             path = {node}
             while node in parent:
@@ -570,6 +673,10 @@ def _search(grid, net, sources, targets, load):
             if contacts_in_tree and resources[edge].kind in CONTACTS and not \
                     contacts_in_tree.isdisjoint(grid.cut_conflicts[edge]):
                 step += SAME_NET_CONTACT_PENALTY
+            if (grid.own_conflicts[edge] and not sources.isdisjoint(grid.own_conflicts[edge])) \
+                    or (grid.own_conflicts[neighbour]
+                        and not sources.isdisjoint(grid.own_conflicts[neighbour])):
+                continue
             total = spent + step + through
             if total < best.get(neighbour, math.inf) - 1e-12:
                 best[neighbour] = total

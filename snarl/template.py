@@ -122,6 +122,13 @@ class Template:
         """Whole sites that hold a width."""
         return max(1, math.ceil(round(width / self.site_width, 6)))
 
+    def metal2_tracks(self, width):
+        """Centres of the vertical Metal2 router tracks that lie over a cell of this width."""
+        if width < self.metal2_offset - 1e-9:
+            return ()
+        count = int(round((width - self.metal2_offset) / self.metal2_pitch, 6) + 1e-9) + 1
+        return tuple(round(self.metal2_offset + k * self.metal2_pitch, 6) for k in range(count))
+
     @property
     def metal_rows(self):
         """Every horizontal Metal1 row of the in-cell grid, from the bottom."""
