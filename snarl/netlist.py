@@ -2,13 +2,15 @@
 
 KLayout's SPICE reader parses cells/CELL.sp, and our delegate turns every call of
 sg13_lv_nmos or sg13_lv_pmos into a device. The devices are then held against the
-library entry (pins, rail pairs, labels) and against the template's width limits,
-and anything the synthesiser cannot build is refused with the cell and device named.
+library entry (pins, rail pairs, labels) and against the template's gate length and
+width limits, and anything the synthesiser cannot build is refused with the cell and
+device named.
 SPICE names are case-insensitive and KLayout reads them in upper case, so every net
 that library.toml names is given back its library spelling.
 """
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -342,9 +344,22 @@ def read_library(path="cells/library.toml") -> dict:
 
 # Schematic
 
+def _parameter_text(card, key):
+    found = re.findall(r"(?:^|\s)" + key + r"\s*=\s*(\S+)", card, re.IGNORECASE)
+    return found[-1] if found else "?"
+
+
 class _Delegate(kdb.NetlistSpiceReaderDelegate):
+    card = ""
+
     def wants_subcircuit(self, name):
         return name in MODELS
+
+    def parse_element(self, card, element):
+        # KLayout hands element() a parameter it cannot read as upper-case text, or as None
+        # for an expression, so we keep the card to quote the value as it was written.
+        self.card = card
+        return super().parse_element(card, element)
 
     def element(self, circuit, element, name, model, value, nets, parameters):
         if circuit.name == ".TOP":
@@ -358,6 +373,11 @@ class _Delegate(kdb.NetlistSpiceReaderDelegate):
         for key in ("W", "L"):
             if key not in parameters:
                 self.error(f"device {name} has no {key.lower()}")
+        for key in ("W", "L", "NG", "M"):
+            value = parameters.get(key, 1.0)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                text = _parameter_text(self.card, key)
+                self.error(f"device {name} has {key.lower()}={text}, which is not a number")
         for key in ("NG", "M"):
             if parameters.get(key, 1.0) != 1.0:
                 self.error(f"device {name} has {key.lower()}={parameters[key]:g}, and only 1 is read")
@@ -409,7 +429,7 @@ def _read_circuit(cell_name, path):
 def _check_limits(limits):
     try:
         values = {key: float(getattr(limits, key))
-                  for key in ("min_width", "max_width_n", "max_width_p", "grid")}
+                  for key in ("min_width", "max_width_n", "max_width_p", "grid", "gate_length")}
     except (AttributeError, TypeError, ValueError) as error:
         raise NetlistError(f"template limits are incomplete: {error}") from None
     if not all(value > 0 and math.isfinite(value) for value in values.values()):
@@ -419,6 +439,14 @@ def _check_limits(limits):
 
 def _nm(value):
     return round(value * 1000)
+
+
+def check_length(device: Device, limits):
+    values = _check_limits(limits)
+    if _nm(device.l) != _nm(values["gate_length"]):
+        raise NetlistError(
+            f"device {device.name}: l={device.l:g} um is not the gate length "
+            f"{values['gate_length']:g} um that the template draws")
 
 
 def fingers(device: Device, limits) -> list[float]:
@@ -499,6 +527,19 @@ def read_cell(name, cells_dir="cells", library=None, limits=None) -> Cell:
     if kind in ("tap", "fill") and devices:
         raise NetlistError(f"cell {name}: a {kind} cell holds no devices, and device {devices[0].name} is there")
 
+    # every port reaches a device
+    if devices:
+        channels = {net for device in devices for net in (device.drain, device.gate, device.source)}
+        bulks = {device.bulk for device in devices}
+        for port in ports:
+            if port in (power, ground):
+                # Keep a supply that reaches only bulks, because every cell draws both rails and
+                # the tap cells tie the wells to them. A cell of pass gates is built so.
+                if port not in channels | bulks:
+                    raise NetlistError(f"cell {name}: supply {port} is not a terminal of any device")
+            elif port not in channels:
+                raise NetlistError(f"cell {name}: port {port} is not the drain, gate or source of any device")
+
     # connectivity
     channel_nets = {net for device in devices for net in (device.source, device.drain)}
     for device in devices:
@@ -517,13 +558,14 @@ def read_cell(name, cells_dir="cells", library=None, limits=None) -> Cell:
         if label not in nets:
             raise NetlistError(f"cell {name}: label {label} names a net that is not in the netlist")
 
-    # widths against the template
+    # lengths and widths against the template
     if devices:
         if limits is None:
             from snarl.template import load_template
             limits = load_template()
         for device in devices:
             try:
+                check_length(device, limits)
                 fingers(device, limits)
             except NetlistError as error:
                 raise NetlistError(f"cell {name}: {error}") from None

@@ -1,5 +1,8 @@
 import itertools
+import os
 from pathlib import Path
+import subprocess
+import sys
 from types import SimpleNamespace
 
 import pytest
@@ -7,6 +10,7 @@ import pytest
 from snarl.netlist import (
     Device,
     NetlistError,
+    check_length,
     check_library,
     evaluate,
     expression_names,
@@ -18,16 +22,17 @@ from snarl.netlist import (
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "netlist"
-LIMITS = SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.005)
+LIMITS = SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.005,
+                         gate_length=0.13)
 
 
 def case(name):
     return read_cell(name, cells_dir=CASES, library=read_library(CASES / "library.toml"), limits=LIMITS)
 
 
-def device(kind, width):
+def device(kind, width, length=0.13):
     model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
-    return Device("N0", kind, model, width, 0.13, "A", "VSS", "Y", "VSS")
+    return Device("N0", kind, model, width, length, "A", "VSS", "Y", "VSS")
 
 
 # Library cells
@@ -100,6 +105,22 @@ def test_names_take_the_library_spelling():
     assert [(d.name, d.gate, d.drain) for d in cell.devices] == [("N0", "A", "Y"), ("P0", "A", "Y")]
 
 
+def test_port_touched_only_as_a_gate_is_read():
+    cell = case("case_inv")
+    assert all(d.gate == "A" and "A" not in (d.drain, d.source, d.bulk) for d in cell.devices)
+
+
+def test_supply_on_bulks_only_is_read():
+    cell = case("case_supply_bulk")
+    channels = {net for d in cell.devices for net in (d.drain, d.gate, d.source)}
+    assert not {"VDD", "VSS"} & channels
+    assert {d.bulk for d in cell.devices} == {"VDD", "VSS"}
+
+
+def test_length_of_the_template_is_read():
+    assert [d.l for d in case("case_inv").devices] == [0.13, 0.13]
+
+
 def test_wide_devices_fold_into_whole_fingers():
     cell = case("case_folded")
     n, p = cell.devices
@@ -131,6 +152,12 @@ def test_wide_devices_fold_into_whole_fingers():
     ("case_other_name", ["case_other_name", "no .subckt"]),
     ("case_missing", ["case_missing", "no schematic"]),
     ("case_fill_device", ["case_fill_device", "N0"]),
+    ("case_untouched", ["case_untouched", "port A", "drain, gate or source"]),
+    ("case_supply_untouched", ["case_supply_untouched", "supply VDD"]),
+    ("case_long", ["case_long", "P0", "l=0.15 um", "gate length 0.13 um"]),
+    ("case_long_step", ["case_long_step", "N0", "l=0.135 um", "gate length 0.13 um"]),
+    ("case_w_text", ["case_w_text", "N0", "w=abc", "not a number"]),
+    ("case_l_text", ["case_l_text", "P0", "l=long", "not a number"]),
     ("case_nothere", ["case_nothere", "not in library.toml"]),
 ])
 def test_refused(name, words):
@@ -167,19 +194,56 @@ def test_fingers_refused(kind, width):
 
 
 def test_finger_limit_follows_the_device_kind():
-    swapped = SimpleNamespace(min_width=0.15, max_width_n=1.12, max_width_p=0.70, grid=0.005)
+    swapped = SimpleNamespace(min_width=0.15, max_width_n=1.12, max_width_p=0.70, grid=0.005,
+                              gate_length=0.13)
     assert fingers(device("nmos", 0.90), swapped) == [0.90]
     assert fingers(device("pmos", 0.90), swapped) == [0.45, 0.45]
 
 
 @pytest.mark.parametrize("limits", [
-    SimpleNamespace(min_width=0.15, max_width_n=0.70, grid=0.005),
-    SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.0),
-    SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p="wide", grid=0.005),
+    SimpleNamespace(min_width=0.15, max_width_n=0.70, grid=0.005, gate_length=0.13),
+    SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.0, gate_length=0.13),
+    SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p="wide", grid=0.005, gate_length=0.13),
+    SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.005),
+    SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.005, gate_length="short"),
 ])
 def test_bad_limits_are_refused(limits):
     with pytest.raises(NetlistError, match="limits"):
         fingers(device("nmos", 0.5), limits)
+    with pytest.raises(NetlistError, match="limits"):
+        check_length(device("nmos", 0.5), limits)
+
+
+# Lengths
+
+def test_length_of_the_template_passes():
+    check_length(device("nmos", 0.5, 0.13), LIMITS)
+
+
+@pytest.mark.parametrize("length", [0.125, 0.135, 0.15])
+def test_other_lengths_are_refused(length):
+    with pytest.raises(NetlistError) as error:
+        check_length(device("pmos", 0.5, length), LIMITS)
+    assert f"N0: l={length:g} um" in str(error.value) and "0.13 um" in str(error.value)
+
+
+# Command line
+
+@pytest.mark.parametrize("name, words", [
+    ("case_untouched", ["cell case_untouched", "port A"]),
+    ("case_long", ["cell case_long", "device P0", "l=0.15 um", "gate length 0.13 um"]),
+    ("case_w_text", ["cell case_w_text", "device N0", "w=abc"]),
+])
+def test_command_line_refuses(tmp_path, name, words):
+    command = [sys.executable, "-m", "snarl.cli", "build", name,
+               "--library", "tests/cases/netlist/library.toml",
+               "--cells-dir", "tests/cases/netlist", "--out", str(tmp_path)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    for word in words:
+        assert word in result.stderr
 
 
 # Library file

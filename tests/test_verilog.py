@@ -21,7 +21,8 @@ FLOP_BENCH = ROOT / "tests" / "cases" / "verilog" / "sdfrq_tb.v"
 DELAY_BENCH = ROOT / "tests" / "cases" / "verilog" / "inv_delay_tb.v"
 LIBERTY = ROOT / "tests" / "cases" / "liberty" / "snarl_tt.lib"
 PATH = re.compile(r"^\t\t\((\w+) ([+-]?=>) (\w+)\) = \((\d+\.\d{4}), (\d+\.\d{4})\);$")
-LIMITS = SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.005)
+LIMITS = SimpleNamespace(min_width=0.15, max_width_n=0.70, max_width_p=1.12, grid=0.005,
+                         gate_length=0.13)
 
 
 SDFRQ = Cell(

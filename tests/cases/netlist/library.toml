@@ -152,3 +152,45 @@ labels = ["q"]
 [cell.case_fill_device]
 kind = "fill"
 sites = 1
+
+[cell.case_untouched]
+kind = "logic"
+inputs = ["A"]
+outputs = ["Y"]
+functions = { Y = "!A" }
+
+[cell.case_long]
+kind = "logic"
+inputs = ["A"]
+outputs = ["Y"]
+functions = { Y = "!A" }
+
+[cell.case_long_step]
+kind = "logic"
+inputs = ["A"]
+outputs = ["Y"]
+functions = { Y = "!A" }
+
+[cell.case_w_text]
+kind = "logic"
+inputs = ["A"]
+outputs = ["Y"]
+functions = { Y = "!A" }
+
+[cell.case_l_text]
+kind = "logic"
+inputs = ["A"]
+outputs = ["Y"]
+functions = { Y = "!A" }
+
+[cell.case_supply_bulk]
+kind = "logic"
+inputs = ["A", "S", "S_N"]
+outputs = ["Y"]
+functions = { Y = "A" }
+
+[cell.case_supply_untouched]
+kind = "logic"
+inputs = ["A"]
+outputs = ["Y"]
+functions = { Y = "!A" }

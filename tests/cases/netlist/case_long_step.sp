@@ -1,0 +1,5 @@
+* case_long_step
+.subckt case_long_step A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=700.00n l=135n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends

@@ -1,0 +1,5 @@
+* case_w_text
+.subckt case_w_text A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=abc l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
