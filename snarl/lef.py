@@ -1,5 +1,6 @@
 """LEF abstracts of the cells, one file per cell."""
 
+from snarl.antenna import antenna_areas
 from snarl.layout import rectangles, pin_nets
 
 CLASSES = {"logic": "CORE", "flop": "CORE", "tie": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -9,8 +10,24 @@ def _rect(box):
     return "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*box)
 
 
+def _area(value):
+    # at most four decimals, trailing zeros dropped, as in the kit's LEF
+    return "{:.4f}".format(value).rstrip("0").rstrip(".")
+
+
+def _antenna_lines(antenna):
+    lines = []
+    if antenna.diffusion:
+        lines.append(f"    ANTENNADIFFAREA {_area(antenna.diffusion)} LAYER Metal1 ;")
+    if antenna.gate:
+        lines += ["    ANTENNAMODEL OXIDE1 ;",
+                  f"      ANTENNAGATEAREA {_area(antenna.gate)} LAYER Metal1 ;"]
+    return lines
+
+
 def write_lef(drawing, template):
     cell = drawing.cell
+    antennas = antenna_areas(drawing, template)
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
@@ -38,6 +55,8 @@ def write_lef(drawing, template):
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += _antenna_lines(antennas[net])
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [_rect(box) for box in rectangles(drawing.nets[net]["metal1"])]
         lines += ["    END", f"  END {net}"]

@@ -42,6 +42,8 @@ doc/cells.rst describes how the Liberty is characterised and compares the invert
 
 snarl_trc_1 and snarl_sdfrq_1 use Metal2 because poly and Metal1 alone do not route them (signoff/pending, `synth:metal1_routing`). Their LEF covers every Metal2 shape with OBS. snarl_sdfrq_1 is routed from the stored placement in `cells/snarl_sdfrq_1.place`, which a one-off search outside `snarl build` found; the synthesiser's own search does not yet route it (`synth:sdfrq_search`).
 
+The LEF written by `snarl build` gives each signal pin its antenna areas in the kit's keywords, so that OpenROAD's antenna repair can use them. ANTENNAGATEAREA is W x L summed over the gates on the pin's net, taken from the schematic, and ANTENNADIFFAREA is the source and drain Activ on the net, taken from the placement and counted once where two fingers share it. A pin on a pass transistor's source (A and A_N of snarl_dxor2_1) has only diffusion, and the output of a tie cell has both. `snarl/antenna.py` works the areas out and refuses a signal pin that reaches neither a gate nor a diffusion.
+
 ### Gate suite
 
 `tests/cases/gates/` holds common static gates of our own, sized for the _1 drive of our row, and two of the router cases in `tests/cases/route/` join them. `make cases` builds them and `signoff run signoff/cases.toml` judges them. The figures below are from `snarl build` and `signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef,original,logic` at commit 7e6b57d, which passed drc, lvs, abutment, pex, lef, original and logic for every cell. The kit's area is its cell's width times 3.78 um.
