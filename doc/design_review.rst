@@ -392,3 +392,100 @@ The reviewer also saw that a run of some cells wrote a one-cell library over bui
 which now only a run with ``--all`` does, and that an event switching both outputs of a
 dual-rail cell put its whole energy into each output's arc, which is now shared among
 the outputs that switched.
+
+Review of the pin, block and flip-flop constraint changes
+--------------------------------------------------------
+
+Before the routed block and the flip-flops' Liberty, the plan gained a pin rule (a
+Via1 on a Metal2 track, and a track of each pin's own), antenna areas in the LEF and
+a constraint search for the flip-flops. A reviewer worked cases through those parts
+with the kit's sg13g2_dfrbpq_1 schematic standing in for our flip-flops in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - P1
+     - The kit's dfrbpq_1 at tt fails to capture at 91.6 ps of setup and captures at 91.8 ps, where clock to Q is 307 ps against 167 ps with ample setup (602 against 257 ps at ss). A setup stated at the edge of failure starts the next stage 140 to 345 ps late in a block closed at zero slack.
+     - serious
+     - A constraint is the least setup, hold, recovery or removal at which Q is correct with no glitch and clock to Q is pushed out by no more than the criterion of signoff's arcs check. The criterion lives in one function, and the failure edge is searched too.
+     - Not built yet (``snarl:liberty:snarl_sdfrq_1/*``, ``snarl:arcs:snarl_sdfrq_1/*``).
+   * - P2
+     - At tt the setup moves from 91.7 ps to about 242 ps between the first two data slews, so a 100 ps bracket around the neighbouring point has both ends failing and no sequential Liberty can be written.
+     - serious
+     - Each point is bracketed around the value extrapolated from the two points before it on its axis, the bracket is doubled until its ends disagree, and bisection runs to 1.6 ps.
+     - Not built yet (``snarl:liberty:snarl_sdfrq_1/*``).
+   * - P3
+     - A strike on x2.xp of the fault-free slice leaves S_N wrong beside a code word for 83 ps at tt, about the checker's own delay, which is longer than the flip-flop's setup plus hold window, so adder_undetected fails on a correct design.
+     - serious
+     - Undetected means an output pair holds the wrong code word, both rails flipped, while the checker's pair is a code word for longer than the window. A single wrong rail is a non-code pair, which the block's checker tree flags once registered.
+     - Not built yet (``snarl:spec:adder_undetected``, ``study:inject_outcome_order``).
+   * - P4
+     - signoff's routed check judges neither antennas nor density, and a 4-bit block inside a 17.5 um core margin holds about 4 % Activ against the kit's 35 % minimum, while the library has no antenna diode cell.
+     - serious
+     - The block flow fails on any violation that OpenROAD's check_antennas reports, runs the kit's fill and then its density rules on the final GDS and prints each layer's density. What the block cannot meet is a pending row with its figures. The LEF now carries ANTENNAGATEAREA and ANTENNADIFFAREA on the signal pins for OpenROAD's antenna repair.
+     - Block: not built yet (``snarl:routed``). LEF: ``tests/test_lef.py`` (snarl_inv_1's A at 0.2366 um2 and Y from the drawn Activ, both worked by hand).
+   * - P5
+     - snarl_dcarry_1 has ten pins on eleven tracks. Ten own tracks leave one, which would need a landing from every pin, but a track holds at most seven Via1 between the rails, and widening to 14 sites breaks the 21.77 um2 goal.
+     - minor
+     - The own track is the rule, and a second track is asked for only where a cell has at least twice as many tracks as signal pins. The width search stops at the area goal.
+     - ``snarl build`` prints tracks and own tracks of every pin; the README's pin table and doc/template.rst give snarl_dcarry_1 at 5.28 um with an own track for each pin. ``tests/test_pins.py`` and ``tests/test_goals.py``.
+
+Review of the pin access change
+-------------------------------
+
+The pads on the Metal2 tracks, the pin counter, the Metal2 corridors and the area
+goals of the width search were given to a fresh reviewer with the plan's pin rule
+only. The reviewer wrote a failing test for each case below. The Via1 landing agreed
+with a brute-force fit on 300 random Metal1 shapes, an x mirror of two gates kept every
+own track a track, and the router's pads agreed with the counter on 25 cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - cover
+   * - T1
+     - The kit's LEF read with ``SIZE -1.44 BY 3.78`` (or 0, nan, inf) gave a negative goal width, and the width search quietly stopped at the least width.
+     - serious
+     - A SIZE that is not a finite length above 0 is refused, naming the macro.
+     - ``tests/test_review_pins.py::test_size_that_is_no_length_fails`` and ``test_negative_goal_width_is_refused``.
+   * - T2
+     - A last macro without its END line was dropped, so its cell's goal failed with the wrong message.
+     - minor
+     - A MACRO line without its END is refused.
+     - ``tests/test_review_pins.py::test_truncated_macro_fails``.
+   * - T3
+     - A macro defined twice kept the last SIZE.
+     - minor
+     - A macro defined twice is refused.
+     - ``tests/test_review_pins.py::test_duplicate_macro_fails``.
+   * - T4
+     - ``shortfalls`` with ``need=0`` applied the width's own rule.
+     - minor
+     - Only a need of None takes the width's rule.
+     - ``tests/test_review_pins.py::test_shortfalls_with_need_zero_asks_only_the_own_track``.
+   * - T5
+     - A width that is no whole number of sites (0.24 or 0.72 um) got a track on its right edge.
+     - minor
+     - A track keeps the track offset from both edges.
+     - ``tests/test_review_pins.py::test_no_track_on_the_cell_edge``.
+   * - T6
+     - snarl_buf_1 at 1.92 um has four tracks for two pins, so the rule asks two tracks of each, and each pin gets one. Its goal of 7.26 um2 allows no wider cell. The patient negotiation and a gap did not route two tracks per pin either.
+     - serious
+     - None yet. Each pin has a track of its own, and the second track is listed as ``pins:second_track:snarl_buf_1``.
+     - ``tests/test_review_pins.py::test_buf_1_gives_every_pin_two_tracks``, a listed miss.
+   * - T7
+     - case_nand2_3f is already past its goal at the least width, so the cap left one width to try, and with nothing routing there on the tracks its pads went off the tracks.
+     - minor
+     - A cell past its goal at the least width searches the widths it would search without a goal.
+     - ``tests/test_route.py::test_cell_past_its_goal_searches_as_without_one``.

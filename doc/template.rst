@@ -121,11 +121,46 @@ diffusion is contacted on each further track that no other net needs.
 Every column of the grid sits on a gate, a diffusion contact or a free slot
 0.255 um from either. A poly contact lands on a band row, and in practice only
 in its own gate's column or beside an end gate, because its pad keeps Gat.b
-from the neighbouring gates. Each signal pin carries at least one Via1 pad
-(0.29 x 0.21 um, V1.a with V1.c and V1.c1), which the router places like any
-other wire, so a pin always takes a Via1. The pad's x comes from the routing,
-so a pin is not in general reached from the two Metal2 tracks that the plan
-asks for; this is listed in signoff/pending.
+from the neighbouring gates.
+
+Pin access
+----------
+
+A router reaches a pin by dropping a Via1 from a vertical Metal2 track
+(x = 0.24 + 0.48 k um), so every signal pin carries Via1 pads (0.29 x 0.21 um,
+V1.a with V1.c and V1.c1) centred on a track. A pad sits on a Metal1 row and joins
+a grid column of the same row, within one track pitch, with a Metal1 bar. The
+router negotiates pads like any other wire, and pads of one track on different
+rows conflict between nets, so each pin gets a track from which no other pin is
+reached. That is its own track, and a vertical Metal2 wire can come down or up it
+to the pin without passing over another pin. A cell with at least twice as many
+tracks as signal pins asks for a second track of each pin.
+
+In a cell that uses Metal2, the LEF covers that Metal2 with OBS, so the wire to a
+pad needs a clear corridor along its track, a wire width and a Metal2 space
+either side, from the pad to the top or the bottom edge. Each pad is offered
+twice, reached from below or from above, and conflicts with the cell's Metal2 in
+its corridor, of its own net too.
+
+``snarl/pins.py`` counts the tracks that reach each pin of a drawn cell and those
+that reach no other pin, and ``snarl build`` prints both for every pin. Each
+placement and gap state is routed first with one pad track per pin, and a state
+that routes is routed again with two where its width asks for them, keeping the
+drawing with fewer pins short. A drawing that leaves a pin without a track of its
+own is not taken while the search has other placements and widths. The width
+search stops at the cell's area goal (its kit counterparts' area, read from the
+kit's LEF), unless the least placement is already past it. Where nothing routes
+with pads on the tracks, the pads go off the tracks, as the last resort that keeps
+the cell buildable, and the pins that miss are listed in signoff/pending.
+
+A pad beside a contact of its own net can leave a gap under M1.b that the drawing
+fills only as wide as the two shapes overlap. Such a neck is widened to M1.a where
+other nets leave room, and otherwise the routing attempt fails there.
+
+Take snarl_dcarry_1: ten signal pins on eleven tracks at 5.28 um. Its goal of
+21.77 um2 allows 13 sites (6.24 um, 13 tracks), fewer than the 20 tracks that two
+per pin would ask for, so the own track is the rule there. It is built at 5.28 um,
+each pin on a track of its own.
 
 Placement and search
 --------------------
@@ -176,8 +211,12 @@ cell that routes in neither stops the build, with its name.
 A cell whose search does not finish in the synthesis budget keeps the placement
 that routed in ``cells/CELL.place``, one unit per line (gate x, then the NMOS and
 PMOS finger as device:left:right), and ``snarl build`` routes that placement
-instead of searching. snarl_sdfrq_1 is built this way, and its file says how the
-placement was found.
+instead of searching. ``snarl build --store CELL`` writes the file, with a route
+line (layers, negotiation and pad tracks) that says how the placement routed. The
+build routes it that way first, and only when that no longer routes does it try
+the stored placement on every layer and negotiation, with gaps up to the widths
+and the goal. snarl_trc_1 and snarl_sdfrq_1 are built this way, and the file of
+snarl_sdfrq_1 also says how its placement was first found.
 
 Taps and fill
 -------------

@@ -12,25 +12,30 @@ MACRO snarl_buf_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.169 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.110 1.125 0.540 1.335 ;
+        RECT 0.095 1.125 0.385 1.150 ;
+        RECT 0.095 1.150 0.640 1.310 ;
+        RECT 0.095 1.310 0.385 1.335 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6188 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.175 0.380 1.705 0.540 ;
+        RECT 1.175 0.380 1.825 0.540 ;
         RECT 1.175 2.140 1.640 2.300 ;
         RECT 1.175 2.480 1.435 2.640 ;
         RECT 1.175 2.820 1.435 2.980 ;
         RECT 1.225 2.300 1.385 2.480 ;
         RECT 1.225 2.640 1.385 2.820 ;
-        RECT 1.415 0.355 1.705 0.380 ;
-        RECT 1.415 0.540 1.705 0.565 ;
+        RECT 1.480 0.540 1.825 0.565 ;
         RECT 1.480 0.565 1.640 2.140 ;
+        RECT 1.535 0.355 1.825 0.380 ;
     END
   END X
   PIN VDD

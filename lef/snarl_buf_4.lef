@@ -12,24 +12,32 @@ MACRO snarl_buf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3484 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.320 1.125 3.750 1.335 ;
+        RECT 2.975 1.125 3.265 1.150 ;
+        RECT 2.975 1.150 3.745 1.310 ;
+        RECT 2.975 1.310 3.265 1.335 ;
+        RECT 3.455 1.125 3.745 1.150 ;
+        RECT 3.455 1.310 3.745 1.335 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.3832 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.550 0.720 2.035 0.880 ;
-        RECT 0.550 0.880 0.710 1.630 ;
-        RECT 0.550 1.630 0.965 1.790 ;
-        RECT 0.740 0.355 1.030 0.720 ;
+        RECT 0.575 1.125 1.345 1.335 ;
+        RECT 0.755 0.380 1.015 0.540 ;
+        RECT 0.755 0.720 2.035 0.880 ;
         RECT 0.755 2.140 2.035 2.300 ;
         RECT 0.755 2.480 1.015 2.640 ;
         RECT 0.755 2.820 1.015 2.980 ;
-        RECT 0.805 1.790 0.965 2.140 ;
+        RECT 0.805 0.540 0.965 0.720 ;
+        RECT 0.805 0.880 0.965 1.125 ;
+        RECT 0.805 1.335 0.965 2.140 ;
         RECT 0.805 2.300 0.965 2.480 ;
         RECT 0.805 2.640 0.965 2.820 ;
         RECT 1.775 0.380 2.035 0.540 ;
@@ -77,7 +85,9 @@ MACRO snarl_buf_4
       LAYER Metal1 ;
         RECT 0.000 -0.150 3.840 0.150 ;
         RECT 0.245 0.380 0.505 0.540 ;
+        RECT 0.245 0.720 0.505 0.880 ;
         RECT 0.295 0.150 0.455 0.380 ;
+        RECT 0.295 0.540 0.455 0.720 ;
         RECT 1.265 0.380 1.525 0.540 ;
         RECT 1.315 0.150 1.475 0.380 ;
         RECT 2.285 0.380 2.545 0.540 ;
@@ -88,14 +98,16 @@ MACRO snarl_buf_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.010 1.150 2.495 1.310 ;
+      RECT 2.030 1.150 2.780 1.310 ;
       RECT 2.335 0.720 3.035 0.880 ;
       RECT 2.335 0.880 2.495 1.150 ;
+      RECT 2.620 1.310 2.780 1.630 ;
+      RECT 2.620 1.630 3.035 1.790 ;
       RECT 2.825 0.380 3.085 0.540 ;
       RECT 2.825 2.480 3.085 2.640 ;
       RECT 2.825 2.820 3.085 2.980 ;
       RECT 2.875 0.540 3.035 0.720 ;
-      RECT 2.875 0.880 3.035 2.480 ;
+      RECT 2.875 1.790 3.035 2.480 ;
       RECT 2.875 2.640 3.035 2.820 ;
   END
 END snarl_buf_4

@@ -12,20 +12,32 @@ MACRO snarl_buf_8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7098 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.270 1.125 5.700 1.335 ;
+        RECT 5.285 1.150 6.145 1.310 ;
+        RECT 5.375 1.125 5.665 1.150 ;
+        RECT 5.375 1.310 5.665 1.335 ;
+        RECT 5.855 1.125 6.145 1.150 ;
+        RECT 5.855 1.310 6.145 1.335 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 2.7664 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 0.095 1.125 0.650 1.335 ;
         RECT 0.490 0.720 4.015 0.880 ;
-        RECT 0.490 0.880 0.650 1.630 ;
+        RECT 0.490 0.880 0.865 0.905 ;
+        RECT 0.490 0.905 0.650 1.125 ;
+        RECT 0.490 1.335 0.650 1.630 ;
         RECT 0.490 1.630 0.905 1.790 ;
-        RECT 0.680 0.355 0.970 0.720 ;
+        RECT 0.575 0.695 0.905 0.720 ;
+        RECT 0.695 0.380 0.955 0.540 ;
+        RECT 0.695 0.540 0.905 0.695 ;
         RECT 0.695 2.140 4.015 2.300 ;
         RECT 0.695 2.480 0.955 2.640 ;
         RECT 0.695 2.820 0.955 2.980 ;

@@ -12,18 +12,26 @@ MACRO snarl_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2366 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.830 1.125 1.260 1.335 ;
+        RECT 0.845 1.150 1.345 1.310 ;
+        RECT 1.055 1.125 1.345 1.150 ;
+        RECT 1.055 1.310 1.345 1.335 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6188 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.320 0.355 0.610 0.565 ;
-        RECT 0.335 0.565 0.595 0.880 ;
+        RECT 0.095 0.355 0.385 0.380 ;
+        RECT 0.095 0.380 0.595 0.540 ;
+        RECT 0.095 0.540 0.440 0.565 ;
+        RECT 0.280 0.565 0.440 0.720 ;
+        RECT 0.280 0.720 0.595 0.880 ;
         RECT 0.335 2.140 0.595 2.300 ;
         RECT 0.335 2.480 0.595 2.640 ;
         RECT 0.335 2.820 0.595 2.980 ;

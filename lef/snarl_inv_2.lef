@@ -12,27 +12,36 @@ MACRO snarl_inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4732 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.420 1.125 0.850 1.335 ;
+        RECT 0.095 1.125 0.385 1.150 ;
+        RECT 0.095 1.150 0.865 1.310 ;
+        RECT 0.095 1.310 0.385 1.335 ;
+        RECT 0.575 1.125 0.865 1.150 ;
+        RECT 0.575 1.310 0.865 1.335 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6916 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 0.355 1.105 0.565 ;
-        RECT 0.830 0.565 1.105 0.720 ;
-        RECT 0.830 0.720 1.295 0.880 ;
+        RECT 0.830 0.380 1.090 0.540 ;
+        RECT 0.830 0.720 1.550 0.880 ;
         RECT 0.830 2.140 1.090 2.300 ;
         RECT 0.830 2.480 1.090 2.640 ;
         RECT 0.830 2.820 1.090 2.980 ;
-        RECT 0.880 1.630 1.295 1.790 ;
+        RECT 0.880 0.540 1.040 0.720 ;
+        RECT 0.880 1.630 1.550 1.790 ;
         RECT 0.880 1.790 1.040 2.140 ;
         RECT 0.880 2.300 1.040 2.480 ;
         RECT 0.880 2.640 1.040 2.820 ;
-        RECT 1.135 0.880 1.295 1.630 ;
+        RECT 1.055 1.125 1.825 1.335 ;
+        RECT 1.390 0.880 1.550 1.125 ;
+        RECT 1.390 1.335 1.550 1.630 ;
     END
   END Y
   PIN VDD

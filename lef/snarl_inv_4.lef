@@ -12,23 +12,36 @@ MACRO snarl_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9464 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.125 0.565 1.335 ;
+        RECT 1.535 1.125 1.825 1.150 ;
+        RECT 1.535 1.150 2.335 1.310 ;
+        RECT 1.535 1.310 1.825 1.335 ;
+        RECT 2.015 1.125 2.305 1.150 ;
+        RECT 2.015 1.310 2.305 1.335 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.5932 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.275 0.355 0.565 0.565 ;
-        RECT 0.290 0.565 0.565 0.720 ;
-        RECT 0.290 0.720 2.590 0.880 ;
+        RECT 0.095 0.355 0.385 0.380 ;
+        RECT 0.095 0.380 0.550 0.540 ;
+        RECT 0.095 0.540 0.420 0.565 ;
+        RECT 0.255 0.565 0.420 0.720 ;
+        RECT 0.255 0.720 2.590 0.880 ;
+        RECT 0.340 0.880 0.500 1.125 ;
+        RECT 0.340 1.125 1.010 1.310 ;
+        RECT 0.575 1.310 1.010 1.335 ;
         RECT 0.800 2.140 2.080 2.300 ;
         RECT 0.800 2.480 1.060 2.640 ;
         RECT 0.800 2.820 1.060 2.980 ;
-        RECT 0.850 0.880 1.010 2.140 ;
+        RECT 0.850 0.880 1.010 1.125 ;
+        RECT 0.850 1.335 1.010 2.140 ;
         RECT 0.850 2.300 1.010 2.480 ;
         RECT 0.850 2.640 1.010 2.820 ;
         RECT 1.310 0.380 1.570 0.540 ;

@@ -12,24 +12,29 @@ MACRO snarl_inv_8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.8928 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.470 1.125 0.760 1.150 ;
-        RECT 0.470 1.150 3.805 1.310 ;
-        RECT 0.470 1.310 0.760 1.335 ;
+        RECT 0.095 1.125 0.385 1.150 ;
+        RECT 0.095 1.150 2.785 1.310 ;
+        RECT 0.095 1.310 0.385 1.335 ;
+        RECT 0.575 1.125 0.865 1.150 ;
+        RECT 0.575 1.310 0.865 1.335 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 2.7664 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.725 0.355 1.015 0.565 ;
-        RECT 0.740 0.565 1.015 0.720 ;
-        RECT 0.740 0.720 4.265 0.880 ;
+        RECT 0.740 0.380 1.000 0.540 ;
+        RECT 0.740 0.720 4.060 0.880 ;
         RECT 0.740 2.140 4.060 2.300 ;
         RECT 0.740 2.480 1.000 2.640 ;
         RECT 0.740 2.820 1.000 2.980 ;
+        RECT 0.790 0.540 0.950 0.720 ;
         RECT 0.790 2.300 0.950 2.480 ;
         RECT 0.790 2.640 0.950 2.820 ;
         RECT 1.760 0.380 2.020 0.540 ;
@@ -42,17 +47,23 @@ MACRO snarl_inv_8
         RECT 2.780 2.480 3.040 2.640 ;
         RECT 2.780 2.820 3.040 2.980 ;
         RECT 2.830 0.540 2.990 0.720 ;
+        RECT 2.830 1.630 3.245 1.790 ;
+        RECT 2.830 1.790 2.990 2.140 ;
         RECT 2.830 2.300 2.990 2.480 ;
         RECT 2.830 2.640 2.990 2.820 ;
+        RECT 2.975 1.125 3.265 1.150 ;
+        RECT 2.975 1.150 3.745 1.310 ;
+        RECT 2.975 1.310 3.265 1.335 ;
+        RECT 3.085 0.880 3.245 1.125 ;
+        RECT 3.085 1.335 3.245 1.630 ;
+        RECT 3.455 1.125 3.745 1.150 ;
+        RECT 3.455 1.310 3.745 1.335 ;
         RECT 3.800 0.380 4.060 0.540 ;
         RECT 3.800 2.480 4.060 2.640 ;
         RECT 3.800 2.820 4.060 2.980 ;
         RECT 3.850 0.540 4.010 0.720 ;
-        RECT 3.850 1.630 4.265 1.790 ;
-        RECT 3.850 1.790 4.010 2.140 ;
         RECT 3.850 2.300 4.010 2.480 ;
         RECT 3.850 2.640 4.010 2.820 ;
-        RECT 4.105 0.880 4.265 1.630 ;
     END
   END Y
   PIN VDD
@@ -106,7 +117,9 @@ MACRO snarl_inv_8
         RECT 3.290 0.380 3.550 0.540 ;
         RECT 3.340 0.150 3.500 0.380 ;
         RECT 4.310 0.380 4.570 0.540 ;
+        RECT 4.310 0.720 4.570 0.880 ;
         RECT 4.360 0.150 4.520 0.380 ;
+        RECT 4.360 0.540 4.520 0.720 ;
     END
   END VSS
 END snarl_inv_8

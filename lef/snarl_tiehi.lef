@@ -12,14 +12,18 @@ MACRO snarl_tiehi
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3808 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.305 2.115 0.595 2.140 ;
-        RECT 0.305 2.140 1.295 2.300 ;
-        RECT 0.305 2.300 0.595 2.325 ;
+        RECT 0.095 2.115 0.385 2.140 ;
+        RECT 0.095 2.140 1.295 2.300 ;
+        RECT 0.095 2.300 0.865 2.325 ;
         RECT 0.320 2.325 0.580 2.640 ;
         RECT 0.320 2.820 0.580 2.980 ;
         RECT 0.370 2.640 0.530 2.820 ;
+        RECT 0.575 2.115 0.865 2.140 ;
         RECT 1.085 1.150 1.345 1.310 ;
         RECT 1.135 1.310 1.295 2.140 ;
     END
@@ -31,9 +35,7 @@ MACRO snarl_tiehi
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.210 1.920 3.510 ;
-        RECT 0.830 2.480 1.090 2.640 ;
         RECT 0.830 2.820 1.090 2.980 ;
-        RECT 0.880 2.640 1.040 2.820 ;
         RECT 0.880 2.980 1.040 3.210 ;
     END
   END VDD

@@ -12,13 +12,20 @@ MACRO snarl_tielo
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.238 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.305 0.355 0.595 0.565 ;
-        RECT 0.320 0.565 0.595 0.720 ;
-        RECT 0.320 0.720 1.295 0.880 ;
+        RECT 0.095 0.355 0.385 0.380 ;
+        RECT 0.095 0.380 0.580 0.540 ;
+        RECT 0.095 0.540 0.435 0.565 ;
+        RECT 0.270 0.565 0.435 0.720 ;
+        RECT 0.270 0.720 1.825 0.880 ;
         RECT 1.085 1.630 1.345 1.790 ;
         RECT 1.135 0.880 1.295 1.630 ;
+        RECT 1.535 0.695 1.825 0.720 ;
+        RECT 1.535 0.880 1.825 0.905 ;
     END
   END LO
   PIN VDD

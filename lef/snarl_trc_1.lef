@@ -6,82 +6,92 @@ MACRO snarl_trc_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN snarl_trc_1 0 0 ;
-  SIZE 5.280 BY 3.360 ;
+  SIZE 5.760 BY 3.360 ;
   SYMMETRY X Y ;
   SITE SnarlSite ;
   PIN X0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4732 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.475 1.125 1.955 1.310 ;
-        RECT 1.475 1.310 1.765 1.335 ;
-        RECT 1.795 0.720 3.740 0.880 ;
-        RECT 1.795 0.880 1.955 1.125 ;
-        RECT 3.530 1.150 3.790 1.310 ;
-        RECT 3.580 0.880 3.740 1.150 ;
+        RECT 1.860 1.630 4.670 1.790 ;
+        RECT 2.015 1.605 2.305 1.630 ;
+        RECT 2.015 1.790 2.305 1.815 ;
     END
   END X0
   PIN X1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4732 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 1.605 1.325 1.815 ;
-        RECT 3.190 1.605 3.620 1.630 ;
-        RECT 3.190 1.630 4.300 1.790 ;
-        RECT 3.190 1.790 3.620 1.815 ;
+        RECT 1.350 1.150 2.070 1.310 ;
+        RECT 1.535 1.125 2.070 1.150 ;
+        RECT 1.535 1.310 1.825 1.335 ;
+        RECT 1.910 0.720 3.600 0.880 ;
+        RECT 1.910 0.880 2.070 1.125 ;
+        RECT 3.440 0.880 3.600 1.150 ;
+        RECT 3.440 1.150 4.160 1.310 ;
     END
   END X1
   PIN Y0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4732 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.170 1.125 2.600 1.335 ;
-        RECT 4.210 1.125 4.640 1.150 ;
-        RECT 4.210 1.150 4.810 1.310 ;
-        RECT 4.210 1.310 4.640 1.335 ;
+        RECT 0.095 1.605 0.385 1.630 ;
+        RECT 0.095 1.630 0.590 1.790 ;
+        RECT 0.095 1.790 0.540 1.815 ;
+        RECT 0.245 2.115 0.675 2.325 ;
+        RECT 0.380 1.815 0.540 2.115 ;
+        RECT 4.835 1.125 5.265 1.335 ;
     END
   END Y0
   PIN Y1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4732 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.200 1.125 1.070 1.335 ;
-        RECT 2.425 1.605 2.855 1.815 ;
+        RECT 2.495 1.125 2.950 1.335 ;
     END
   END Y1
   PIN Z0
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6916 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.130 1.605 0.560 1.630 ;
-        RECT 0.130 1.630 0.680 1.815 ;
-        RECT 0.520 1.815 0.680 2.140 ;
-        RECT 0.520 2.140 0.985 2.300 ;
-        RECT 0.895 0.355 1.325 0.380 ;
-        RECT 0.895 0.380 1.495 0.565 ;
-        RECT 1.220 0.565 1.495 0.695 ;
-        RECT 1.220 0.695 1.510 0.905 ;
+        RECT 3.560 2.115 3.990 2.325 ;
+        RECT 3.645 2.325 3.905 2.640 ;
+        RECT 3.935 0.355 4.755 0.565 ;
+        RECT 4.155 0.565 4.415 0.880 ;
     END
   END Z0
   PIN Z1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.9772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.785 0.380 4.385 0.540 ;
-        RECT 3.955 0.355 4.385 0.380 ;
-        RECT 3.955 0.540 4.385 0.565 ;
-        RECT 4.295 2.140 4.760 2.300 ;
-        RECT 4.295 2.480 4.760 2.640 ;
-        RECT 4.345 2.300 4.760 2.480 ;
-        RECT 4.600 1.630 5.150 1.815 ;
-        RECT 4.600 1.815 4.760 2.140 ;
-        RECT 4.720 1.605 5.150 1.630 ;
+        RECT 0.500 1.125 0.930 1.335 ;
+        RECT 0.635 0.720 1.180 0.880 ;
+        RECT 0.635 0.880 0.795 1.125 ;
+        RECT 0.885 1.605 1.315 1.815 ;
+        RECT 0.970 2.140 1.230 2.300 ;
+        RECT 0.970 2.480 1.230 2.640 ;
+        RECT 1.020 0.380 1.865 0.540 ;
+        RECT 1.020 0.540 1.345 0.565 ;
+        RECT 1.020 0.565 1.180 0.720 ;
+        RECT 1.020 1.815 1.180 2.140 ;
+        RECT 1.020 2.300 1.180 2.480 ;
+        RECT 1.055 0.355 1.345 0.380 ;
     END
   END Z1
   PIN VDD
@@ -90,11 +100,13 @@ MACRO snarl_trc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.210 5.280 3.510 ;
-        RECT 1.745 2.820 2.005 2.980 ;
-        RECT 1.795 2.980 1.955 3.210 ;
-        RECT 3.275 2.820 3.535 2.980 ;
-        RECT 3.325 2.980 3.485 3.210 ;
+        RECT 0.000 3.210 5.760 3.510 ;
+        RECT 2.115 2.480 2.375 2.640 ;
+        RECT 2.115 2.820 2.375 2.980 ;
+        RECT 2.165 2.640 2.325 2.820 ;
+        RECT 2.165 2.980 2.325 3.210 ;
+        RECT 4.665 2.820 4.925 2.980 ;
+        RECT 4.715 2.980 4.875 3.210 ;
     END
   END VDD
   PIN VSS
@@ -103,60 +115,55 @@ MACRO snarl_trc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.150 5.280 0.150 ;
-        RECT 0.215 0.380 0.475 0.540 ;
-        RECT 0.215 0.720 0.475 0.880 ;
-        RECT 0.265 0.150 0.425 0.380 ;
-        RECT 0.265 0.540 0.425 0.720 ;
-        RECT 2.510 0.380 2.770 0.540 ;
-        RECT 2.560 0.150 2.720 0.380 ;
-        RECT 4.805 0.380 5.065 0.540 ;
-        RECT 4.805 0.720 5.065 0.880 ;
-        RECT 4.855 0.150 5.015 0.380 ;
-        RECT 4.855 0.540 5.015 0.720 ;
+        RECT 0.000 -0.150 5.760 0.150 ;
+        RECT 0.330 0.380 0.590 0.540 ;
+        RECT 0.380 0.150 0.540 0.380 ;
+        RECT 2.880 0.380 3.140 0.540 ;
+        RECT 2.930 0.150 3.090 0.380 ;
+        RECT 5.175 0.380 5.435 0.540 ;
+        RECT 5.175 0.720 5.435 0.880 ;
+        RECT 5.225 0.150 5.385 0.380 ;
+        RECT 5.225 0.540 5.385 0.720 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.215 2.480 2.515 2.640 ;
-      RECT 0.215 2.820 0.475 2.980 ;
-      RECT 0.265 2.640 0.425 2.820 ;
-      RECT 1.235 2.140 1.495 2.300 ;
-      RECT 1.235 2.820 1.495 2.980 ;
-      RECT 1.285 2.300 1.445 2.480 ;
-      RECT 1.285 2.640 1.445 2.820 ;
-      RECT 2.255 2.140 2.515 2.300 ;
-      RECT 2.255 2.820 2.515 2.980 ;
-      RECT 2.305 2.300 2.465 2.480 ;
-      RECT 2.305 2.640 2.465 2.820 ;
-      RECT 2.765 2.140 3.025 2.300 ;
-      RECT 2.765 2.480 4.045 2.640 ;
-      RECT 2.765 2.820 3.025 2.980 ;
-      RECT 2.815 2.300 2.975 2.480 ;
-      RECT 2.815 2.640 2.975 2.820 ;
-      RECT 3.785 2.140 4.045 2.300 ;
-      RECT 3.785 2.820 5.065 2.980 ;
-      RECT 3.835 2.300 3.995 2.480 ;
+      RECT 0.330 2.820 1.865 2.980 ;
+      RECT 1.605 2.140 2.885 2.300 ;
+      RECT 1.605 2.480 1.865 2.640 ;
+      RECT 1.655 2.300 1.815 2.480 ;
+      RECT 2.625 2.480 2.885 2.640 ;
+      RECT 2.625 2.820 2.885 2.980 ;
+      RECT 2.675 2.300 2.835 2.480 ;
+      RECT 2.675 2.640 2.835 2.820 ;
+      RECT 3.135 2.480 3.395 2.640 ;
+      RECT 3.135 2.820 4.415 2.980 ;
+      RECT 3.185 2.640 3.345 2.820 ;
+      RECT 4.155 2.480 5.435 2.640 ;
+      RECT 5.175 2.140 5.435 2.300 ;
+      RECT 5.175 2.820 5.435 2.980 ;
+      RECT 5.225 2.300 5.385 2.480 ;
+      RECT 5.225 2.640 5.385 2.820 ;
     LAYER Metal2 ;
-      RECT 0.200 0.360 1.255 0.560 ;
-      RECT 0.200 1.130 0.490 1.330 ;
-      RECT 0.200 1.610 0.490 1.810 ;
-      RECT 0.245 0.560 0.445 1.130 ;
-      RECT 0.245 1.330 0.445 1.610 ;
-      RECT 0.710 1.130 2.020 1.330 ;
-      RECT 0.965 1.610 1.510 1.810 ;
-      RECT 1.220 2.120 3.550 2.320 ;
-      RECT 1.265 1.810 1.465 2.120 ;
-      RECT 1.730 1.610 2.785 1.810 ;
-      RECT 1.775 1.330 1.975 1.610 ;
-      RECT 2.240 1.130 4.570 1.330 ;
-      RECT 3.260 1.610 3.550 1.810 ;
-      RECT 3.305 1.810 3.505 2.120 ;
-      RECT 4.025 0.360 5.080 0.560 ;
-      RECT 4.790 1.130 5.080 1.330 ;
-      RECT 4.790 1.610 5.080 1.810 ;
-      RECT 4.835 0.560 5.035 1.130 ;
-      RECT 4.835 1.330 5.035 1.610 ;
+      RECT 0.315 2.120 3.155 2.320 ;
+      RECT 0.570 1.130 1.245 1.330 ;
+      RECT 0.955 1.610 1.245 1.810 ;
+      RECT 1.000 1.330 1.200 1.610 ;
+      RECT 2.865 2.800 5.195 3.000 ;
+      RECT 2.910 2.320 3.110 2.800 ;
+      RECT 3.630 2.120 4.685 2.320 ;
+      RECT 4.395 0.360 4.685 0.560 ;
+      RECT 4.395 1.130 4.685 1.330 ;
+      RECT 4.395 1.610 4.685 1.810 ;
+      RECT 4.440 0.560 4.640 1.130 ;
+      RECT 4.440 1.330 4.640 1.610 ;
+      RECT 4.440 1.810 4.640 2.120 ;
+      RECT 4.905 1.130 5.195 1.330 ;
+      RECT 4.905 1.610 5.195 1.810 ;
+      RECT 4.905 2.120 5.195 2.320 ;
+      RECT 4.950 1.330 5.150 1.610 ;
+      RECT 4.950 1.810 5.150 2.120 ;
+      RECT 4.950 2.320 5.150 2.800 ;
   END
 END snarl_trc_1
 

@@ -2,6 +2,7 @@
 snarl verilog CELL... --liberty FILE rewrites the Verilog with path delays from FILE."""
 
 import argparse
+from dataclasses import replace
 from pathlib import Path
 import sys
 
@@ -10,7 +11,7 @@ from snarl.lef import write_lef
 from snarl.liberty.read import read_liberty
 from snarl.netlist import read_cell, read_library
 from snarl.physical import draw_fill, draw_tap
-from snarl.place import read_placement
+from snarl.place import read_placement, write_placement
 from snarl.goals import goal_width, kit_lef, kit_sizes
 from snarl.pins import access, required_tracks
 from snarl.template import BAND, BANDS, load_template, site_lef
@@ -18,7 +19,7 @@ from snarl.verilog import path_delays, write_verilog
 
 
 def build(names, out, library_path="cells/library.toml", cells_dir="cells", keep_going=False,
-          band=BAND):
+          band=BAND, store=False):
     template = load_template(band)
     library = read_library(library_path)
     sizes = kit_sizes(kit_lef())
@@ -30,7 +31,7 @@ def build(names, out, library_path="cells/library.toml", cells_dir="cells", keep
     failed = []
     for name in names:
         try:
-            _build_cell(name, out, template, library, cells_dir, sizes)
+            _build_cell(name, out, template, library, cells_dir, sizes, store)
         except ValueError as error:
             if not keep_going:
                 raise
@@ -47,7 +48,7 @@ def _progress(line):
     print(line, flush=True)
 
 
-def _build_cell(name, out, template, library, cells_dir, sizes):
+def _build_cell(name, out, template, library, cells_dir, sizes, store=False):
     for suffix, folder in ((".gds", "gds"), (".lef", "lef"), (".v", "verilog")):
         (out / folder / f"{name}{suffix}").unlink(missing_ok=True)
     cell = read_cell(name, cells_dir=cells_dir, library=library, limits=template)
@@ -67,6 +68,9 @@ def _build_cell(name, out, template, library, cells_dir, sizes):
               f"placement {drawing.attempt}", flush=True)
         print(f"{name}: route with {drawing.gaps} gaps opened, "
               f"Metal2 {drawing.metal2_um2:.3f} um2", flush=True)
+        if store:
+            stored.write_text(stored_text(drawing, stored))
+            print(f"{name}: stored placement in {stored}", flush=True)
     write_gds(drawing, template, out / "gds" / f"{name}.gds")
     area = drawing.width * template.height
     print(f"{name}: draw {drawing.width:.2f} x {template.height:.2f} um, {area:.2f} um2", flush=True)
@@ -76,6 +80,23 @@ def _build_cell(name, out, template, library, cells_dir, sizes):
     print(f"{name}: lef", flush=True)
     (out / "verilog" / f"{name}.v").write_text(write_verilog(cell))
     print(f"{name}: verilog", flush=True)
+
+
+STORE_HEADER = (
+    "# Written by snarl build --store: the placement that routed and how it routed.\n"
+    "# snarl build routes it in place of a search, and searches again only when it no\n"
+    "# longer routes.\n")
+
+
+def stored_text(drawing, path):
+    """The stored placement of a drawing, keeping any older notes of the file."""
+    notes = []
+    if path.exists():
+        notes = [line for line in path.read_text().splitlines()
+                 if line.startswith("#") and line + "\n" not in STORE_HEADER]
+    placement = replace(drawing.placement, route=drawing.route)
+    text = STORE_HEADER + "".join(line + "\n" for line in notes)
+    return text + write_placement(placement)
 
 
 def pin_line(drawing, template):
@@ -123,6 +144,8 @@ def main(argv=None):
                          help="build every cell that builds and name the others")
     builder.add_argument("--band", default=BAND, choices=sorted(BANDS),
                          help=f"gate band of the row template (default {BAND})")
+    builder.add_argument("--store", action="store_true",
+                         help="write the placement that routed to CELLS_DIR/CELL.place")
     writer = commands.add_parser("verilog", help="rewrite the Verilog views with path delays")
     writer.add_argument("cells", nargs="*")
     writer.add_argument("--all", action="store_true", help="every cell of cells/library.toml")
@@ -141,7 +164,8 @@ def main(argv=None):
         if args.command == "verilog":
             verilog(names, args.liberty, args.out, args.library, args.cells_dir)
         else:
-            build(names, args.out, args.library, args.cells_dir, args.keep_going, args.band)
+            build(names, args.out, args.library, args.cells_dir, args.keep_going, args.band,
+                  args.store)
     except ValueError as error:
         print(f"snarl: {error}", file=sys.stderr)
         return 1

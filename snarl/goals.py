@@ -1,5 +1,6 @@
 """Area goals of our cells: the summed area of their kit counterparts, read from the kit's LEF."""
 
+import math
 import os
 from pathlib import Path
 import re
@@ -25,16 +26,26 @@ def kit_sizes(path):
     path = Path(path)
     if not path.is_file():
         raise GoalError(f"kit LEF {path} is missing")
+    text = path.read_text()
     sizes = {}
-    for name, body in MACRO.findall(path.read_text()):
+    for name, body in MACRO.findall(text):
+        if name in sizes:
+            raise GoalError(f"{path}: macro {name} is defined twice")
         match = SIZE.search(body)
         if match is None:
             raise GoalError(f"{path}: macro {name} has no SIZE")
         try:
-            sizes[name] = (float(match.group(1)), float(match.group(2)))
+            size = (float(match.group(1)), float(match.group(2)))
         except ValueError:
+            size = (math.nan, math.nan)
+        if not all(math.isfinite(value) and value > 0 for value in size):
             raise GoalError(f"{path}: macro {name} has SIZE {match.group(1)} BY "
-                            f"{match.group(2)}, which is not a number") from None
+                            f"{match.group(2)}, which is not a length above 0")
+        sizes[name] = size
+    opened = re.findall(r"^MACRO\s+(\S+)", text, re.M)
+    unclosed = [name for name in opened if name not in sizes]
+    if unclosed:
+        raise GoalError(f"{path}: macro {unclosed[0]} has no END line")
     if not sizes:
         raise GoalError(f"{path} holds no macro")
     return sizes

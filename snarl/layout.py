@@ -42,6 +42,7 @@ class Drawing:
     implant_islands: list = field(default_factory=list)
     metal2_um2: float = 0.0
     pin_shortfall: dict = field(default_factory=dict)   # pin -> tracks that reach it
+    route: tuple = ()     # layers, negotiation and pads it routed with, as ROUTE_WORDS
 
 
 def to_box(shape):
@@ -139,29 +140,33 @@ def synthesise(cell, template, per_width=None, widths=None, report=None, stored=
     widths run out, the placements are routed again with Metal2 as well. A stored
     placement is routed as it stands and replaces the search.
 
-    Where the cell asks two tracks of each pin and no drawing gives them, the search
-    runs again asking for the own track alone. A drawing that routes but leaves a pin
-    short is kept, and returned with its shortfall when nothing better routes.
+    Every pin must have a track of its own. Each state is routed with one pad track per
+    pin, and where it routes and its width asks two, again with two. A drawing
+    that routes but leaves a pin without its own track is kept, and returned with its
+    shortfall when nothing else routes. Where nothing routes with pads on the Metal2
+    tracks, the search runs once more with pads off the tracks.
     """
     per_width = PER_WIDTH if per_width is None else per_width
     widths = WIDTHS if widths is None else widths
     search = _Search(cell, template, report or (lambda line: None))
-    for need in (None, 1, 0):
-        if (need == 1 and not search.asked_two) or (need == 0 and search.short is not None):
-            continue
-        search.need = need
-        if need == 0:
+    for on_tracks in (True, False):
+        if not on_tracks:
+            if search.short is not None:
+                return search.settle()
             search.report(f"{cell.name}: no routing with pads on the Metal2 tracks; "
                           f"pads go off the tracks")
+        search.on_tracks = on_tracks
+        if stored is not None and on_tracks and stored.route:
+            drawing = search.recorded(stored)
+            if drawing is not None:
+                return drawing
         if stored is not None:
-            drawing = search.stored(stored)
+            drawing = search.stored(stored, widths, max_width)
         else:
             drawing = search.widths(per_width, widths, max_width)
         if drawing is not None:
             drawing.pin_shortfall = pins.shortfalls(drawing, template)
             return drawing
-    if search.short is not None:
-        return search.settle()
     where = "the stored placement" if stored is not None else \
         f"{search.placements} placements over {search.count} widths"
     raise LayoutError(f"{cell.name}: no routing of {where}, on poly and Metal1 or with Metal2")
@@ -177,17 +182,18 @@ class _Search:
         self.short = None
         self.placements = 0
         self.count = 0
-        self.need = None
-        self.asked_two = False
+        self.on_tracks = True
+        self.found = []       # (sites, placement) in the order CP-SAT gave them
 
     def widths(self, per_width, widths, max_width):
+        """The width search. A second run, with pads off the tracks, takes the
+        placements of the first in the same order instead of asking CP-SAT again."""
         cell, template = self.cell, self.template
-        least = place(cell, template)
-        first = least
+        replay = bool(self.found)
+        least = self.found[0][1] if replay else place(cell, template)
+        first = None if replay else least
         smallest = template.sites(_recentre(least, template).width)
-        last = smallest + widths - 1
-        if max_width is not None:
-            last = max(smallest, min(last, int(round(max_width / template.site_width, 6) + 1e-9)))
+        last = _last_sites(smallest, widths, max_width, template)
         self.count = last - smallest + 1
         chains = []
         exclude = []
@@ -196,16 +202,23 @@ class _Search:
                 drawing = self.chain(chain, sites)
                 if drawing is not None:
                     return drawing
+            known = [placement for at, placement in self.found if at == sites]
             for _ in range(per_width):
-                placement = first or _next_placement(cell, template, exclude, sites, least,
-                                                     self.report)
+                if replay:
+                    placement = known.pop(0) if known else None
+                else:
+                    placement = first or _next_placement(cell, template, exclude, sites, least,
+                                                         self.report)
                 first = None
                 if placement is None:
                     break
-                exclude += equivalents(signature(placement), cell)
+                if not replay:
+                    self.found.append((sites, placement))
+                    exclude += equivalents(signature(placement), cell)
                 chain = _Chain(len(chains) + 1, placement, template)
                 chains.append(chain)
-                self.report(f"{cell.name}: placement {chain.number} from CP-SAT, "
+                source = "again" if replay else "from CP-SAT"
+                self.report(f"{cell.name}: placement {chain.number} {source}, "
                             f"{chain.first.width:.2f} um")
                 drawing = self.chain(chain, sites)
                 if drawing is not None:
@@ -223,42 +236,73 @@ class _Search:
                     return drawing
         return None
 
-    def stored(self, placement):
+    def stored(self, placement, widths, max_width):
         """A stored placement on poly and Metal1, then with Metal2, then with Metal2
-        and the patient negotiation."""
-        chain = _Chain(0, placement, self.template)
+        and the patient negotiation, each with gaps opened up to the widths and the goal."""
+        last = _last_sites(self.template.sites(placement.width), widths, max_width,
+                           self.template)
         for metal2, negotiation in ((False, None), (True, None), (True, PATIENT)):
-            result = self.attempt(chain, metal2, negotiation)
-            if not isinstance(result, LayoutError):
-                return result
+            chain = _Chain(0, placement, self.template)
+            drawing = self.chain(chain, last, metal2, negotiation)
+            if drawing is not None:
+                return drawing
         return None
 
-    def chain(self, chain, sites, metal2=False):
+    def recorded(self, placement):
+        """A stored placement routed exactly as its route line says, or None."""
+        layers_used, negotiation, pads = placement.route
+        chain = _Chain(0, placement, self.template)
+        chain.current = placement
+        result = _attempt(self.cell, chain, self.template, self.report,
+                          metal2=layers_used == "metal2",
+                          negotiation=PATIENT if negotiation == "patient" else None,
+                          pin_tracks=1 if pads == "off" else int(pads),
+                          on_tracks=pads != "off")
+        if isinstance(result, LayoutError):
+            return None
+        if pads != "off" and pins.shortfalls(result, self.template, 1):
+            return None
+        result.pin_shortfall = pins.shortfalls(result, self.template)
+        return result
+
+    def chain(self, chain, sites, metal2=False, negotiation=None):
         while not chain.dead and chain.sites() <= sites:
-            result = self.attempt(chain, metal2)
+            result = self.attempt(chain, metal2, negotiation)
             if not isinstance(result, LayoutError):
                 return result
             chain.advance(result.hot_x)
         return None
 
     def attempt(self, chain, metal2, negotiation=None):
-        """A drawing that meets the pin rule, or the LayoutError that says where it failed."""
+        """A drawing whose pins have tracks of their own, or the LayoutError that says
+        where it failed."""
+        if not self.on_tracks:
+            return _attempt(self.cell, chain, self.template, self.report, metal2, negotiation,
+                            pin_tracks=1, on_tracks=False)
+        # The own track first, since most states fail and each costs a routing run; a
+        # state that routes is routed again for the second track where the width asks it.
         pin_count = len(self.cell.inputs) + len(self.cell.outputs)
-        if pins.required_tracks(chain.current.width, pin_count, self.template) > 1:
-            self.asked_two = True
+        asked = pins.required_tracks(chain.current.width, pin_count, self.template)
         result = _attempt(self.cell, chain, self.template, self.report, metal2, negotiation,
-                          self.need)
-        if isinstance(result, LayoutError) or self.need == 0:
+                          pin_tracks=1)
+        if isinstance(result, LayoutError):
             return result
-        short = pins.shortfalls(result, self.template, self.need)
+        if asked > 1:
+            better = _attempt(self.cell, chain, self.template, self.report, metal2,
+                              negotiation, pin_tracks=asked)
+            if not isinstance(better, LayoutError) and \
+                    len(pins.shortfalls(better, self.template)) < \
+                    len(pins.shortfalls(result, self.template)):
+                result = better
+        short = pins.shortfalls(result, self.template, 1)
         if not short:
             return result
         result.pin_shortfall = pins.shortfalls(result, self.template)
         if self.short is None:
             self.short = result
         self.report(f"{self.cell.name}: placement {chain.number}, {result.width:.2f} um: "
-                    f"pins {' '.join(sorted(short))} short of their tracks")
-        return LayoutError("pins short of their tracks", _pin_x(result, short))
+                    f"pins {' '.join(sorted(short))} without a track of their own")
+        return LayoutError("pins without their own tracks", _pin_x(result, short))
 
     def settle(self):
         drawing = self.short
@@ -266,6 +310,17 @@ class _Search:
                     f"placement {drawing.attempt} at {drawing.width:.2f} um with pins "
                     f"{' '.join(sorted(drawing.pin_shortfall))} short")
         return drawing
+
+
+def _last_sites(smallest, widths, max_width, template):
+    """The widest cell in sites that a search may try. A cell already past its area
+    goal at the least width searches as one without a goal."""
+    last = smallest + widths - 1
+    if max_width is not None:
+        goal = int(round(max_width / template.site_width, 6) + 1e-9)
+        if goal >= smallest:
+            last = min(last, goal)
+    return last
 
 
 def _pin_x(drawing, nets):
@@ -283,15 +338,17 @@ def _next_placement(cell, template, exclude, sites, least, report):
         return None
 
 
-def _attempt(cell, chain, template, report, metal2, negotiation=None, pin_tracks=None):
+def _attempt(cell, chain, template, report, metal2, negotiation=None, pin_tracks=None,
+             on_tracks=True):
     """A drawing, or the LayoutError that says where routing failed."""
     placement = chain.current
     layers_used = "poly, Metal1 and Metal2" if metal2 else "poly and Metal1"
+    pads = ", pads off the tracks" if not on_tracks else \
+        f", {pin_tracks} pad tracks per pin" if pin_tracks else ""
     regions = diffusions(placement, cell, template)
     try:
         grid = build_grid(cell, placement, regions, template, metal2=metal2,
-                          pin_tracks=1 if pin_tracks == 0 else pin_tracks,
-                          on_tracks=pin_tracks != 0)
+                          pin_tracks=pin_tracks, on_tracks=on_tracks)
         routes = route(grid, negotiation=negotiation)
         check_rail_spacing(placement, cell, template)
         drawing = _draw(cell, placement, regions, grid, routes, template, chain.gaps,
@@ -300,10 +357,13 @@ def _attempt(cell, chain, template, report, metal2, negotiation=None, pin_tracks
         if isinstance(error, LayoutError) and not error.hot_x:
             raise
         report(f"{cell.name}: placement {chain.number}, {placement.width:.2f} um, "
-               f"{chain.gaps} gaps, {layers_used}: {error}")
+               f"{chain.gaps} gaps, {layers_used}{pads}: {error}")
         return LayoutError(str(error), error.hot_x or [placement.width / 2])
     report(f"{cell.name}: placement {chain.number}, {placement.width:.2f} um, "
-           f"{chain.gaps} gaps, {layers_used}: routed")
+           f"{chain.gaps} gaps, {layers_used}{pads}: routed")
+    drawing.route = ("metal2" if metal2 else "metal1",
+                     "patient" if negotiation is PATIENT else "plain",
+                     str(grid.pin_tracks) if on_tracks else "off")
     return drawing
 
 
@@ -342,6 +402,15 @@ def _draw(cell, placement, regions, grid, routes, template, gaps, attempt):
         for net in nets:
             if layer in nets[net]:
                 nets[net][layer] = close_gaps(nets[net][layer], spacing[layer])
+    widths = {"metal1": (template.metal_width, template.edge_keepout_metal),
+              "metal2": (template.metal2_width, template.edge_keepout_metal2)}
+    for layer, (least, keep) in widths.items():
+        fix_metal_width(nets, layer, least, spacing[layer], keep, placement.width,
+                        template.grid)
+        for net in nets:
+            if layer in nets[net]:
+                nets[net][layer] = close_gaps(nets[net][layer], spacing[layer])
+                check_width(net, nets[net][layer], layer, least)
     for layer, space in spacing.items():
         check_spacing(nets, layer, space)
     check_spacing(nets, "via1", template.via1_space)
@@ -362,6 +431,58 @@ def close_gaps(region, spacing):
     """Fill gaps and notches narrower than the spacing rule inside one net."""
     size = um(spacing / 2) - 1
     return region.merged().sized(size, size, 2).sized(-size, -size, 2).merged()
+
+
+def fix_metal_width(nets, layer, least, space, keep, width, grid=0.005):
+    """Widen a piece of one net's metal that is narrower than the width rule.
+
+    A pad beside a contact of its own net can leave a gap under the spacing, which
+    close_gaps fills only as wide as the two shapes overlap. Each such neck is grown
+    to the least width where that keeps the spacing to other nets, and a neck with no
+    room fails the attempt at its place.
+    """
+    for net in nets:
+        metal = nets[net].get(layer)
+        if metal is None:
+            continue
+        errors = metal.width_check(um(least), False, db.Metrics.Projection)
+        if errors.is_empty():
+            continue
+        others = db.Region()
+        for other, layers_of in nets.items():
+            if other != net and layer in layers_of:
+                others += layers_of[layer]
+        for pair in errors.each():
+            neck = pair.bbox()
+            # across the neck up to the least width, along it a least width into the
+            # shapes it joins, so that no stair of the join is narrower either
+            if neck.width() <= neck.height():
+                grow_x = max(0, um(least) - neck.width())
+                grow_y = 2 * um(least)
+            else:
+                grow_x = 2 * um(least)
+                grow_y = max(0, um(least) - neck.height())
+            step = um(grid)
+            patch = db.Box(
+                (neck.left - (grow_x + 1) // 2) // step * step,
+                (neck.bottom - (grow_y + 1) // 2) // step * step,
+                -(-(neck.right + (grow_x + 1) // 2) // step) * step,
+                -(-(neck.top + (grow_y + 1) // 2) // step) * step)
+            if patch.left >= um(keep) and patch.right <= um(width) - um(keep) and \
+                    (db.Region(patch).sized(um(space) - 1) & others).is_empty():
+                metal.insert(patch)
+        metal.merge()
+        check_width(net, metal, layer, least)
+        nets[net][layer] = metal
+
+
+def check_width(net, metal, layer, least):
+    """Own check of the width rule on one net's metal, failing the attempt where it breaks."""
+    errors = metal.width_check(um(least))
+    if not errors.is_empty():
+        where = errors.bbox()
+        raise LayoutError(f"{layer} of net {net} at {where.to_dtype(DBU)} is narrower than "
+                          f"{least} um", [where.center().x * DBU])
 
 
 AREA_RULES = {"metal1": ("Metal1", "M1.d"), "metal2": ("Metal2", "M2.d")}
@@ -430,8 +551,10 @@ def check_spacing(nets, layer, spacing):
     """Own sanity check of the router's result before anything is written."""
     names = sorted(n for n in nets if layer in nets[n])
     for name in names:
-        if not nets[name][layer].space_check(um(spacing)).is_empty():
-            raise LayoutError(f"{layer} of {name} has a gap or notch under {spacing} um")
+        notches = nets[name][layer].space_check(um(spacing))
+        if not notches.is_empty():
+            raise LayoutError(f"{layer} of {name} has a gap or notch under {spacing} um",
+                              [notches.bbox().center().x * DBU])
     # Corners are measured as the kit's deck measures them, on a circle, because an
     # octagonal sizing refuses diagonal neighbours that the router rightly leaves.
     for i, first in enumerate(names):

@@ -92,6 +92,7 @@ def shortfalls(drawing, template, need=None):
     """Pins without a track of their own, or with fewer tracks than the cell asks for
     (or than need, where given)."""
     reach = access(drawing, template)
-    need = need or required_tracks(drawing.width, len(reach), template)
+    if need is None:
+        need = required_tracks(drawing.width, len(reach), template)
     return {net: found for net, (found, own) in reach.items()
-            if not own or len(found) < need}
+            if (need and not own) or len(found) < need}

@@ -64,6 +64,7 @@ class Placement:
     sides: list
     crossed: bool = False
     whole: bool = True
+    route: tuple = ()        # how a stored placement last routed, see ROUTE_WORDS
 
 
 @dataclass(frozen=True)
@@ -1108,12 +1109,17 @@ def exact_width(cell, template):
 
 # stored placements
 
+# layers, negotiation and pads of a stored route line
+ROUTE_WORDS = (("metal1", "metal2"), ("plain", "patient"), ("1", "2", "off"))
+
+
 def read_placement(text, cell, template):
     """A placement from its stored text.
 
-    The first line gives the width in um, and every further line one unit from the
-    left: its gate x, then its NMOS and its PMOS finger as device:left:right, or "-"
-    where the unit has none. Lines from "#" on are comments.
+    The first line gives the width in um, an optional line "route LAYERS NEGOTIATION
+    PADS" says how the placement last routed, and every further line gives one unit
+    from the left: its gate x, then its NMOS and its PMOS finger as device:left:right,
+    or "-" where the unit has none. Lines from "#" on are comments.
     """
     folded = fold(cell, template)
     used = set()
@@ -1137,6 +1143,14 @@ def read_placement(text, cell, template):
     if not lines or len(lines[0]) != 2 or lines[0][0] != "width":
         raise PlacementError(f"stored placement of {cell.name} does not begin with its width")
 
+    route = ()
+    if len(lines) > 1 and lines[1][0] == "route":
+        route = tuple(lines.pop(1)[1:])
+        if len(route) != 3 or any(word not in allowed for word, allowed in zip(route, ROUTE_WORDS)):
+            raise PlacementError(f"stored placement of {cell.name}: route line "
+                                 f"{' '.join(route)!r} is not LAYERS NEGOTIATION PADS of "
+                                 f"{' / '.join('|'.join(words) for words in ROUTE_WORDS)}")
+
     units, x = [], []
     for words in lines[1:]:
         if len(words) != 3:
@@ -1150,7 +1164,7 @@ def read_placement(text, cell, template):
 
     sides = [boundary(left, right, cell, template)[1] for left, right in zip(units, units[1:])]
     placement = Placement(cell=cell.name, units=units, x=x, width=float(lines[0][1]),
-                          sides=sides)
+                          sides=sides, route=route)
     diffusions(placement, cell, template)
     return placement
 
@@ -1160,6 +1174,8 @@ def write_placement(placement):
     def finger(f):
         return "-" if f is None else f"{f.device}:{f.left}:{f.right}"
     lines = [f"width {placement.width:.2f}"]
+    if placement.route:
+        lines.append("route " + " ".join(placement.route))
     for x, unit in zip(placement.x, placement.units):
         lines.append(f"{x:.3f} {finger(unit.nmos)} {finger(unit.pmos)}")
     return "\n".join(lines) + "\n"

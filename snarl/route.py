@@ -7,8 +7,9 @@ that reaches a Metal1 track through a contact on any track its width holds, so M
 can cross a diffusion on a track that the diffusion leaves free. Every node and edge is a
 resource with drawn shapes, and two resources conflict when their shapes would break a
 spacing rule of the rule table, so negotiated congestion (PathFinder) with A* settles
-which net owns what. A net routed onto a conflict after the last pass is an error, never
-a partial layout.
+which net owns what. Every pin also reaches Via1 pads centred on Metal2 router tracks
+of its own. A net routed onto a conflict after the last pass is an error, never a
+partial layout.
 """
 
 import bisect
@@ -293,9 +294,8 @@ def _add_pads(grid, template, metal2, on_tracks=True):
     sides = ("below", "above") if metal2 and on_tracks else (None,)
     centres = template.metal2_tracks(grid.width) if on_tracks else grid.columns
     for track in centres:
-        near = [c for c in grid.columns if abs(c - track) <= template.metal2_pitch + 1e-9]
-        if not on_tracks:
-            near = [track]
+        near = [c for c in grid.columns if abs(c - track) <= template.metal2_pitch + 1e-9] \
+            if on_tracks else [track]
         for y in template.metal_rows:
             for c in near:
                 shapes = [("metal1", centred(track, y, template.via1_pad_long, template.via1_pad))]

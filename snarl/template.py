@@ -124,9 +124,11 @@ class Template:
 
     def metal2_tracks(self, width):
         """Centres of the vertical Metal2 router tracks that lie over a cell of this width."""
-        if width < self.metal2_offset - 1e-9:
+        # a track keeps its offset from both edges
+        room = width - 2 * self.metal2_offset
+        if room < -1e-9:
             return ()
-        count = int(round((width - self.metal2_offset) / self.metal2_pitch, 6) + 1e-9) + 1
+        count = int(round(room / self.metal2_pitch, 6) + 1e-9) + 1
         return tuple(round(self.metal2_offset + k * self.metal2_pitch, 6) for k in range(count))
 
     @property

@@ -9,7 +9,7 @@ import pytest
 from snarl import layers
 from snarl.layout import synthesise, um, write_gds
 from snarl.netlist import read_cell, read_library
-from snarl.place import RAIL_SPACING, diffusions, exact_width, place
+from snarl.place import RAIL_SPACING, diffusions, exact_width, place, read_placement
 from snarl.template import load_template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,7 +63,11 @@ def drawn(template, tmp_path_factory):
     result = {}
     for name in CENTRAL:
         cell = read(name)
-        drawing = synthesise(cell, template)
+        # drawn as snarl build draws them, from the stored placement where there is one
+        stored = ROOT / "cells" / f"{name}.place"
+        placement = read_placement(stored.read_text(), cell, template) \
+            if stored.exists() else None
+        drawing = synthesise(cell, template, stored=placement)
         path = folder / f"{name}.gds"
         write_gds(drawing, template, path)
         result[name] = (cell, drawing, path)

@@ -49,7 +49,7 @@ def test_unset_kit_root_fails(monkeypatch):
 
 @pytest.mark.parametrize("text, message", [
     ("MACRO a\n  CLASS CORE ;\nEND a\n", "no SIZE"),
-    ("MACRO a\n  SIZE 1.x BY 3.78 ;\nEND a\n", "not a number"),
+    ("MACRO a\n  SIZE 1.x BY 3.78 ;\nEND a\n", "not a length"),
     ("VERSION 5.8 ;\n", "no macro"),
 ])
 def test_garbled_lef_fails(tmp_path, text, message):

@@ -1,6 +1,9 @@
 import math
+import os
 from pathlib import Path
 import shutil
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -266,10 +269,17 @@ def test_every_case_builds_byte_identical(tmp_path):
     for library in ("gates", "route"):
         folder = ROOT / "tests" / "cases" / library
         names = [n for n in read_library(folder / "library.toml")["cell"] if n != "snarl_checker"]
-        for out in ("one", "two"):
-            assert main(["build", *names, "--out", str(tmp_path / library / out),
-                         "--library", str(folder / "library.toml"),
-                         "--cells-dir", str(folder)]) == 0
+        # the two builds run side by side, since the Metal2 cases search for minutes
+        runs = [subprocess.Popen(
+            [sys.executable, "-m", "snarl.cli", "build", *names,
+             "--out", str(tmp_path / library / out), "--library", str(folder / "library.toml"),
+             "--cells-dir", str(folder)],
+            cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
+            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+            for out in ("one", "two")]
+        for run in runs:
+            _, errors = run.communicate()
+            assert run.returncode == 0, errors
         for name in names:
             for part, suffix in (("gds", ".gds"), ("lef", ".lef")):
                 first = (tmp_path / library / "one" / part / f"{name}{suffix}").read_bytes()
@@ -294,3 +304,43 @@ def test_keep_going_names_the_cell_that_fails(tmp_path, capsys):
     assert not (out / "lef" / "snarl_dxor2_1.lef").exists()
     assert main(["build", "snarl_dxor2_1", "--out", str(out), "--library",
                  str(cells / "library.toml"), "--cells-dir", str(cells)]) == 1
+
+
+# the neck left where a pad overlaps a contact of its own net by 0.05 um
+NECK = ((0.095, 0.355, 0.385, 0.565), (0.335, 0.565, 0.385, 0.72), (0.335, 0.72, 0.595, 0.88))
+
+
+def test_narrow_neck_is_widened(template):
+    from snarl.layout import fix_metal_width
+    nets = {"a": {"metal1": _region(*NECK)}}
+    assert not nets["a"]["metal1"].width_check(um(0.16)).is_empty()
+    fix_metal_width(nets, "metal1", 0.16, 0.18, 0.09, 1.44)
+    assert nets["a"]["metal1"].width_check(um(0.16)).is_empty()
+
+
+def test_neck_just_wide_enough_is_left(template):
+    from snarl.layout import fix_metal_width
+    shapes = ((0.095, 0.355, 0.385, 0.565), (0.225, 0.565, 0.385, 0.72),
+              (0.225, 0.72, 0.595, 0.88))
+    nets = {"a": {"metal1": _region(*shapes)}}
+    before = nets["a"]["metal1"].area()
+    fix_metal_width(nets, "metal1", 0.16, 0.18, 0.09, 1.44)
+    assert nets["a"]["metal1"].area() == before
+
+
+def test_neck_without_room_fails_at_its_place(template):
+    from snarl.layout import LayoutError, fix_metal_width
+    # another net beside the neck leaves the widened neck under its spacing
+    nets = {"a": {"metal1": _region(*NECK)},
+            "c": {"metal1": _region((0.0, 0.60, 0.155, 0.70))}}
+    with pytest.raises(LayoutError, match="narrower than 0.16 um") as error:
+        fix_metal_width(nets, "metal1", 0.16, 0.18, 0.09, 1.44)
+    assert 0.3 < error.value.hot_x[0] < 0.4
+
+
+def test_widened_neck_stays_on_the_grid(template):
+    from snarl.layout import fix_metal_width
+    nets = {"a": {"metal1": _region(*NECK)}}
+    fix_metal_width(nets, "metal1", 0.16, 0.18, 0.09, 1.44, 0.005)
+    for polygon in nets["a"]["metal1"].each():
+        assert all(point.x % 5 == 0 and point.y % 5 == 0 for point in polygon.each_point_hull())

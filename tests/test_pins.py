@@ -1,3 +1,5 @@
+from pathlib import Path
+import re
 from types import SimpleNamespace
 
 import klayout.db as db
@@ -126,3 +128,57 @@ def test_missing_pin_metal_fails(template):
 def test_empty_pin_metal_fails(template):
     with pytest.raises(ValueError, match="pin B"):
         access(_drawing({"A": metal(PAD_A), "B": db.Region()}), template)
+
+
+# committed LEF views, read back as a router reads them
+
+ROOT = Path(__file__).resolve().parent.parent
+ROW_CELLS = sorted(path.stem for path in (ROOT / "lef").glob("snarl_*.lef")
+                   if path.stem not in ("snarl_site", "snarl_tap")
+                   and not path.stem.startswith("snarl_fill"))
+# cells listed in signoff/pending without a second track
+SECOND_TRACK_MISSES = {"snarl_buf_1", "snarl_trc_1", "snarl_sdfrq_1"}
+
+
+def read_lef(path):
+    """Width, signal pin Metal1 and all Metal2 (OBS) of one LEF macro."""
+    text = path.read_text()
+    width = float(re.search(r"SIZE (\S+) BY", text).group(1))
+    pins = {}
+    for name, body in re.findall(r"  PIN (\S+)\n(.*?)  END \1\n", text, re.S):
+        if "USE SIGNAL" in body:
+            pins[name] = metal(*[tuple(map(float, rect)) for rect in
+                                 re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body)])
+    metal2 = db.Region()
+    obstruction = re.search(r"  OBS\n(.*?)  END\n", text, re.S)
+    if obstruction:
+        for layer, rects in re.findall(r"LAYER (\S+) ;\n((?:\s+RECT .*\n)+)", obstruction.group(1)):
+            if layer == "Metal2":
+                metal2 += metal(*[tuple(map(float, rect)) for rect in
+                                  re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", rects)])
+    return width, pins, metal2
+
+
+def lef_drawing(name):
+    width, pins, metal2 = read_lef(ROOT / "lef" / f"{name}.lef")
+    cell = SimpleNamespace(name=name, inputs=tuple(pins), outputs=())
+    nets = {net: {"metal1": region} for net, region in pins.items()}
+    nets["obstruction"] = {"metal2": metal2}
+    return SimpleNamespace(cell=cell, nets=nets, width=width)
+
+
+@pytest.mark.parametrize("name", ROW_CELLS)
+def test_committed_pins_have_tracks_of_their_own(template, name):
+    drawing = lef_drawing(name)
+    assert not shortfalls(drawing, template, need=1), name
+    if name in SECOND_TRACK_MISSES:
+        assert shortfalls(drawing, template), name
+    else:
+        assert not shortfalls(drawing, template), name
+
+
+def test_lef_reader_finds_pins_and_obstruction():
+    width, pins, metal2 = read_lef(ROOT / "lef" / "snarl_trc_1.lef")
+    assert width == pytest.approx(5.76)
+    assert set(pins) == {"X0", "X1", "Y0", "Y1", "Z0", "Z1"}
+    assert not metal2.is_empty()

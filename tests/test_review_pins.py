@@ -24,9 +24,6 @@ def metal(*boxes):
 
 # kit LEF input
 
-@pytest.mark.xfail(strict=True, reason="kit_sizes accepts a negative, zero, NaN or infinite "
-                   "macro SIZE, so a garbled kit LEF gives a goal that silently caps the width "
-                   "search instead of failing")
 @pytest.mark.parametrize("size", ["-1.44", "0", "nan", "inf"])
 def test_size_that_is_no_length_fails(tmp_path, size):
     path = tmp_path / "kit.lef"
@@ -35,8 +32,6 @@ def test_size_that_is_no_length_fails(tmp_path, size):
         kit_sizes(path)
 
 
-@pytest.mark.xfail(strict=True, reason="a negative kit SIZE gives a negative goal width, "
-                   "which passes without an error into the width search")
 def test_negative_goal_width_is_refused(tmp_path, template):
     path = tmp_path / "kit.lef"
     path.write_text("MACRO sg13g2_inv_1\n  SIZE -1.44 BY 3.78 ;\nEND sg13g2_inv_1\n")
@@ -45,8 +40,6 @@ def test_negative_goal_width_is_refused(tmp_path, template):
         goal_width(cell, kit_sizes(path), template)
 
 
-@pytest.mark.xfail(strict=True, reason="kit_sizes drops a macro whose END line is missing, "
-                   "so a truncated kit LEF reads without an error")
 def test_truncated_macro_fails(tmp_path):
     path = tmp_path / "kit.lef"
     path.write_text("MACRO sg13g2_inv_1\n  SIZE 1.44 BY 3.78 ;\nEND sg13g2_inv_1\n"
@@ -55,8 +48,6 @@ def test_truncated_macro_fails(tmp_path):
         kit_sizes(path)
 
 
-@pytest.mark.xfail(strict=True, reason="kit_sizes keeps the last of two macros of one name "
-                   "without an error, so a doubled macro changes the goal silently")
 def test_duplicate_macro_fails(tmp_path):
     path = tmp_path / "kit.lef"
     path.write_text("MACRO sg13g2_inv_1\n  SIZE 1.44 BY 3.78 ;\nEND sg13g2_inv_1\n"
@@ -71,8 +62,6 @@ PAD_A = (0.095, 1.125, 0.385, 1.335)     # track 0.24
 PAD_B = (1.055, 1.125, 1.345, 1.335)     # track 1.20
 
 
-@pytest.mark.xfail(strict=True, reason="shortfalls reads need=0 as no need given and asks "
-                   "the width's own rule instead, so a pin with its own track is still short")
 def test_shortfalls_with_need_zero_asks_only_the_own_track(template):
     # 2.40 um holds five tracks, so two pins are asked two tracks each by default
     cell = SimpleNamespace(name="cell", inputs=("A",), outputs=("B",))
@@ -81,8 +70,6 @@ def test_shortfalls_with_need_zero_asks_only_the_own_track(template):
     assert shortfalls(drawing, template, need=0) == {}
 
 
-@pytest.mark.xfail(strict=True, reason="metal2_tracks counts a track on the right edge of a "
-                   "width that is no whole number of sites instead of refusing that width")
 @pytest.mark.parametrize("width, expected", [(0.24, ()), (0.72, (0.24,))])
 def test_no_track_on_the_cell_edge(template, width, expected):
     assert template.metal2_tracks(width) == expected

@@ -124,9 +124,10 @@ def test_crossed_split_gates_route_on_metal1_with_room(template):
     lines = []
     drawing = synthesise(route_case("snarl_crossed_tg"), template, report=lines.append)
     assert drawing.metal2_um2 == 0
-    assert drawing.width > synthesise(route_case("snarl_crossed_tg"), template,
-                                      per_width=0).width
-    assert any(line.endswith("poly and Metal1: routed") for line in lines)
+    # Since pins sit on the Metal2 tracks, the Metal2 fallback needs the same room.
+    assert drawing.width >= synthesise(route_case("snarl_crossed_tg"), template,
+                                       per_width=0).width
+    assert any("poly and Metal1," in line and line.endswith(": routed") for line in lines)
     assert sum("placement" in line for line in lines) > 1
 
 
@@ -221,7 +222,7 @@ def test_checker_halves_are_refused_and_passed_over(template):
     assert len(tried) == 2
     assert signature(drawing.placement) not in equivalents(signature(halves), cell)
     # no placement of the count routes on poly and Metal1, so the checker takes Metal2
-    assert not any(line.endswith("poly and Metal1: routed") for line in lines)
+    assert not any("poly and Metal1," in line and line.endswith(": routed") for line in lines)
     assert drawing.metal2_um2 > 0
 
 
@@ -289,11 +290,11 @@ def test_stored_placement_reads_back(sdfrq, template):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("width 15.84\n", ""), "width"),
+    (lambda text: text.replace("width 16.80\n", ""), "width"),
     (lambda text: text.replace("N3:VSS:SEN", "N3:VSS:X"), "N3:VSS:X"),
     (lambda text: text.replace("N3:VSS:SEN", "N1:CLKN:VSS"), "placed twice"),
     (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "leaves out N18, P18"),
-    (lambda text: text.replace("1.150 N2", "0.900 N2"), "under their pitch"),
+    (lambda text: text.replace("1.245 N2", "0.995 N2"), "under their pitch"),
 ])
 def test_stored_placement_refused(sdfrq, template, change, message):
     from snarl.place import read_placement
@@ -310,3 +311,61 @@ def test_stored_flop_routes_in_its_width(sdfrq, template):
     drawing = synthesise(sdfrq, template, stored=stored)
     assert drawing.width == pytest.approx(stored.width)
     assert drawing.metal2_um2 > 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("route metal2 patient 1", "route metal3 patient 1"),
+     "route line"),
+    (lambda text: text.replace("route metal2 patient 1", "route metal2 patient"),
+     "route line"),
+    (lambda text: text.replace("route metal2 patient 1", "route metal2 patient 3"),
+     "route line"),
+])
+def test_garbled_route_line_is_refused(sdfrq, template, change, message):
+    from snarl.place import PlacementError, read_placement
+    text = (ROOT / "cells" / "snarl_sdfrq_1.place").read_text()
+    assert "route metal2 patient 1" in text
+    with pytest.raises(PlacementError, match=message):
+        read_placement(change(text), sdfrq, template)
+
+
+def test_recorded_route_is_taken_first(sdfrq, template):
+    from snarl.place import read_placement
+    stored = read_placement((ROOT / "cells" / "snarl_sdfrq_1.place").read_text(), sdfrq,
+                            template)
+    lines = []
+    drawing = synthesise(sdfrq, template, stored=stored, report=lines.append)
+    assert len(lines) == 1 and lines[0].endswith("1 pad tracks per pin: routed")
+    assert drawing.route == stored.route
+
+
+def test_recorded_route_that_fails_searches_again(template):
+    from dataclasses import replace
+    cell = read_cell("snarl_inv_1", cells_dir=ROOT / "cells",
+                     library=read_library(ROOT / "cells" / "library.toml"))
+    placement = _recentre(place(cell, template), template)
+    # two pad tracks for each of two pins do not fit on the inverter's three tracks
+    recorded = replace(placement, route=("metal1", "plain", "2"))
+    lines = []
+    drawing = synthesise(cell, template, stored=recorded, report=lines.append)
+    assert drawing.route == ("metal1", "plain", "1")
+    assert not drawing.pin_shortfall
+
+
+def test_width_search_stops_at_the_goal(template):
+    # snarl_crossed_tg places at 1.92 um and routes on Metal1 at 2.88 um
+    cell = route_case("snarl_crossed_tg")
+    lines = []
+    synthesise(cell, template, per_width=1, widths=3, max_width=2.0, report=lines.append)
+    assert any("1.92 um" in line for line in lines)
+    assert not any("2.40 um" in line or "2.88 um" in line for line in lines)
+    lines = []
+    synthesise(cell, template, per_width=1, widths=3, max_width=2.40, report=lines.append)
+    assert any("2.40 um" in line for line in lines)
+    assert not any("2.88 um" in line for line in lines)
+
+
+def test_cell_past_its_goal_searches_as_without_one(template):
+    cell = route_case("snarl_crossed_tg")
+    assert synthesise(cell, template, max_width=1.0).width == \
+        synthesise(cell, template).width

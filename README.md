@@ -7,7 +7,7 @@ SNARL synthesises standard-cell layouts for the IHP SG13G2 kit and uses them to 
     python3 -m pip install -e '.[test]'
     make
 
-The kit is read where it is installed, at `$PDK_ROOT/ihp-sg13g2`. `make` runs `snarl build --all`, which writes each cell's GDS, LEF and Verilog into build/, characterises the cells at three corners into build/lib/ (`python3 -m snarl.liberty --all`), and copies the LEF and Liberty into lef/ and lib/. It then writes the Verilog again with path delays from the typical Liberty (`snarl verilog --all --liberty lib/snarl_tt_1p20V_25C.lib`) and copies it into verilog/. Single cells are built with `snarl build CELL...` and characterised with `python3 -m snarl.liberty CELL... --corner NAME`. The copies in lef/, lib/ and verilog/ are committed, because signoff compares them with a fresh build.
+The kit is read where it is installed, at `$PDK_ROOT/ihp-sg13g2`. `make` runs `snarl build --all`, which writes each cell's GDS, LEF and Verilog into build/, characterises the cells at three corners into build/lib/ (`python3 -m snarl.liberty --all`), and copies the LEF and Liberty into lef/ and lib/. It then writes the Verilog again with path delays from the typical Liberty (`snarl verilog --all --liberty lib/snarl_tt_1p20V_25C.lib`) and copies it into verilog/. Single cells are built with `snarl build CELL...` and characterised with `python3 -m snarl.liberty CELL... --corner NAME`. `snarl build` refuses a schematic it cannot draw, naming the cell and the device, port or parameter: an unknown device model, a floating gate, a port that no device touches, a gate length other than the template's 0.13 um (Gat.a), or a width or length that is not a number. The copies in lef/, lib/ and verilog/ are committed, because signoff compares them with a fresh build.
 
 ## Testing
 
@@ -23,8 +23,8 @@ Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN m
 | --- | --- | --- | --- | --- | --- |
 | snarl_dxor2_1 | 3.84 x 3.36 um | 12.90 um2 | none | sg13g2_xor2_1 + sg13g2_xnor2_1, 29.03 um2 | 0.44 |
 | snarl_dcarry_1 | 5.28 x 3.36 um | 17.74 um2 | none | two sg13g2_a22oi_1, 21.77 um2 | 0.81 |
-| snarl_trc_1 | 5.28 x 3.36 um | 17.74 um2 | 2.75 um2 | two sg13g2_a22oi_1, 21.77 um2 | 0.81 |
-| snarl_sdfrq_1 | 15.84 x 3.36 um | 53.22 um2 | 10.59 um2 | sg13g2_sdfrbpq_1, 63.50 um2 | 0.84 |
+| snarl_trc_1 | 5.76 x 3.36 um | 19.35 um2 | 2.38 um2 | two sg13g2_a22oi_1, 21.77 um2 | 0.89 |
+| snarl_sdfrq_1 | 16.80 x 3.36 um | 56.45 um2 | 11.77 um2 | sg13g2_sdfrbpq_1, 63.50 um2 | 0.89 |
 | snarl_inv_1 | 1.44 x 3.36 um | 4.84 um2 | none | sg13g2_inv_1, 5.44 um2 | 0.89 |
 | snarl_inv_2 | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_inv_2, 7.26 um2 | 0.89 |
 | snarl_inv_4 | 2.88 x 3.36 um | 9.68 um2 | none | sg13g2_inv_4, 10.89 um2 | 0.89 |
@@ -36,17 +36,42 @@ Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN m
 | snarl_tiehi | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_tiehi, 7.26 um2 | 0.89 |
 | snarl_tielo | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_tielo, 7.26 um2 | 0.89 |
 
-The areas of the first four cells are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at the commit that added snarl_dcarry_1, snarl_trc_1 and snarl_sdfrq_1, and the Metal2 areas are from `snarl build` in the same tree. The inverters, buffers and ties are from the same run at the commit that added them and their Liberty. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there, and every one but snarl_sdfrq_1 passes liberty and arcs at all three corners. All are built on the two-row gate band, which doc/template.rst compares with the one-row band.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at the commit that put the pins on the Metal2 tracks, and the Metal2 areas are from `snarl build` in the same tree. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there, and every one but snarl_sdfrq_1 passes liberty and arcs at all three corners. All are built on the two-row gate band, which doc/template.rst compares with the one-row band.
 
 doc/cells.rst describes how the Liberty is characterised and compares the inverters, buffers and snarl_dxor2_1 with the kit's cells in delay, slew, energy, input capacitance and leakage.
 
-snarl_trc_1 and snarl_sdfrq_1 use Metal2 because poly and Metal1 alone do not route them (signoff/pending, `synth:metal1_routing`). Their LEF covers every Metal2 shape with OBS. snarl_sdfrq_1 is routed from the stored placement in `cells/snarl_sdfrq_1.place`, which a one-off search outside `snarl build` found; the synthesiser's own search does not yet route it (`synth:sdfrq_search`).
+snarl_trc_1 and snarl_sdfrq_1 use Metal2 because poly and Metal1 alone do not route them (signoff/pending, `synth:metal1_routing`). Their LEF covers every Metal2 shape with OBS. Both are routed from stored placements, `cells/snarl_trc_1.place` and `cells/snarl_sdfrq_1.place`, which `snarl build --store` wrote with the way each routed, so that the build does not pay for their search. The placement of snarl_sdfrq_1 was first found by a one-off search outside `snarl build`, and the synthesiser's own search does not yet route it (`synth:sdfrq_search`).
+
+### Pin access
+
+A router reaches a pin by dropping a Via1 from a vertical Metal2 track (x = 0.24 + 0.48 k um), so every signal pin holds Via1 pads centred on tracks, and each pin has a track of its own, from which no other pin is reached. A cell with at least twice as many tracks as signal pins asks two tracks of each pin. doc/template.rst explains how the router places the pads and what happens when a cell cannot meet the rule within its area goal. Two cells grew by the rule: snarl_trc_1 from 5.28 to 5.76 um, because nothing routed at 5.28 um with its pads on the tracks, and snarl_sdfrq_1 from 15.84 to 16.80 um, because its stored placement routed on the tracks only with three gaps opened. Both stay within their area goals.
+
+The table gives the tracks over each cell and, for every pin, the tracks that reach it and those of them that are its own, as `snarl build --all` printed them at the commit that put the pins on the tracks. snarl_dcarry_1 has ten pins on eleven tracks, so the own track is its rule, and its goal of 21.77 um2 allows no width with two tracks for every pin.
+
+| cell | tracks | asked per pin | pins, tracks/own | met |
+| --- | --- | --- | --- | --- |
+| snarl_dxor2_1 | 8 | 1 | A 1/1, A_N 1/1, B 1/1, B_N 1/1, Z 1/1, Z_N 1/1 | yes |
+| snarl_dcarry_1 | 11 | 1 | A 1/1, A_N 1/1, B 1/1, B_N 1/1, P 1/1, P_N 1/1, C 1/1, C_N 1/1, CO 1/1, CO_N 1/1 | yes |
+| snarl_trc_1 | 12 | 2 | X0 1/1, X1 1/1, Y0 1/1, Y1 1/1, Z0 1/1, Z1 1/1 | own track only |
+| snarl_sdfrq_1 | 35 | 2 | D 1/1, SI 1/1, SE 1/1, CLK 1/1, RN 1/1, Q 1/1 | own track only |
+| snarl_inv_1 | 3 | 1 | A 1/1, Y 1/1 | yes |
+| snarl_inv_2 | 4 | 2 | A 2/2, Y 2/2 | yes |
+| snarl_inv_4 | 6 | 2 | A 2/2, Y 2/2 | yes |
+| snarl_inv_8 | 10 | 2 | A 2/2, Y 2/2 | yes |
+| snarl_buf_1 | 4 | 2 | A 1/1, X 1/1 | own track only |
+| snarl_buf_2 | 5 | 2 | A 2/2, X 2/2 | yes |
+| snarl_buf_4 | 8 | 2 | A 2/2, X 2/2 | yes |
+| snarl_buf_8 | 13 | 2 | A 2/2, X 2/2 | yes |
+| snarl_tiehi | 4 | 2 | HI 2/2 | yes |
+| snarl_tielo | 4 | 2 | LO 2/2 | yes |
+
+snarl_buf_1, snarl_trc_1 and snarl_sdfrq_1 give every pin one track of its own but not the second that their widths ask for (signoff/pending, `pins:second_track:*`). `tests/test_pins.py` reads the committed LEF back and holds every cell to the rule, with those three as the listed exceptions.
 
 The LEF written by `snarl build` gives each signal pin its antenna areas in the kit's keywords, so that OpenROAD's antenna repair can use them. ANTENNAGATEAREA is W x L summed over the gates on the pin's net, taken from the schematic, and ANTENNADIFFAREA is the source and drain Activ on the net, taken from the placement and counted once where two fingers share it. A pin on a pass transistor's source (A and A_N of snarl_dxor2_1) has only diffusion, and the output of a tie cell has both. `snarl/antenna.py` works the areas out and refuses a signal pin that reaches neither a gate nor a diffusion.
 
 ### Gate suite
 
-`tests/cases/gates/` holds common static gates of our own, sized for the _1 drive of our row, and two of the router cases in `tests/cases/route/` join them. `make cases` builds them and `signoff run signoff/cases.toml` judges them. The figures below are from `snarl build` and `signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef,original,logic` at commit 7e6b57d, which passed drc, lvs, abutment, pex, lef, original and logic for every cell. The kit's area is its cell's width times 3.78 um.
+`tests/cases/gates/` holds common static gates of our own, sized for the _1 drive of our row, and two of the router cases in `tests/cases/route/` join them. `make cases` builds them and `signoff run signoff/cases.toml` judges them. The figures below are from `snarl build` and `signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef,original,logic` at the commit that put the pins on the Metal2 tracks, which passed drc, lvs, abutment, pex, lef, original and logic for every cell. The kit's area is its cell's width times 3.78 um.
 
 | cell | devices | width | area | Metal2 | kit counterpart | kit area | drc | lvs |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -62,14 +87,14 @@ The LEF written by `snarl build` gives each signal pin its antenna areas in the 
 | case_aoi22 | 8 | 2.88 um | 9.68 um2 | none | sg13g2_a22oi_1 | 10.89 um2 | pass | pass |
 | case_oai22 | 8 | 2.88 um | 9.68 um2 | none | none in the kit | | pass | pass |
 | case_aoi221 | 10 | 3.84 um | 12.90 um2 | none | sg13g2_a221oi_1 | 14.52 um2 | pass | pass |
-| case_mux2 | 8, inverting | 4.80 um | 16.13 um2 | yes | sg13g2_mux2_1 (12 devices) | 18.14 um2 | fail (M1.a), listed | pass |
+| case_mux2 | 8, inverting | 4.80 um | 16.13 um2 | 2.53 um2 | sg13g2_mux2_1 (12 devices) | 18.14 um2 | pass | pass |
 | case_xor2 | 10 | 3.84 um | 12.90 um2 | none | sg13g2_xor2_1 | 14.52 um2 | pass | pass |
 | case_buf | 4, unequal stages | 1.92 um | 6.45 um2 | none | sg13g2_buf_1 | 7.26 um2 | pass | pass |
-| case_nand2_3f | 4, three fingers each | 3.84 um | 12.90 um2 | 1.89 um2 | sg13g2_nand2_2 | 10.89 um2 | pass | pass |
+| case_nand2_3f | 4, three fingers each | 4.32 um | 14.52 um2 | 1.13 um2 | sg13g2_nand2_2 | 10.89 um2 | pass | pass |
 | snarl_aoi22 | 8, 0.60 um NMOS | 2.88 um | 9.68 um2 | none | sg13g2_a22oi_1 | 10.89 um2 | pass | pass |
-| snarl_checker | 16 | 5.28 um | 17.74 um2 | yes | two sg13g2_a22oi_1 | 21.77 um2 | pass | pass |
+| snarl_checker | 16 | 5.76 um | 19.35 um2 | 3.16 um2 | two sg13g2_a22oi_1 | 21.77 um2 | pass | pass |
 
-Three cases route only with the Metal2 fallback, and case_nand2_3f is larger than its kit counterpart. After the Metal2 grid kept only rows 0.41 um apart, case_mux2 was rebuilt at 4.80 um with one Metal1 piece under M1.a; the case stays in the suite and signoff/pending lists the miss. The case_mux2 and snarl_checker rows come from `signoff run signoff/cases.toml` at the commit that added snarl_sdfrq_1, and the other rows are as before. Both are listed in signoff/pending (`synth:metal1_routing`). The suite's run is partial by design, because signoff cannot leave liberty, arcs and routed out of a cells configuration, and the test gates have no Liberty and no block.
+Three cases route only with the Metal2 fallback, and case_nand2_3f is larger than its kit counterpart. With the pins on the Metal2 tracks, case_nand2_3f grew from 3.84 to 4.32 um and snarl_checker from 5.28 to 5.76 um, and case_mux2 no longer has its Metal1 piece under M1.a, since the drawing now widens any neck of a net's Metal1 under M1.a where other nets leave room. snarl_checker is routed from a placement that `snarl build --store` wrote. Every case gives each pin a track of its own, and case_mux2, case_buf, case_nand2_3f and snarl_checker miss the second track that their widths ask for (signoff/pending, `pins:second_track:*`). The Metal2 cases are listed in signoff/pending (`synth:metal1_routing`). The suite's run is partial by design, because signoff cannot leave liberty, arcs and routed out of a cells configuration, and the test gates have no Liberty and no block.
 
 ### Build and check times
 
