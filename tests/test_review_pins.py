@@ -40,19 +40,16 @@ def test_negative_goal_width_is_refused(tmp_path, template):
         goal_width(cell, kit_sizes(path), template)
 
 
-def test_truncated_macro_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("MACRO sg13g2_inv_1\n  SIZE 1.44 BY 3.78 ;\nEND sg13g2_inv_1\n"
+     "MACRO sg13g2_buf_1\n  SIZE 1.92 BY 3.78 ;\n", "sg13g2_buf_1 has no END"),
+    ("MACRO sg13g2_inv_1\n  SIZE 1.44 BY 3.78 ;\nEND sg13g2_inv_1\n"
+     "MACRO sg13g2_inv_1\n  SIZE 9.60 BY 3.78 ;\nEND sg13g2_inv_1\n", "defined twice"),
+])
+def test_truncated_or_repeated_macro_fails(tmp_path, text, message):
     path = tmp_path / "kit.lef"
-    path.write_text("MACRO sg13g2_inv_1\n  SIZE 1.44 BY 3.78 ;\nEND sg13g2_inv_1\n"
-                    "MACRO sg13g2_buf_1\n  SIZE 1.92 BY 3.78 ;\n")
-    with pytest.raises(GoalError):
-        kit_sizes(path)
-
-
-def test_duplicate_macro_fails(tmp_path):
-    path = tmp_path / "kit.lef"
-    path.write_text("MACRO sg13g2_inv_1\n  SIZE 1.44 BY 3.78 ;\nEND sg13g2_inv_1\n"
-                    "MACRO sg13g2_inv_1\n  SIZE 9.60 BY 3.78 ;\nEND sg13g2_inv_1\n")
-    with pytest.raises(GoalError):
+    path.write_text(text)
+    with pytest.raises(GoalError, match=message):
         kit_sizes(path)
 
 
