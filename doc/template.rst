@@ -258,6 +258,9 @@ snarl_sdfrq_1      15.84 um, 53.22 um2         not built
 total of three     48.38 um2                   53.22 um2
 =================  ==========================  ==========================
 
+These widths predate the pins on the Metal2 tracks, with which snarl_trc_1 is 5.76 um
+and snarl_sdfrq_1 16.80 um on the two-row band. The one-row band was not built again.
+
 We keep the two-row band. It is smaller on each of the three gates built on both,
 and its split-gate columns are what the flip-flop's transmission gates and clocked
 inverters need. snarl_sdfrq_1 is built from a stored placement with split-gate

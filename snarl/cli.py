@@ -6,14 +6,14 @@ from dataclasses import replace
 from pathlib import Path
 import sys
 
+from snarl.goals import goal_width, kit_lef, kit_sizes
 from snarl.layout import synthesise, write_gds
 from snarl.lef import write_lef
 from snarl.liberty.read import read_liberty
 from snarl.netlist import read_cell, read_library
 from snarl.physical import draw_fill, draw_tap
 from snarl.place import read_placement, write_placement
-from snarl.goals import goal_width, kit_lef, kit_sizes
-from snarl.pins import access, required_tracks
+from snarl.pins import access, required_tracks, shortfalls
 from snarl.template import BAND, BANDS, load_template, site_lef
 from snarl.verilog import path_delays, write_verilog
 
@@ -105,7 +105,7 @@ def pin_line(drawing, template):
     count = len(template.metal2_tracks(drawing.width))
     need = required_tracks(drawing.width, len(reach), template)
     parts = [f"{net} {len(found)}/{len(own)}" for net, (found, own) in reach.items()]
-    short = sorted(net for net, (found, own) in reach.items() if not own or len(found) < need)
+    short = sorted(shortfalls(drawing, template))
     verdict = f"short: {' '.join(short)}" if short else "all met"
     return (f"{drawing.cell.name}: pins on {count} tracks, {need} asked per pin, one own; "
             f"tracks/own {', '.join(parts)}; {verdict}")

@@ -182,3 +182,15 @@ def test_lef_reader_finds_pins_and_obstruction():
     assert width == pytest.approx(5.76)
     assert set(pins) == {"X0", "X1", "Y0", "Y1", "Z0", "Z1"}
     assert not metal2.is_empty()
+
+
+def test_build_prints_tracks_and_own_tracks_of_every_pin(tmp_path, capsys):
+    from snarl.cli import main
+    assert main(["build", "snarl_inv_1", "snarl_buf_1", "--out", str(tmp_path),
+                 "--library", str(ROOT / "cells" / "library.toml"),
+                 "--cells-dir", str(ROOT / "cells")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "snarl_inv_1: pins on 3 tracks, 1 asked per pin, one own; " \
+           "tracks/own A 1/1, Y 1/1; all met" in lines
+    assert "snarl_buf_1: pins on 4 tracks, 2 asked per pin, one own; " \
+           "tracks/own A 1/1, X 1/1; short: A X" in lines
