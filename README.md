@@ -36,7 +36,7 @@ Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN m
 | snarl_tiehi | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_tiehi, 7.26 um2 | 0.89 |
 | snarl_tielo | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_tielo, 7.26 um2 | 0.89 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at the commit that put the pins on the Metal2 tracks, and the Metal2 areas are from `snarl build` in the same tree. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there, and every one but snarl_sdfrq_1 passes liberty and arcs at all three corners. All are built on the two-row gate band, which doc/template.rst compares with the one-row band.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at commit 4499a6e, which put the pins on the Metal2 tracks, and the Metal2 areas are from `snarl build` in the same tree. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there, and every one but snarl_sdfrq_1 passes liberty and arcs at all three corners. All are built on the two-row gate band, which doc/template.rst compares with the one-row band.
 
 doc/cells.rst describes how the Liberty is characterised and compares the inverters, buffers and snarl_dxor2_1 with the kit's cells in delay, slew, energy, input capacitance and leakage.
 
@@ -46,7 +46,7 @@ snarl_trc_1 and snarl_sdfrq_1 use Metal2 because poly and Metal1 alone do not ro
 
 A router reaches a pin by dropping a Via1 from a vertical Metal2 track (x = 0.24 + 0.48 k um), so every signal pin holds Via1 pads centred on tracks, and each pin has a track of its own, from which no other pin is reached. A cell with at least twice as many tracks as signal pins asks two tracks of each pin. doc/template.rst explains how the router places the pads and what happens when a cell cannot meet the rule within its area goal. Two cells grew by the rule: snarl_trc_1 from 5.28 to 5.76 um, because nothing routed at 5.28 um with its pads on the tracks, and snarl_sdfrq_1 from 15.84 to 16.80 um, because its stored placement routed on the tracks only with three gaps opened. Both stay within their area goals.
 
-The table gives the tracks over each cell and, for every pin, the tracks that reach it and those of them that are its own, as `snarl build --all` printed them at the commit that put the pins on the tracks. snarl_dcarry_1 has ten pins on eleven tracks, so the own track is its rule, and its goal of 21.77 um2 allows no width with two tracks for every pin.
+The table gives the tracks over each cell and, for every pin, the tracks that reach it and those of them that are its own, as `snarl build --all` printed them at commit 4499a6e. snarl_dcarry_1 has ten pins on eleven tracks, so the own track is its rule, and its goal of 21.77 um2 allows no width with two tracks for every pin.
 
 | cell | tracks | asked per pin | pins, tracks/own | met |
 | --- | --- | --- | --- | --- |
@@ -71,7 +71,7 @@ The LEF written by `snarl build` gives each signal pin its antenna areas in the 
 
 ### Gate suite
 
-`tests/cases/gates/` holds common static gates of our own, sized for the _1 drive of our row, and two of the router cases in `tests/cases/route/` join them. `make cases` builds them and `signoff run signoff/cases.toml` judges them. The figures below are from `snarl build` and `signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef,original,logic` at the commit that put the pins on the Metal2 tracks, which passed drc, lvs, abutment, pex, lef, original and logic for every cell. The kit's area is its cell's width times 3.78 um.
+`tests/cases/gates/` holds common static gates of our own, sized for the _1 drive of our row, and two of the router cases in `tests/cases/route/` join them. `make cases` builds them and `signoff run signoff/cases.toml` judges them. The figures below are from `snarl build` and `signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef,original,logic` at commit 4499a6e, which put the pins on the Metal2 tracks. That run passed drc, lvs, abutment, pex, lef, original and logic for every cell. The kit's area is its cell's width times 3.78 um.
 
 | cell | devices | width | area | Metal2 | kit counterpart | kit area | drc | lvs |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -98,11 +98,9 @@ Three cases route only with the Metal2 fallback, and case_nand2_3f is larger tha
 
 ### Build and check times
 
-`snarl build --all` took 78 s on 2 cores (`taskset -c 0,1`, GNU time, wall clock) at commit a5663a0, against a budget of 3 minutes. snarl_sdfrq_1 is routed from its stored placement, not searched.
+`snarl build --all` took 32 s on 2 cores (`taskset -c 2,3`, GNU time, wall clock) at commit d49ca53, against a budget of 3 minutes. snarl_trc_1 and snarl_sdfrq_1 are routed from their stored placements, not searched, and `make cases` took 111 s in the same way.
 
-`.ci/run` on a clean clone of commit a5663a0, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, took 7 s to install and 640 s for `make check` (10 min 47 s in all). Within the check, the unit tests took 208 s (302 tests and one listed miss). The rest went to the two builds and the two signoff runs, which were not timed apart.
-
-Since the Liberty views, `make check` characterises every combinational cell at all three corners. On a clean clone of commit c5cabd7, held to 2 cores and run with an empty HOME in the same way, `.ci/run` took 12 s to install and 2813 s for `make check` (47 min 5 s in all, against the limit of 60 minutes). Within the check, the characterisation took 1453 s (18 cells, three corners, as `python3 -m snarl.liberty --all` printed it) and the unit tests 409 s (433 tests and two listed misses). The builds and the two signoff runs were not timed apart. The fast corner therefore stays in CI. On 8 cores the characterisation took 357 s in the working tree of that commit.
+`.ci/run` on a clean clone of commit 26771b0, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, took 7 s to install and 1581 s for `make check` (26 min 28 s in all, against the limit of 60 minutes). Within the check, the characterisation took 946 s (18 cells, three corners, as `python3 -m snarl.liberty --all` printed it) and the unit tests 247 s (515 tests passed and three listed misses). The builds and the two signoff runs were not timed apart. The fast corner therefore stays in CI. The same run on a clean clone held to six cores took 805 s for the check.
 
 ## Tools
 
