@@ -165,7 +165,6 @@ def synthesise(cell, template, per_width=None, widths=None, report=None, stored=
         else:
             drawing = search.widths(per_width, widths, max_width)
         if drawing is not None:
-            drawing.pin_shortfall = pins.shortfalls(drawing, template)
             return drawing
     where = "the stored placement" if stored is not None else \
         f"{search.placements} placements over {search.count} widths"
@@ -262,7 +261,6 @@ class _Search:
             return None
         if pads != "off" and pins.shortfalls(result, self.template, 1):
             return None
-        result.pin_shortfall = pins.shortfalls(result, self.template)
         return result
 
     def chain(self, chain, sites, metal2=False, negotiation=None):
@@ -291,13 +289,11 @@ class _Search:
             better = _attempt(self.cell, chain, self.template, self.report, metal2,
                               negotiation, pin_tracks=asked)
             if not isinstance(better, LayoutError) and \
-                    len(pins.shortfalls(better, self.template)) < \
-                    len(pins.shortfalls(result, self.template)):
+                    len(better.pin_shortfall) < len(result.pin_shortfall):
                 result = better
         short = pins.shortfalls(result, self.template, 1)
         if not short:
             return result
-        result.pin_shortfall = pins.shortfalls(result, self.template)
         if self.short is None:
             self.short = result
         self.report(f"{self.cell.name}: placement {chain.number}, {result.width:.2f} um: "
@@ -361,6 +357,7 @@ def _attempt(cell, chain, template, report, metal2, negotiation=None, pin_tracks
         return LayoutError(str(error), error.hot_x or [placement.width / 2])
     report(f"{cell.name}: placement {chain.number}, {placement.width:.2f} um, "
            f"{chain.gaps} gaps, {layers_used}{pads}: routed")
+    drawing.pin_shortfall = pins.shortfalls(drawing, template)
     drawing.route = ("metal2" if metal2 else "metal1",
                      "patient" if negotiation is PATIENT else "plain",
                      str(grid.pin_tracks) if on_tracks else "off")

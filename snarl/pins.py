@@ -27,17 +27,22 @@ def landing(region, template):
     return centres.merged()
 
 
+def corridor(template):
+    """Half width of a track's Metal2 corridor, and how far past a via's centre along
+    the track its Metal2 pad keeps other Metal2 away."""
+    return (template.metal2_width / 2 + template.metal2_space,
+            template.metal2_pad_long / 2 + template.metal2_space)
+
+
 def _clear_heights(x, metal2, template):
     """Via heights at track x that a Metal2 wire from below or above reaches, as two
     bounds: the highest from below and the lowest from above (None where open)."""
-    reach = template.metal2_width / 2 + template.metal2_space
-    corridor = db.Region(db.Box(um(x - reach) + 1, um(-10.0), um(x + reach) - 1,
-                                um(template.height + 10.0)))
-    blockers = metal2 & corridor
+    reach, margin = corridor(template)
+    strip = db.Region(db.Box(um(x - reach) + 1, um(-10.0), um(x + reach) - 1,
+                             um(template.height + 10.0)))
+    blockers = metal2 & strip
     if blockers.is_empty():
         return None, None
-    # the via's own Metal2 pad ends half a long pad from its centre
-    margin = template.metal2_pad_long / 2 + template.metal2_space
     box = blockers.bbox()
     return box.bottom - um(margin), box.top + um(margin)
 

@@ -17,7 +17,7 @@ from dataclasses import dataclass, field
 import heapq
 import math
 
-from snarl.pins import required_tracks
+from snarl.pins import corridor, required_tracks
 
 
 class RoutingError(ValueError):
@@ -453,8 +453,7 @@ def _block_pad_corridors(grid, template):
              and any(layer == "metal2" for layer, _ in r.shapes)]
     if not upper:
         return
-    reach = template.metal2_width / 2 + template.metal2_space
-    margin = template.metal2_pad_long / 2 + template.metal2_space
+    reach, margin = corridor(template)
     column = {}
     for track in set(grid.pad_tracks.values()):
         strip = (track - reach, -math.inf, track + reach, math.inf)
@@ -471,11 +470,11 @@ def _block_pad_corridors(grid, template):
         if side is None:
             continue
         if side == "below":
-            corridor = (track - reach, -math.inf, track + reach, y + margin)
+            span = (track - reach, -math.inf, track + reach, y + margin)
         else:
-            corridor = (track - reach, y - margin, track + reach, math.inf)
+            span = (track - reach, y - margin, track + reach, math.inf)
         for index, shapes in column[track]:
-            if any(_inside(shape, corridor) for shape in shapes):
+            if any(_inside(shape, span) for shape in shapes):
                 grid.own_conflicts[pad].append(index)
                 grid.own_conflicts[index].append(pad)
                 if index not in grid.conflicts[pad]:
@@ -483,10 +482,10 @@ def _block_pad_corridors(grid, template):
                     grid.conflicts[index].append(pad)
 
 
-def _inside(shape, corridor):
-    """Whether a shape overlaps the open corridor."""
-    return shape[0] < corridor[2] - 1e-6 and corridor[0] < shape[2] - 1e-6 \
-        and shape[1] < corridor[3] - 1e-6 and corridor[1] < shape[3] - 1e-6
+def _inside(shape, span):
+    """Whether a shape overlaps an open box (x0, y0, x1, y1)."""
+    return shape[0] < span[2] - 1e-6 and span[0] < shape[2] - 1e-6 \
+        and shape[1] < span[3] - 1e-6 and span[1] < shape[3] - 1e-6
 
 
 def _bounds(shapes, margin):
