@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from dataclasses import replace
@@ -9,7 +10,7 @@ from snarl.liberty import characterise as ch
 from snarl.liberty import flop as fl
 from snarl.liberty.deck import END_MARK, Corner, DeckError
 from snarl.liberty.read import find_cell, read_liberty, table
-from snarl.liberty.search import Bracket, Unbracketed, least, searching
+from snarl.liberty.search import Bracket, Unbracketed, closing, least, least_figure, searching
 from snarl.liberty.writer import liberty_expression, write_liberty
 from snarl.netlist import Cell, read_cell
 
@@ -114,6 +115,86 @@ def test_answer_that_jumps_past_200_ps_between_grid_points_is_found():
         done.append((slew, found.high))
 
 
+# Root finder on the push-out
+
+def counted(figure, guess, width, resolution=1.6):
+    calls = []
+    found = least_figure(lambda value: calls.append(value) or figure(value), guess, width, resolution, 10,
+                         "cell X setup of D rise at tt, point (0, 0)")
+    return found, len(calls)
+
+
+def bisection_probes(test, guess, width):
+    return least(test, guess, width, 1.6, 10, 40).probes
+
+
+def pushed(edge, criterion=0.1):
+    """A push-out that grows without bound as the margin nears edge, crossing the
+    criterion at edge + 20."""
+    return lambda value: (20 * (1 + criterion) / (value - edge) - 1 - criterion) if value > edge else 5.0
+
+
+@pytest.mark.parametrize("figure", [lambda value: math.exp((200.0 - value) / 30) - 1,
+                                    lambda value: (200.0 - value) / 40, pushed(180.0)])
+def test_root_finder_on_a_smooth_curve_takes_fewer_probes_than_bisection(figure):
+    starts = [(180.0, 3.2), (195.0, 6.4), (198.0, 3.2), (203.0, 3.2), (230.0, 3.2), (150.0, 30.0)]
+    total, bisected = 0, 0
+    for guess, width in starts:
+        found, count = counted(figure, guess, width)
+        assert found.low < 200.0 <= found.high and found.width <= 1.6 + 1e-9
+        assert found.probes == count
+        total += count
+        bisected += bisection_probes(lambda value: figure(value) <= 0, guess, width)
+    assert total < bisected, f"{total} probes against {bisected} for bisection"
+
+
+def test_root_finder_with_a_failure_just_past_the_crossing():
+    # on time above 175, late from 153 to 175, and Q wrong below 153
+    def figure(value):
+        if value < 153.0:
+            return 5.0
+        return (175.0 - value) / 100
+    found, _ = counted(figure, 160.0, 3.2)
+    assert found.low < 175.0 <= found.high and found.width <= 1.6 + 1e-9
+
+
+@pytest.mark.parametrize("fail, hold", [(1.0, -1e-6), (1e6, -1e-9), (1e-6, -1e6)])
+@pytest.mark.parametrize("edge", [41.3, 77.7, 101.0, 118.9])
+def test_root_finder_on_an_adversarial_curve_stays_within_twice_bisection(fail, hold, edge):
+    # A step whose figures pull false position to one end every time.
+    def figure(value):
+        return fail if value < edge else hold
+    found, count = counted(figure, 0.0, 40.0)
+    bisected = bisection_probes(lambda value: value >= edge, 0.0, 40.0)
+    assert found.low < edge <= found.high and found.width <= 1.6 + 1e-9
+    # both searches widen alike; their closing probes are compared
+    widened = 3
+    assert count - widened <= 2 * (bisected - widened)
+
+
+def test_root_finder_that_cannot_bracket_names_the_point():
+    with pytest.raises(Unbracketed, match=r"setup of D rise at tt, point \(0, 0\): fails at both ends"):
+        counted(lambda value: 0.3, 0.0, 3.2)
+    with pytest.raises(Unbracketed, match=r"point \(0, 0\): passes at both ends"):
+        counted(lambda value: -0.1, 0.0, 3.2)
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), float("inf")])
+def test_root_finder_refuses_a_garbled_figure(garbled):
+    with pytest.raises(ValueError, match="figure"):
+        counted(lambda value: garbled if value > 100 else 1.0, 90.0, 20.0)
+    with pytest.raises(ValueError):
+        next(closing(0.0, 0.0, 1.6, 10))
+
+
+def test_point_that_never_holds_stops_naming_cell_pin_edge_and_point():
+    def behaviour(gap, options):
+        return True, 300 * PS if gap < 10e-9 else 220 * PS
+    with pytest.raises(Unbracketed, match=r"snarl_sdfrq_1 setup of D rise \(SI0_SE0_RN1\) at tt_1p20V_25C, "
+                                          r"point \(0, 0\)"):
+        search_point(behaviour, edge=False)
+
+
 # The criterion
 
 def test_working_just_inside_and_past_the_push_out():
@@ -122,6 +203,24 @@ def test_working_just_inside_and_past_the_push_out():
     assert fl.working(reference * (1 + fl.PUSH_OUT), reference)
     assert not fl.working(220.1 * PS, reference)
     assert fl.standing(fl.GLITCH) and not fl.standing(fl.GLITCH + 0.001)
+
+
+def test_push_out_just_inside_and_past_the_criterion():
+    reference, whole = 200 * PS, 900 * PS
+    inside = fl.Outcome(True, 219.0 * PS, 0.0)
+    past = fl.Outcome(True, 221.0 * PS, 0.0)
+    assert fl.push_out(inside, reference, whole) <= 0 < fl.push_out(past, reference, whole)
+    assert fl.push_out(past, reference, whole) == pytest.approx(0.005)
+    # a wrong Q counts as pushed out over the whole window, past any late Q
+    wrong = fl.Outcome(False, None, 0.0)
+    assert fl.push_out(wrong, reference, whole) == pytest.approx(900 / 200 - 1.1)
+    assert fl.push_out(wrong, reference, whole) > fl.push_out(fl.Outcome(True, 800 * PS, 0.0), reference, whole)
+    # a runt past the glitch fails however early Q is
+    assert fl.push_out(fl.Outcome(True, 200 * PS, fl.GLITCH + 0.01), reference, whole) > 0
+    # where Q stands, its excursion decides
+    assert fl.push_out(fl.Outcome(True, None, 0.09), None, whole) <= 0
+    assert fl.push_out(fl.Outcome(True, None, 0.11), None, whole) > 0
+    assert fl.push_out(fl.Outcome(False, None, 0.0), None, whole) == pytest.approx(1 - fl.GLITCH)
 
 
 def race(name):
@@ -240,8 +339,9 @@ def test_select_pin_is_guided_by_the_data_race_that_stores_the_same_level():
     assert guide[race("recovery of RN rise (capture 1)")] is None
 
 
-def found(constraint, failure):
-    return fl.Found(Bracket(constraint - 1.6, constraint, 5), Bracket(failure - 1.6, failure, 5), 200.0)
+def found(constraint, failing, edge=None):
+    failure = Bracket(edge - 5, edge, 5) if edge is not None else None
+    return fl.Found(Bracket(constraint - 1.6, constraint, 5), failure, 200.0, failing)
 
 
 def test_guesses_follow_the_guide_and_the_row_before():
@@ -249,10 +349,9 @@ def test_guesses_follow_the_guide_and_the_row_before():
     guide = {(0, 0): found(100, 70), (0, 1): found(60, 40)}
     own = {(0, 0): found(110, 90)}
     start = fl.guesses((0, 1), [(0, 0)], 1, own, guide, slews)
-    assert (start.guess, start.width, start.gap, start.reference) == (70, 2 * fl.RESOLUTION, 20, None)
+    assert (start.guess, start.width, start.reference) == (70, 2 * fl.RESOLUTION, None)
     table = {(0, 0): found(100, 70), (0, 1): found(60, 40), (1, 0): found(200, 150)}
-    start = fl.guesses((1, 1), [(1, 0)], 1, table, None, slews)
-    assert (start.guess, start.gap) == (160, 50)
+    assert fl.guesses((1, 1), [(1, 0)], 1, table, None, slews).guess == 160
     assert fl.guesses((2, 0), [(0, 0), (1, 0)], 0, table, None, slews).guess == 400
     assert fl.guesses((0, 0), [], 0, {}, None, slews) == fl.Start()
 
@@ -261,20 +360,28 @@ def test_guesses_from_another_corner_scale_by_its_delay():
     slews = [1.0, 2.0, 4.0]
     other = {(0, 0): found(100, 70), (0, 1): found(60, 40)}
     start = fl.guesses((0, 0), [], 0, {}, other, slews, across=True)
-    assert (start.guess, start.gap, start.reference) == (100, 30, 200.0)
+    assert (start.guess, start.reference) == (100, 200.0)
     own = {(0, 0): replace(found(150, 110), reference=300.0)}
     start = fl.guesses((0, 1), [(0, 0)], 1, own, other, slews, across=True)
-    assert (start.guess, start.gap, start.reference) == (110, 30, None)
+    assert (start.guess, start.reference) == (110, None)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_takes_the_greater_stake_at_every_point_in_both_orders(order):
-    low = {(0, 0): found(100, 70), (0, 1): found(60, 45)}
-    high = {(0, 0): found(120, 50), (0, 1): found(50, 40)}
+    low = {(0, 0): found(100, 70, 60), (0, 1): found(60, 45)}
+    high = {(0, 0): found(120, 50, 65), (0, 1): found(50, 40)}
     tables = [[low, high][k] for k in order]
     stated, failed = fl.worst(tables)
     assert stated == [[120, 60]]
-    assert failed == [[68.4, 43.4]]
+    assert failed == [[70, 45]]
+    assert fl.edge_of(tables) == ((0, 0), 60, 65)
+
+
+def test_edge_of_failure_searched_at_different_points_is_refused():
+    with pytest.raises(fl.FlopError, match="different points"):
+        fl.edge_of([{(0, 0): found(100, 70, 60), (0, 1): found(60, 45)},
+                    {(0, 0): found(120, 50), (0, 1): found(50, 40, 30)}])
+    assert fl.edge_of([{(0, 0): found(100, 70)}]) is None
 
 
 def test_worst_refuses_races_at_different_points():
@@ -312,9 +419,9 @@ def made_up(edges, wrong=()):
     return behaviour
 
 
-def search_point(behaviour):
+def search_point(behaviour, edge=True):
     work = fl.Context(fl.read_flop(sdfrq()), Path("cell.spice"), "/pdk", Path("."), 1, (1.86e-11,) * 5, (1e-15,) * 5)
-    return drive(fl.point_task(work, TT, race("setup of D rise (SI0_SE0_RN1)"), 0, 0, fl.Start()), behaviour)
+    return drive(fl.point_task(work, TT, race("setup of D rise (SI0_SE0_RN1)"), 0, 0, fl.Start(), edge), behaviour)
 
 
 @pytest.mark.parametrize("probe, exact", [(140 * PS, 143.7 * PS), (140 * PS, 137 * PS), (140 * PS, 140 * PS)])
@@ -338,7 +445,16 @@ def test_failure_edge_lies_above_every_margin_seen_wrong():
 
 def test_failure_edge_of_a_plain_cell_is_found_within_the_resolution():
     found, _ = search_point(made_up({fl.PROBE: 140 * PS, fl.FINE: 140 * PS}))
-    assert found.failure.low < 50 * PS <= found.failure.high <= found.failure.low + fl.RESOLUTION
+    assert found.failure.low < 50 * PS <= found.failure.high <= found.failure.low + fl.EDGE_RESOLUTION
+
+
+def test_point_without_the_edge_gives_the_greatest_margin_seen_failing():
+    cell = made_up({fl.PROBE: 140 * PS, fl.FINE: 140 * PS})
+    found, options = search_point(cell, edge=False)
+    searched, more = search_point(cell)
+    assert found.failure is None and searched.failure is not None and len(more) > len(options)
+    assert found.constraint == searched.constraint
+    assert found.constraint.low <= found.failing < 140 * PS <= found.constraint.high
 
 
 def test_failure_edge_lies_above_a_margin_seen_wrong_with_the_tables_options():
@@ -350,6 +466,84 @@ def test_failure_edge_lies_above_a_margin_seen_wrong_with_the_tables_options():
     found, _ = search_point(behaviour)
     assert found.constraint.low < 150 * PS <= found.constraint.high
     assert 139 * PS <= found.failure.low < found.constraint.high
+
+
+# Centres of the table cells
+
+def grid_of(values):
+    return {(i, j): found(values[i][j] * PS, 0.0) for i in range(3) for j in range(3)}
+
+
+def centre_search(values, behaviour):
+    item = race("setup of D rise (SI0_SE0_RN1)")
+    work = fl.Context(fl.read_flop(sdfrq()), Path("cell.spice"), "/pdk", Path("."), 1, (1.86e-11,) * 5, (1e-15,) * 5)
+    return drive(fl.centre_task(work, TT, [item], {item: grid_of(values)}), behaviour)
+
+
+def pushed_below(edge, share):
+    """On time from edge on, and pushed out by share below it down to 50 ps."""
+    def behaviour(gap, options):
+        if gap < 50 * PS:
+            return False, 220 * PS
+        return True, 220 * PS if gap >= edge else 220 * PS * (1 + share)
+    return behaviour
+
+
+def test_centre_that_holds_at_interpolation_is_not_raised():
+    values = [[100, 120, 140], [110, 130, 150], [120, 140, 160]]
+    shortfalls, options = centre_search(values, pushed_below(100 * PS, 0.3))
+    assert shortfalls == {(0, 0): 0.0, (0, 1): 0.0, (1, 0): 0.0, (1, 1): 0.0}
+    assert set(options) == {fl.FINE}
+
+
+def test_centre_just_past_the_criterion_raises_its_corners():
+    # At the centre of cell (0, 0) interpolation reads 115 ps, where Q is 10.5 % late.
+    values = [[100, 120, 140], [110, 130, 150], [120, 140, 160]]
+    shortfalls, _ = centre_search(values, pushed_below(118 * PS, fl.PUSH_OUT + 0.005))
+    assert 3 * PS <= shortfalls[0, 0] <= 3 * PS + fl.RESOLUTION
+    assert shortfalls[0, 1] == shortfalls[1, 0] == shortfalls[1, 1] == 0.0
+    raised = fl.raise_corners([[value * PS for value in row] for row in values], shortfalls, False)
+    assert fl.interpolated(raised, (0, 0), False) >= 118 * PS
+    assert raised[2][2] == 160 * PS and raised[0][0] == 100 * PS + shortfalls[0, 0]
+    # and where Q is 9.5 % late at the centre, the table stands
+    shortfalls, _ = centre_search(values, pushed_below(118 * PS, fl.PUSH_OUT - 0.005))
+    assert shortfalls[0, 0] == 0.0
+
+
+def test_centre_moved_by_a_neighbours_raise_is_probed_again():
+    # Cell (0, 0) needs about 4 ps more, which lifts the centre of cell (0, 1) from 135
+    # to about 137 ps, where this made-up cell is late.
+    values = [[100, 120, 140], [110, 130, 150], [120, 140, 160]]
+
+    def behaviour(gap, options):
+        if gap < 50 * PS:
+            return False, 220 * PS
+        late = gap < 118 * PS or 136 * PS <= gap < 138 * PS
+        return True, 300 * PS if late else 220 * PS
+
+    shortfalls, _ = centre_search(values, behaviour)
+    assert shortfalls[0, 0] > 0 and shortfalls[0, 1] > 0
+    raised = fl.raise_corners([[value * PS for value in row] for row in values], shortfalls, False)
+    assert fl.interpolated(raised, (0, 1), False) >= 138 * PS
+    assert fl.interpolated(raised, (0, 0), False) >= 118 * PS
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_raised_point_takes_the_greatest_shortfall_of_its_cells_in_both_orders(order):
+    cells = [((0, 0), 2.0), ((0, 1), 5.0)]
+    shortfalls = dict(cells[k] for k in order) | {(1, 0): 0.0, (1, 1): 0.0}
+    raised = fl.raise_corners([[0.0] * 3 for _ in range(3)], shortfalls, False)
+    assert raised == [[2.0, 5.0, 5.0], [2.0, 5.0, 5.0], [0.0, 0.0, 0.0]]
+    assert fl.raise_corners([[1.0], [2.0], [3.0]], {(0, 0): 0.5, (1, 0): 1.0}, True) == [[1.5], [3.0], [4.0]]
+    with pytest.raises(fl.FlopError, match="lower"):
+        fl.raise_corners([[0.0] * 3 for _ in range(3)], {(0, 0): -1.0}, False)
+
+
+def test_interpolation_at_a_centre_is_the_mean_of_its_corners():
+    table = [[1.0, 2.0, 4.0], [3.0, 6.0, 8.0], [5.0, 7.0, 9.0]]
+    assert fl.interpolated(table, (0, 1), False) == pytest.approx(5.0)
+    assert fl.interpolated([[1.0], [3.0], [9.0]], (1, 0), True) == pytest.approx(6.0)
+    assert fl.centres(True) == [(0, 0), (1, 0)] and len(fl.centres(False)) == 4
 
 
 # Energy of a window
@@ -587,7 +781,8 @@ def test_combinational_library_has_no_flop_templates():
 
 # The written Liberty of every corner
 
-FAILS = re.compile(r"(\w+_constraint) \((\w+)\) \{.*?values \((.*?)\);\s*\}\s*/\* \1 fails at: (.*?) \*/", re.DOTALL)
+FAILS = re.compile(r"(\w+_constraint) \((\w+)\) \{.*?values \((.*?)\);\s*\}\s*/\* \1 fails at: (.*?) \*/"
+                   r"(?:\s*/\* \1 edge of failure at (.*?) ns: Q wrong at (\S+) ns, right at (\S+) ns \*/)?", re.DOTALL)
 
 
 def numbers(text):
@@ -596,6 +791,9 @@ def numbers(text):
 
 @pytest.mark.parametrize("corner", ["tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"])
 def test_every_constraint_lies_above_where_the_flop_fails(corner):
+    # Where the edge of failure was searched (one point of every table at the typical
+    # corner), the stated value lies above the greatest margin at which Q was wrong, and
+    # everywhere above the greatest margin at which the search saw the constraint fail.
     path = ROOT / "lib" / f"snarl_{corner}.lib"
     library = read_liberty(path)
     cell = find_cell(library, "snarl_sdfrq_1")
@@ -607,10 +805,18 @@ def test_every_constraint_lies_above_where_the_flop_fails(corner):
     assert {"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"} <= kinds
     # setup and hold of three pins, recovery, removal, two pulses of the clock and one of the clear
     assert len(found) == 12 + 2 + 3
-    for name, template, stated, failed in found:
+    grid = [ch.SLEWS_NS[k] for k in fl.CONSTRAINT_POINTS]
+    for name, template, stated, failed, at, wrong, right in found:
         stated, failed = numbers(stated), numbers(failed)
         assert len(stated) == len(failed) == (3 if template == "pulse_3" else 9)
         assert all(value > edge for value, edge in zip(stated, failed)), (corner, name, stated, failed)
+        assert bool(at) == corner.startswith("tt"), (corner, name, at)
+        if at:
+            slews = numbers(at)
+            point = grid.index(slews[0]) * (1 if template == "pulse_3" else 3) + \
+                (grid.index(slews[1]) if template != "pulse_3" else 0)
+            assert float(wrong) < float(right) <= float(wrong) + fl.EDGE_RESOLUTION * 1e9 + 1e-9
+            assert stated[point] > float(wrong), (corner, name, stated[point], wrong)
     clock_to_q = table(next(group for group in cell.children("pin", "Q")[0].children("timing")
                             if group.attributes["related_pin"] == '"CLK"' or group.attributes["related_pin"] == "CLK"),
                        "cell_rise")

@@ -186,7 +186,7 @@ def test_kit_flop_setup_from_its_cdl_lies_between_our_failure_edge_and_our_const
 
     context = fl.Context(flop, netlist, pdk, tmp_path / "setup", 1, tuple(slews), tuple(loads), fl.Server)
     try:
-        done = fl.run_tasks(context, {"setup": fl.point_task(context, TT, found[0], 0, 0, fl.Start())})
+        done = fl.run_tasks(context, {"setup": fl.point_task(context, TT, found[0], 0, 0, fl.Start(), True)})
     finally:
         context.close()
     result = done["setup"]

@@ -166,11 +166,17 @@ def interpolated(pin, timing_type, name, constrained, related):
     return value * 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as liberty:sdfrq_between_points")
+# The centre searches raise a cell's corners for its centre only. On the edge of a
+# cell, away from the centre, the chord can still read low.
+BETWEEN_EDGE = pytest.mark.xfail(strict=True, reason="listed in signoff/pending as liberty:sdfrq_between_points")
+
+
 @pytest.mark.parametrize("name, pin, timing_type, table_name, constrained, related", [
     ("hold of D fall (SI0_SE0_RN1)", "D", "hold_rising", "fall_constraint", 0.0186, 0.0966),
-    ("hold of D rise (SI0_SE0_RN1)", "D", "hold_rising", "rise_constraint", 0.0186, 0.0966),
-    ("setup of D rise (SI0_SE0_RN1)", "D", "setup_rising", "rise_constraint", 0.6408, 0.0186),
+    pytest.param("hold of D rise (SI0_SE0_RN1)", "D", "hold_rising", "rise_constraint", 0.0186, 0.0966,
+                 marks=BETWEEN_EDGE),
+    pytest.param("setup of D rise (SI0_SE0_RN1)", "D", "setup_rising", "rise_constraint", 0.6408, 0.0186,
+                 marks=BETWEEN_EDGE),
 ])
 def test_interpolated_constraint_holds_between_grid_points(tmp_path, name, pin, timing_type, table_name,
                                                            constrained, related):
@@ -308,7 +314,7 @@ def test_failure_edge_is_not_below_a_margin_where_q_was_seen_wrong():
 
     context = fl.Context(flop(), Path("cell.spice"), "/pdk", Path("."), 1,
                          tuple(value * 1e-9 for value in SLEWS_NS), tuple(value * 1e-12 for value in LOADS_PF))
-    task = fl.point_task(context, TT, race("setup of D rise (SI0_SE0_RN1)"), 0, 0, fl.Start())
+    task = fl.point_task(context, TT, race("setup of D rise (SI0_SE0_RN1)"), 0, 0, fl.Start(), True)
     try:
         found = drive(task, behaviour)
     except fl.FlopError as error:

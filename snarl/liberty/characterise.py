@@ -52,13 +52,16 @@ class ArcData:
 
 @dataclass
 class ConstraintData:
-    """A constraint of pin against related, with the greatest value at which the cell was
-    seen to fail beside each table."""
+    """A constraint of pin against related. Beside each table: the greatest margin at which
+    the search saw the cell fail at each point, the edge of failure where it was searched
+    as (point, low, high), and the amount that each cell's corners were raised by."""
     pin: str
     related: str
     timing_type: str
     tables: dict[str, list] = field(default_factory=dict)
     failures: dict[str, list] = field(default_factory=dict)
+    edges: dict[str, tuple | None] = field(default_factory=dict)
+    raised: dict[str, dict] = field(default_factory=dict)
 
 
 @dataclass
@@ -409,8 +412,9 @@ def characterise(names, corners, out: Path, config: str, workers: int, library_p
         print(f"{name}: {context.transients} transients in {context.batches} batches at {len(corners)} corners "
               f"on {workers} cores in {time.monotonic() - started:.0f} s", flush=True)
         for corner in corners:
-            counts = ", ".join(f"{context.counts.get((corner.name, purpose), 0)} {purpose}"
-                               for purpose in ("timing", "inputs", "leakage", "race"))
+            counts = ", ".join(f"{context.counts.get((corner.name, purpose), 0)} {purpose} "
+                               f"({context.seconds.get((corner.name, purpose), 0.0):.0f} s)"
+                               for purpose in flop_module.PURPOSES)
             print(f"{name} at {corner.name}: {counts}", flush=True)
 
     libraries = {}
@@ -553,10 +557,11 @@ def flop_view(cell_data, flop, results, corner):
         states.append(((stored, tuple(levels[pin] for pin in cell.inputs)), condition, power))
     item.leakage = [(condition, power) for _, condition, power in sorted(states)]
 
-    # constraints, the worse of the races of each group at every point
+    # constraints, the worse of the races of each group at every point, each table raised
+    # where interpolation reads below the least working value at a cell's centre
     groups = {}
     for race, table in results["races"].items():
-        groups.setdefault((race.pin, race.related, TIMING_TYPES[race.kind]), {}).setdefault(race.edge, []).append(table)
+        groups.setdefault((race.pin, race.related, TIMING_TYPES[race.kind]), {}).setdefault(race.edge, []).append(race)
     order = list(cell.inputs)
     for (pin, related, timing_type), edges in sorted(groups.items(), key=lambda entry: (
             order.index(entry[0][0]), list(TIMING_TYPES.values()).index(entry[0][2]))):
@@ -564,11 +569,18 @@ def flop_view(cell_data, flop, results, corner):
         for edge in ("rise", "fall"):
             if edge not in edges:
                 continue
-            stated, failed = flop_module.worst(edges[edge])
-            if timing_type == "min_pulse_width":
+            members = edges[edge]
+            pulse = timing_type == "min_pulse_width"
+            tables = [results["races"][race] for race in members]
+            stated, failed = flop_module.worst(tables)
+            shortfalls = results["centres"][members[0].group]
+            stated = flop_module.raise_corners(stated, shortfalls, pulse)
+            if pulse:
                 stated, failed = [row[0] for row in stated], [row[0] for row in failed]
-            entry.tables[f"{edge}_constraint"] = stated
-            entry.failures[f"{edge}_constraint"] = failed
+            name = f"{edge}_constraint"
+            entry.tables[name], entry.failures[name] = stated, failed
+            entry.edges[name] = flop_module.edge_of(tables)
+            entry.raised[name] = shortfalls
         item.constraints.append(entry)
 
     # load limit of the output

@@ -3,20 +3,22 @@
 Every trial is a transient that starts from the clear, so no inner node of the cell has to
 be named. The clock and clear tables and the energy of every pin come from long transients
 with a window for each edge, and the leakage from a walk through the states. Setup, hold,
-recovery, removal and pulse widths are searched point by point with the generator form of
-search.least, and the probes of all open searches go to ngspice processes that keep the
-circuit loaded, one for each core and corner.
+recovery, removal and pulse widths are searched point by point with the root finder of
+search.closing on the push-out, then at the centre of every table cell, and the probes of
+all open searches go to ngspice processes that keep the circuit loaded, one for each core
+and corner.
 """
 
 import itertools
 import subprocess
 import threading
+import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from snarl.liberty.deck import (END_MARK, OPTIONS, PDK_MODELS, STEP, Corner, DeckError, _blocks, _header, _node,
                                 window, write_run)
-from snarl.liberty.search import Bracket, searching
+from snarl.liberty.search import Bracket, closing, searching
 from snarl.netlist import STATE, Cell, evaluate, expression_names
 
 # constraint grid and search
@@ -24,6 +26,13 @@ CONSTRAINT_POINTS = (0, 2, 4)
 RESOLUTION = 1.6e-12
 DOUBLINGS = 10
 STEPS = 12
+# what the trials of a flop are for, as its run prints them
+PURPOSES = ("timing", "inputs", "leakage", "reference", "constraint", "re-check", "edge", "centre")
+# the edge of failure is searched at one point of every table, at the typical corner
+EDGE_RESOLUTION = 5e-12
+EDGE_POINT = (0, 0)
+# rounds of probing the centres again after their corners were raised
+CENTRE_ROUNDS = 4
 # a constraint holds when Q is pushed out by no more than this share of its delay
 PUSH_OUT = 0.10
 # and when an output that must stand moves by no more than this share of the swing
@@ -522,15 +531,34 @@ def holds(result: Outcome, reference: float | None) -> bool:
     return result.delay is None or working(result.delay, reference)
 
 
+def push_out(result: Outcome, reference: float | None, whole: float) -> float:
+    """How far a probe is past the criterion, as the figure that the root finder closes on:
+    the push-out over PUSH_OUT, or the runt or excursion over GLITCH where that is worse,
+    and at most zero exactly where holds() is true. A probe at which Q is wrong counts as
+    pushed out over the whole window after its trigger (whole), or as moved by the whole
+    swing where Q must stand."""
+    if reference is None:
+        value = (result.excursion if result.correct else 1.0) - GLITCH
+    elif not result.correct:
+        value = whole / reference - 1 - PUSH_OUT
+    else:
+        value = max(result.delay / reference - 1 - PUSH_OUT, result.excursion - GLITCH)
+    if holds(result, reference):
+        return min(value, 0.0)
+    return max(value, 1e-9)
+
+
 # Tables of a race
 
 @dataclass
 class Found:
-    """A constraint at one grid point: the bracket of the least value at which the race
-    holds, the bracket of the least at which Q is still right, and the reference delay."""
+    """A constraint at one point: the bracket of the least value at which the race holds,
+    the bracket of the least at which Q is still right where that edge was searched, the
+    reference delay, and the greatest margin at which a probe saw the race fail."""
     constraint: Bracket
-    failure: Bracket
+    failure: Bracket | None
     reference: float | None
+    failing: float | None = None
 
 
 def extrapolated(done: list[tuple[float, float]], slew: float) -> float | None:
@@ -560,15 +588,55 @@ def grid_order(pulse: bool):
 
 
 def worst(tables: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
-    """The stated constraint and failure edge at every point of a group of races: the
-    greatest of the races, so that the table holds for every level at stake."""
+    """The stated constraint and the greatest margin seen failing at every point of a group
+    of races: the greatest of the races, so that the table holds for every level at stake."""
     points = sorted(tables[0])
     if any(sorted(table) != points for table in tables):
         raise FlopError("the races of a constraint were searched at different points")
     rows, columns = max(i for i, _ in points) + 1, max(j for _, j in points) + 1
     stated = [[max(table[i, j].constraint.high for table in tables) for j in range(columns)] for i in range(rows)]
-    failed = [[max(table[i, j].failure.low for table in tables) for j in range(columns)] for i in range(rows)]
-    return stated, failed
+    failing = [[max(table[i, j].failing for table in tables) for j in range(columns)] for i in range(rows)]
+    return stated, failing
+
+
+def edge_of(tables: list[dict]) -> tuple[tuple[int, int], float, float] | None:
+    """The point where the edge of failure was searched, and the greatest bracket of it
+    over the races of a group, or None where it was not searched."""
+    found = [(point, item.failure) for table in tables for point, item in table.items() if item.failure]
+    if not found:
+        return None
+    points = {point for point, _ in found}
+    if len(points) != 1 or len(found) != len(tables):
+        raise FlopError("the edge of failure of a constraint was searched at different points")
+    return points.pop(), max(failure.low for _, failure in found), max(failure.high for _, failure in found)
+
+
+def centres(pulse: bool) -> list[tuple[int, int]]:
+    """The cells of a table, each named by its lower corner."""
+    count = len(CONSTRAINT_POINTS) - 1
+    return [(i, 0) for i in range(count)] if pulse else [(i, j) for i in range(count) for j in range(count)]
+
+
+def corners_of(cell: tuple[int, int], pulse: bool) -> list[tuple[int, int]]:
+    i, j = cell
+    return [(i, 0), (i + 1, 0)] if pulse else [(i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)]
+
+
+def interpolated(stated: list[list[float]], cell: tuple[int, int], pulse: bool) -> float:
+    """What linear interpolation reads at the centre of a cell: the mean of its corners."""
+    points = corners_of(cell, pulse)
+    return sum(stated[i][j] for i, j in points) / len(points)
+
+
+def raise_corners(stated: list[list[float]], shortfalls: dict, pulse: bool) -> list[list[float]]:
+    """The table with every point raised by the greatest shortfall of the cells it bounds."""
+    raised = [list(row) for row in stated]
+    for point in {point for cell in shortfalls for point in corners_of(cell, pulse)}:
+        lift = max(shortfall for cell, shortfall in shortfalls.items() if point in corners_of(cell, pulse))
+        if lift < 0:
+            raise FlopError(f"a shortfall of {lift:g} would lower the table")
+        raised[point[0]][point[1]] += lift
+    return raised
 
 
 # Rounds
@@ -588,6 +656,10 @@ class Context:
     batches: int = 0
     transients: int = 0
     counts: dict = field(default_factory=dict)
+    # what each trial is for, and the ngspice time spent on each purpose, a batch's time
+    # shared among its trials by their count of largest steps
+    labels: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
 
     def settle(self, corner: Corner) -> float:
         return SETTLE * stretch(corner)
@@ -644,7 +716,8 @@ def run_tasks(context: Context, tasks: dict) -> dict:
                 if trial not in waiters:
                     waiters[trial] = []
                     queues.setdefault(trial.corner, []).append(trial)
-                    purpose = (trial.corner.name, key[0] if isinstance(key, tuple) else key)
+                    label = context.labels.setdefault(trial, key[0] if isinstance(key, tuple) else key)
+                    purpose = (trial.corner.name, label)
                     context.counts[purpose] = context.counts.get(purpose, 0) + 1
                 waiters[trial].append(key)
             return
@@ -680,6 +753,7 @@ def run_tasks(context: Context, tasks: dict) -> dict:
                 count = max(1, -(-len(queue) // context.workers))
                 batch, queues[corner] = queue[:count], queue[count:]
                 busy[0] += 1
+            started = time.monotonic()
             try:
                 results = context.run(slot, corner, batch)
             except Exception as error:
@@ -692,6 +766,10 @@ def run_tasks(context: Context, tasks: dict) -> dict:
                 busy[0] -= 1
                 context.batches += 1
                 context.transients += len(batch)
+                spent, steps = time.monotonic() - started, sum(trial.stop / trial.step for trial in batch)
+                for trial in batch:
+                    purpose = (corner.name, context.labels[trial])
+                    context.seconds[purpose] = context.seconds.get(purpose, 0.0) + spent * trial.stop / trial.step / steps
                 cache.update(zip(batch, results))
                 try:
                     ready = []
@@ -731,101 +809,193 @@ def _near(seen: dict, value: float):
     return next((known for known in seen if abs(known - value) < 1e-18), None)
 
 
-def point_task(context: Context, corner: Corner, race: Race, i: int, j: int, start):
-    """Search one grid point: the constraint with the probes' options, its upper end again
-    with the tables' options, then the failure edge from the probes so far."""
-    cell, flop = context.flop.cell, context.flop
-    slews = [context.slews[k] for k in CONSTRAINT_POINTS]
-    settle, load = context.settle(corner), context.loads[0]
-    at = f"slew {slews[i] * 1e9:g} ns" if race.kind == "pulse" else \
-        f"{race.pin} slew {slews[i] * 1e9:g} ns, {race.related} slew {slews[j] * 1e9:g} ns"
-    where = f"{cell.name} {race.name} at {corner.name}, point ({i}, {j}): {at}"
+@dataclass(frozen=True)
+class Probe:
+    """A probe's outcome, and the span from its trigger to the end of its window."""
+    outcome: Outcome
+    whole: float
 
-    # delay with ample margin, with both sets of options
-    first = i if race.kind == "pulse" else 0
-    gap = ample(race, slews, first, j, settle)
-    trial, trigger = race_trial(flop, corner, race, slews, first, j, gap, 2 * settle, settle, load)
-    result, exact = yield [trial, replace(trial, options=FINE)]
-    references = []
-    for measured in (result, exact):
-        base = outcome(measured, race, corner.vdd, trigger, where)
-        if not base.correct:
-            raise FlopError(f"{where}: the output is wrong even {gap * 1e12:.0f} ps apart")
-        references.append(base.delay)
-    reference, exact_reference = references
-    seen, checked = {}, {}
 
-    def run(values, table, options, delay):
+class Probing:
+    """The trials of one race at one corner and one pair of slews, with the probes of each
+    set of options kept by margin so that no margin is simulated twice."""
+
+    def __init__(self, context: Context, corner: Corner, race: Race, slews, i: int, j: int, where: str):
+        self.context, self.corner, self.race, self.slews, self.i, self.j = context, corner, race, slews, i, j
+        self.where = where
+        self.settle, self.load = context.settle(corner), context.loads[0]
+        self.tables = {PROBE: {}, FINE: {}}
+        self.purpose = "constraint"
+
+    def references(self, options=(PROBE, FINE)):
+        """Delays with ample margin with each set of options."""
+        race, slews = self.race, self.slews
+        first = self.i if race.kind == "pulse" else 0
+        gap = ample(race, slews, first, self.j, self.settle)
+        trial, trigger = race_trial(self.context.flop, self.corner, race, slews, first, self.j, gap,
+                                    2 * self.settle, self.settle, self.load)
+        trials = [replace(trial, options=chosen) for chosen in options]
+        for chosen in trials:
+            self.context.labels.setdefault(chosen, "reference")
+        results = yield trials
+        delays = []
+        for measured in results:
+            base = outcome(measured, race, self.corner.vdd, trigger, self.where)
+            if not base.correct:
+                raise FlopError(f"{self.where}: the output is wrong even {gap * 1e12:.0f} ps apart")
+            delays.append(base.delay)
+        return delays
+
+    def run(self, values, options, delay):
+        table = self.tables[options]
         fresh = [value for value in values if _near(table, value) is None]
         if fresh:
-            late = judged_for(delay, settle)
-            probes = [race_trial(flop, corner, race, slews, i, j, value, late, settle, load, options)
-                      for value in fresh]
+            late = judged_for(delay, self.settle)
+            probes = [race_trial(self.context.flop, self.corner, self.race, self.slews, self.i, self.j, value, late,
+                                 self.settle, self.load, options) for value in fresh]
+            for probe, _ in probes:
+                self.context.labels.setdefault(probe, self.purpose)
             results = yield [probe for probe, _ in probes]
-            for value, (_, moment), measured in zip(fresh, probes, results):
-                table[value] = outcome(measured, race, corner.vdd, moment, f"{where}, {value * 1e12:.1f} ps")
+            for value, (probe, moment), measured in zip(fresh, probes, results):
+                found = outcome(measured, self.race, self.corner.vdd, moment, f"{self.where}, {value * 1e12:.1f} ps")
+                table[value] = Probe(found, probe.stop - moment)
         return [table[_near(table, value)] for value in values]
 
-    def judge(search, test, table, options, delay):
+    def judge(self, search, test, options, delay):
+        """Drive a search generator, sending it test() of each probe."""
         values = next(search)
         while True:
-            found = yield from run(values, table, options, delay)
+            found = yield from self.run(values, options, delay)
             try:
                 values = search.send(tuple(test(item) for item in found))
             except StopIteration as stop:
                 return stop.value
 
+    def least(self, guess, width, options, delay, where):
+        """The bracket of the least margin at which the race holds, by the root finder on
+        the push-out."""
+        return (yield from self.judge(closing(guess, width, RESOLUTION, DOUBLINGS, where),
+                                      lambda item: push_out(item.outcome, delay, item.whole), options, delay))
+
+    def seen(self, delays):
+        """(value, Probe, reference) of every probe so far."""
+        return [(value, item, delays[options]) for options, table in self.tables.items()
+                for value, item in table.items()]
+
+
+def point_task(context: Context, corner: Corner, race: Race, i: int, j: int, start, edge=False):
+    """Search one grid point: the constraint with the probes' options and its upper end
+    again with the tables' options, and with edge the edge of failure as well."""
+    cell = context.flop.cell
+    slews = [context.slews[k] for k in CONSTRAINT_POINTS]
+    at = f"slew {slews[i] * 1e9:g} ns" if race.kind == "pulse" else \
+        f"{race.pin} slew {slews[i] * 1e9:g} ns, {race.related} slew {slews[j] * 1e9:g} ns"
+    where = f"{cell.name} {race.name} at {corner.name}, point ({i}, {j}): {at}"
+    probing = Probing(context, corner, race, slews, i, j, where)
+    reference, exact_reference = yield from probing.references()
+    delays = {PROBE: reference, FINE: exact_reference}
+
     # least value at which the race holds
-    guess, width, gap = start.guess, start.width, start.gap
-    scale = reference if reference is not None else settle
+    guess, width = start.guess, start.width
+    scale = reference if reference is not None else probing.settle
     if guess is None:
         guess, width = coarse(race, scale), 0.2 * scale
     elif start.reference is not None and reference is not None:
-        guess, gap = guess * reference / start.reference, gap * reference / start.reference
-    constraint = yield from judge(searching(guess, width, RESOLUTION, DOUBLINGS, STEPS, where),
-                                  lambda found: holds(found, reference), seen, PROBE, reference)
+        guess *= reference / start.reference
+    if width is None:
+        width = 0.1 * scale
+    constraint = yield from probing.least(guess, width, PROBE, reference, where)
 
     # the upper end with the tables' options, and upward from there where it fails
-    def exactly(found):
-        return holds(found, exact_reference)
-
-    top, = yield from run([constraint.high], checked, FINE, exact_reference)
-    if not exactly(top):
-        upward = searching(constraint.high + RESOLUTION / 2, RESOLUTION / 2, RESOLUTION, DOUBLINGS, STEPS,
-                           where + ", tables' options")
-        found = yield from judge(upward, exactly, checked, FINE, exact_reference)
+    probing.purpose = "re-check"
+    top, = yield from probing.run([constraint.high], FINE, exact_reference)
+    if not holds(top.outcome, exact_reference):
+        found = yield from probing.least(constraint.high + RESOLUTION / 2, RESOLUTION / 2, FINE, exact_reference,
+                                         where + ", tables' options")
         constraint = Bracket(found.low, found.high, constraint.probes + found.probes)
 
     # least value at which Q is still right, above every probe that saw it wrong
     def wrong_and_right():
-        wrong = {value for table in (seen, checked) for value, found in table.items() if not found.correct}
-        right = {value for table in (seen, checked) for value, found in table.items() if found.correct}
+        probes = probing.seen(delays)
+        wrong = {value for value, item, _ in probes if not item.outcome.correct}
+        right = {value for value, item, _ in probes if item.outcome.correct}
         return max(wrong, default=None), sorted(right - wrong)
 
-    def monotonic(edge):
-        if edge is not None and edge >= constraint.high:
-            raise FlopError(f"{where}: Q is wrong at {edge * 1e12:.1f} ps and the race holds at "
+    def monotonic(value):
+        if value is not None and value >= constraint.high:
+            raise FlopError(f"{where}: Q is wrong at {value * 1e12:.1f} ps and the race holds at "
                             f"{constraint.high * 1e12:.1f} ps, so the outcome is not monotonic in the margin")
 
     low, right = wrong_and_right()
     monotonic(low)
-    high = min(value for value in right if low is None or value > low)
-    if low is not None:
-        guess, width = (low + high) / 2, (high - low) / 2
-    elif gap is None:
-        width = 0.1 * scale
-        guess = high - width
-    else:
-        width = 2 * RESOLUTION
-        guess = min(constraint.high - gap, high - width)
-    failure = yield from judge(searching(guess, width, RESOLUTION, DOUBLINGS, STEPS, where + ", failure edge"),
-                               lambda found: found.correct, seen, PROBE, reference)
-    low, right = wrong_and_right()
-    monotonic(failure.low)
-    monotonic(low)
-    if low is not None and low > failure.low:
-        failure = Bracket(low, min(value for value in right if value > low), failure.probes)
-    return Found(constraint, failure, reference)
+    failure = None
+    if edge:
+        probing.purpose = "edge"
+        high = min(value for value in right if low is None or value > low)
+        if low is not None:
+            guess, width = (low + high) / 2, (high - low) / 2
+        else:
+            width = 0.1 * scale
+            guess = high - width
+        failure = yield from probing.judge(
+            searching(guess, width, EDGE_RESOLUTION, DOUBLINGS, STEPS, where + ", failure edge"),
+            lambda item: item.outcome.correct, PROBE, reference)
+        low, right = wrong_and_right()
+        monotonic(failure.low)
+        monotonic(low)
+        if low is not None and low > failure.low:
+            failure = Bracket(low, min(value for value in right if value > low), failure.probes)
+    failing = max((value for value, item, delay in probing.seen(delays) if not holds(item.outcome, delay)),
+                  default=None)
+    return Found(constraint, failure, reference, failing)
+
+
+def centre_task(context: Context, corner: Corner, group: list[Race], tables: dict):
+    """Once every race of a group has its grid, the least working value at the centre of
+    every cell of the group's table, with the tables' options, as the shortfall of linear
+    interpolation there: {cell: shortfall}, zero where the interpolated value holds.
+
+    The search at a centre starts at the interpolated value and goes upward only where
+    that fails, since a least working value below interpolation leaves the table as it is.
+    Raising a cell's corners raises its neighbours' centres too, so every centre whose
+    value moved is probed again at its new value, a fixed number of rounds."""
+    pulse = group[0].kind == "pulse"
+    count = len(CONSTRAINT_POINTS) ** (1 if pulse else 2)
+    while any(len(tables[race]) < count for race in group):
+        yield []
+    stated, _ = worst([tables[race] for race in group])
+    grid = [context.slews[k] for k in CONSTRAINT_POINTS]
+    shortfalls = {cell: 0.0 for cell in centres(pulse)}
+    checked = {}
+    for _ in range(CENTRE_ROUNDS):
+        raised = raise_corners(stated, shortfalls, pulse)
+        moved = [cell for cell in centres(pulse) if cell not in checked
+                 or abs(interpolated(raised, cell, pulse) - checked[cell]) > 1e-18]
+        if not moved:
+            return shortfalls
+        for cell in moved:
+            i, j = cell
+            constrained, related = (grid[i] + grid[i + 1]) / 2, (grid[j] + grid[j + 1]) / 2
+            slews = [context.slews[0], constrained, constrained if pulse else related]
+            value = interpolated(raised, cell, pulse)
+            least = value
+            for race in group:
+                at = f"slew {constrained * 1e9:g} ns" if pulse else \
+                    f"{race.pin} slew {constrained * 1e9:g} ns, {race.related} slew {related * 1e9:g} ns"
+                where = f"{context.flop.cell.name} {race.name} at {corner.name}, centre of cell ({i}, {j}): {at}"
+                probing = Probing(context, corner, race, slews, 1, 1 if pulse else 2, where)
+                probing.purpose = "centre"
+                exact_reference, = yield from probing.references((FINE,))
+                top, = yield from probing.run([value], FINE, exact_reference)
+                if not holds(top.outcome, exact_reference):
+                    found = yield from probing.least(value + RESOLUTION / 2, RESOLUTION / 2, FINE, exact_reference,
+                                                     where)
+                    least = max(least, found.high)
+            checked[cell] = least
+            if least > value:
+                shortfalls[cell] = least - interpolated(stated, cell, pulse)
+    raise FlopError(f"{context.flop.cell.name} {group[0].name} at {corner.name}: the centres still moved after "
+                    f"{CENTRE_ROUNDS} rounds of raising")
 
 
 def leaders(found: list[Race]) -> dict:
@@ -842,13 +1012,12 @@ def leaders(found: list[Race]) -> dict:
 
 @dataclass(frozen=True)
 class Start:
-    """Where a point's searches begin: the constraint around guess +- width and the failure
-    edge about gap below it. A guess taken at another corner is scaled by the ratio of the
-    delays with ample margin there and here, given as reference. guess is None where there
-    is nothing to go by, and the search then starts from a coarse value."""
+    """Where a point's search begins: around guess +- width. A guess taken at another
+    corner is scaled by the ratio of the delays with ample margin there and here, given as
+    reference. guess is None where there is nothing to go by, and the search then starts
+    from a coarse value; width is None where it is a share of the reference delay."""
     guess: float | None = None
     width: float | None = None
-    gap: float | None = None
     reference: float | None = None
 
 
@@ -864,24 +1033,24 @@ def guesses(point, before, axis, table: dict, guide: dict | None, slews, across=
         found = guide[point]
         scaled = across and found.reference is not None
         if last is None:
-            return Start(found.constraint.high, 4 * RESOLUTION, _gap(found), found.reference if scaled else None)
+            return Start(found.constraint.high, 4 * RESOLUTION, found.reference if scaled else None)
         step = found.constraint.high - guide[last].constraint.high
-        gap = _gap(found)
-        if scaled and guide[last].reference is not None and table[last].reference is not None:
-            gap *= table[last].reference / guide[last].reference
-        return Start(table[last].constraint.high + step, 2 * RESOLUTION, gap)
+        # another corner's step is often a fifth to a half off here
+        width = max(2 * RESOLUTION, abs(step) / 4) if across else 2 * RESOLUTION
+        return Start(table[last].constraint.high + step, width)
     if last is None:
         return Start()
     if axis == 1 and i > 0:
         step = table[i - 1, j].constraint.high - table[i - 1, j - 1].constraint.high
-        value = table[last].constraint.high + step
-    else:
-        value = extrapolated([(slews[k[axis]], table[k].constraint.high) for k in before], slews[point[axis]])
-    return Start(value, 2 * RESOLUTION, _gap(table[last]))
+        return Start(table[last].constraint.high + step, 2 * RESOLUTION)
 
-
-def _gap(found: Found) -> float:
-    return found.constraint.high - found.failure.high
+    # Along the first row and column a guess is often 50 to 200 ps off, so its bracket is
+    # a quarter of the step it extrapolates, or a share of the reference where there is
+    # only one point before it.
+    value = extrapolated([(slews[k[axis]], table[k].constraint.high) for k in before], slews[point[axis]])
+    if len(before) == 1:
+        return Start(value, None)
+    return Start(value, max(2 * RESOLUTION, abs(value - table[last].constraint.high) / 4))
 
 
 def _needs(point, before, axis, guided: bool):
@@ -894,8 +1063,9 @@ def _needs(point, before, axis, guided: bool):
 
 
 def race_task(context: Context, corner: Corner, race: Race, points, table: dict, guide: dict | None,
-              across=False):
-    """Search the points in order, each once the points it is guessed from are found."""
+              across=False, edge=False):
+    """Search the points in order, each once the points it is guessed from are found, and
+    with edge the edge of failure at EDGE_POINT too."""
     slews = [context.slews[k] for k in CONSTRAINT_POINTS]
     for point, before, axis in points:
         waits = list(before) + _needs(point, before, axis, guide is not None)
@@ -903,7 +1073,8 @@ def race_task(context: Context, corner: Corner, race: Race, points, table: dict,
                 guide is not None and any(other not in guide for other in [point, *before[-1:]]):
             yield []
         found = yield from point_task(context, corner, race, *point,
-                                      guesses(point, before, axis, table, guide, slews, across))
+                                      guesses(point, before, axis, table, guide, slews, across),
+                                      edge and point == EDGE_POINT)
         table[point] = found
     return table
 
@@ -1236,6 +1407,10 @@ def characterise_flop(cell: Cell, corners, netlist: Path, pdk_root: str, folder:
     found = races(flop)
     guide = leaders(found)
     tasks, tables, walks = {}, {}, {}
+    groups = {}
+    for race in found:
+        groups.setdefault(race.group, []).append(race)
+    typical = next((corner for corner in corners if corner.process == "tt"), None)
     for corner in corners:
         quick, settle = slews[0], context.settle(corner)
         for i, j in itertools.product(range(len(slews)), range(len(loads))):
@@ -1262,7 +1437,11 @@ def characterise_flop(cell: Cell, corners, netlist: Path, pdk_root: str, folder:
                 leader = tables[corner.name, guide[race]] if guide[race] else None
             for k, points in enumerate(part for part in parts if part):
                 tasks["race", corner.name, race, k] = race_task(context, corner, race, points,
-                                                                tables[corner.name, race], leader, across)
+                                                                tables[corner.name, race], leader, across,
+                                                                corner == typical)
+        for key, members in groups.items():
+            tasks["centre", corner.name, key] = centre_task(
+                context, corner, members, {race: tables[corner.name, race] for race in members})
     try:
         done = run_tasks(context, tasks)
     finally:
@@ -1287,5 +1466,6 @@ def characterise_flop(cell: Cell, corners, netlist: Path, pdk_root: str, folder:
             "inputs": [done["inputs", corner.name, i] for i in range(len(slews))],
             "leakage": [(levels, stored, power) for (levels, stored, _), power in zip(states, powers)],
             "races": {race: tables[corner.name, race] for race in found},
+            "centres": {key: done["centre", corner.name, key] for key in groups},
         }
     return flop, results, context

@@ -203,17 +203,32 @@ def write_liberty(corner, cells: dict, slews_ns, loads_pf, constraint_points=(0,
 
 # Flip-flops
 
-def _constraint(name, template, slews, stated, failed, indent):
-    """A constraint table in ns, and a comment with the greatest value at which the cell
-    was seen to fail at each point."""
+def _constraint(name, template, slews, stated, failed, edge, raised, indent):
+    """A constraint table in ns, and comments with the greatest margin at which the search
+    saw the cell fail at each point, the edge of failure where it was searched, and how far
+    the points of each cell were raised for its centre."""
     pad = " " * indent
-    if isinstance(stated[0], list):
-        lines = _table(name, template, slews, slews, [[value * 1e9 for value in row] for row in stated], indent)
-        rows = ", ".join(f'"{_list(value * 1e9 for value in row)}"' for row in failed)
-    else:
+    pulse = not isinstance(stated[0], list)
+    if pulse:
         lines = _table_1d(name, template, slews, [value * 1e9 for value in stated], indent)
         rows = f'"{_list(value * 1e9 for value in failed)}"'
-    return lines + [f"{pad}/* {name} fails at: {rows} */"]
+    else:
+        lines = _table(name, template, slews, slews, [[value * 1e9 for value in row] for row in stated], indent)
+        rows = ", ".join(f'"{_list(value * 1e9 for value in row)}"' for row in failed)
+    lines.append(f"{pad}/* {name} fails at: {rows} */")
+    if edge is not None:
+        (i, j), low, high = edge
+        at = f"{slews[i]:g} ns" if pulse else f"{slews[i]:g} and {slews[j]:g} ns"
+        lines.append(f"{pad}/* {name} edge of failure at {at}: "
+                     f"Q wrong at {_number(low * 1e9)} ns, right at {_number(high * 1e9)} ns */")
+    if raised:
+        count = len(slews) - 1
+        if pulse:
+            cells = f'"{_list(raised[i, 0] * 1e9 for i in range(count))}"'
+        else:
+            cells = ", ".join(f'"{_list(raised[i, j] * 1e9 for j in range(count))}"' for i in range(count))
+        lines.append(f"{pad}/* {name} raised for the cell centres by: {cells} */")
+    return lines
 
 
 def _flop(item, slews, constrained):
@@ -245,7 +260,8 @@ def _flop(item, slews, constrained):
             template = "pulse_3" if entry.timing_type == "min_pulse_width" else "constraint_3x3"
             for name in ("rise_constraint", "fall_constraint"):
                 if name in entry.tables:
-                    lines += _constraint(name, template, constrained, entry.tables[name], entry.failures[name], 8)
+                    lines += _constraint(name, template, constrained, entry.tables[name], entry.failures[name],
+                                         entry.edges.get(name), entry.raised.get(name), 8)
             lines.append("      }")
         if pin in item.pin_power:
             lines.append("      internal_power () {")
