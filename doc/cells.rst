@@ -461,7 +461,10 @@ and 1.263 ns) by 5 loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, times the
 cell's ``drive``). Delays are taken at 50 % of the supply and slews from 20 % to
 80 %, as in the kit's Liberty, and the input is a straight ramp whose 20 to 80 %
 time is the table's slew. Each edge is a transient of its own that starts from the
-operating point 0.5 ns before the ramp, with a largest step of 10 ps. The
+operating point 0.5 ns before the ramp, with a largest step of a fiftieth of its
+length and at most 25 ps. At the slowest slew into the largest load this moves
+delays and slews by under 1 ps and energies by at most 3.3 % against 10 ps; a
+50 ps cap moved the small energies of edges whose output falls by up to 9.6 %. The
 transient runs on for 0.5 ns plus 20 ns/pF times the load over the drive (twice
 that at the slow corner), and a point whose output has not come within 2 % of its
 rail by then is simulated again with four times that time, up to three times. A point that still fails, a measure

@@ -16,6 +16,13 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol=4e-10"
 LEAD = 0.5e-9
 STEP = 10e-12
+# A table transient's largest step is a fiftieth of its span and at most 25 ps; the edge
+# takes the far shorter steps that ngspice's truncation error asks for. Against 10 ps at
+# the slowest slew into the largest load this moves delays and slews by under 1 ps and
+# energies by at most 3.3 % (-0.035 fJ of snarl_dcarry_1). A 50 ps cap moved the small
+# energies of edges whose output falls by up to 9.6 % (0.093 fJ of snarl_trc_1).
+SPAN_STEPS = 50
+LARGEST_STEP = 25e-12
 SETTLE_BASE = 0.5e-9
 SETTLE_PER_FARAD = 20e-9 / 1e-12
 SIDE_LOAD = 1e-15
@@ -79,6 +86,11 @@ def grid(slews, loads, drive, stretch=1):
             for i, slew in enumerate(slews) for j, load in enumerate(loads) for edge in EDGES]
 
 
+def table_step(span: float) -> float:
+    """Largest step of a table transient that runs from 0 for span."""
+    return min(span / SPAN_STEPS, LARGEST_STEP)
+
+
 def timing_deck(cell, family, corner, netlist, pdk_root, slews, loads, points):
     """Deck text that measures the given points, in their order."""
     vdd = corner.vdd
@@ -104,6 +116,7 @@ def timing_deck(cell, family, corner, netlist, pdk_root, slews, loads, points):
     for point in points:
         ramp = slews[point.slew] / 0.6
         stop = point.stop
+        step = table_step(stop)
         start, end = (0, vdd) if point.edge == "rise" else (vdd, 0)
         rising = (point.edge == "rise") == (family.sense == "positive")
         out_edge = "rise" if rising else "fall"
@@ -111,7 +124,7 @@ def timing_deck(cell, family, corner, netlist, pdk_root, slews, loads, points):
         lines += [
             f"alter cload_{output} = {loads[point.load]:g}",
             f"alter @v{pin}[pwl] = [ 0 {start:g} {LEAD:g} {start:g} {LEAD + ramp:g} {end:g} ]",
-            f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+            f"tran {step:g} {stop:g} 0 {step:g}",
             f"echo point {point.slew} {point.load} {point.edge}",
             f"meas tran delay trig v({pin}) val={vdd / 2:g} {point.edge}=1 "
             f"targ v({output}) val={vdd / 2:g} {out_edge}=last",
