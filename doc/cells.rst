@@ -692,7 +692,7 @@ with ample margin taken with the same options, and where it fails there the sear
 goes on upward with those options. At the typical corner this took 60 of the 180
 points up, by 1.6 to 4 ps. A largest step of 50 ps, as the probes had before,
 stated the setup of ``D`` rising at 138.3 ps, where the tables' options put ``Q``
-13 % late. The long transients of the tables take a largest step of 25 ps.
+13 % late. The long transients of the tables take a largest step of 50 ps.
 
 The looser options can make a probe pass below one that fails, and the search then
 takes the upper edge. Every corner has one ngspice process per core that keeps the

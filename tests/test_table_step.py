@@ -10,6 +10,7 @@ import pytest
 
 from snarl.liberty import characterise as ch
 from snarl.liberty import deck
+from snarl.liberty import flop as fl
 from snarl.liberty.arcs import arcs
 from snarl.liberty.deck import LEAD, SIDE_LOAD, STEP, Corner, grid, read_timing, timing_deck, write_run
 from snarl.netlist import read_cell, read_library
@@ -94,3 +95,39 @@ def test_table_step_at_the_slowest_slew_into_the_largest_load(tmp_path, monkeypa
     for edge in ("rise", "fall"):
         assert_close(ours[edge], fine[edge], f"{name} {family}, input {edge}")
 
+
+# The flip-flop's clock arc
+
+def test_flop_long_step_at_the_slowest_slew_into_the_largest_load(tmp_path):
+    """CLK to Q of snarl_sdfrq_1 in the timing sequence of slew 1.263 ns into 0.3 pF, with
+    energies less the leakage of the walked states, as the characteriser takes them."""
+    pdk, netlist = pdk_root(), extracted("snarl_sdfrq_1")
+    cell = read_cell("snarl_sdfrq_1", cells_dir=ROOT / "cells")
+    flop, load, quick = fl.read_flop(cell), ch.LOADS_PF[LARGEST] * 1e-12, SLEWS[0]
+    sequence = fl.timing_sequence(flop, TT, SLEWS[SLOWEST], load, quick, fl.SETTLE, 1, False)
+    nodes = fl.inner_nodes(netlist, cell.name)
+    walks = fl.leakage_sequences(flop, TT, quick, fl.SETTLE, nodes)
+    trials = [sequence.trial(load, fl.LONG_STEP), sequence.trial(load, STEP)]
+    trials += [walk.trial(ch.LOADS_PF[0] * 1e-12, fl.LEAKAGE_STEP) for walk, _ in walks]
+    server = fl.Server(tmp_path / "trials", fl.circuit(cell, flop.output, TT, netlist, pdk), pdk)
+    try:
+        ours, fine, *walked = fl.read_trials(server.send(fl.commands(cell, TT, trials)), len(trials), "sdfrq")
+    finally:
+        server.close()
+
+    states = [(levels, stored, {node: fl.measured(values, f"{name}_node{k}", "walk") for k, node in enumerate(nodes)})
+              for (_, walk), values in zip(walks, walked) for name, levels, stored in walk]
+    write_run(tmp_path / "leakage", fl.leakage_deck(flop, TT, netlist, pdk, states, nodes), pdk)
+    powers = fl.read_states(ch.run_ngspice(tmp_path / "leakage"), states, TT.vdd, "sdfrq leakage")
+    leakage = [(levels, stored, power) for (levels, stored, _), power in zip(states, powers)]
+
+    def figures(values, window):
+        assert not fl.late_windows(sequence, values, TT.vdd, "sdfrq")
+        delay, slew = fl.window_timing(values, sequence, window, "sdfrq")
+        spent = fl.window_energy(values, sequence, window, TT.vdd, load, "sdfrq",
+                                 fl.state_leakage(sequence, window, leakage, "sdfrq"))
+        return {"delay": delay, "slew": slew, "energy": spent}
+
+    assert fl.LONG_STEP > STEP
+    for window in ("rise", "fall"):
+        assert_close(figures(ours, window), figures(fine, window), f"snarl_sdfrq_1 CLK to Q, window {window}")

@@ -47,9 +47,10 @@ LEAKAGE_SETTLE = 2e-9
 FINE = "reltol=1e-3 trtol=0.5 chgtol=1e-16"
 PROBE = "reltol=3e-3 trtol=7 chgtol=1e-15"
 PROBE_STEP = STEP
-# The long transients of the tables idle for most of their windows; a 25 ps largest step
-# moves their delays by under 1 % and their energies by under 0.5 fJ against 10 ps.
-LONG_STEP = 25e-12
+# The long transients of the tables run 5 ns or more and idle for most of their windows.
+# Against 10 ps at tt, a 50 ps largest step moves their delays by under 1 ps, their slews
+# by under 3 ps and their energies by under 0.5 fJ, as 25 ps did.
+LONG_STEP = 50e-12
 LEAKAGE_STEP = 100e-12
 RETRIES = 3
 STRETCH = 4
