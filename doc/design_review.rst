@@ -623,3 +623,41 @@ behind them in ``tests/cases/review_flop/``.
      - minor
      - Both are in the README's build and check times, with their commits.
      - The README.
+
+Review of the characterisation cost
+-----------------------------------
+
+Before characterisation was made cheaper, the plan's own review worked the cost and
+the constraint searches through against the measured run times and the kit's
+``sg13g2_dfrbpq_1`` Liberty. Q1, Q2, Q3 and Q5 concern the characteriser and are
+answered here. Q4 concerns the registered block and is answered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - Q1
+     - The plan's characterisation budget did not add up. At 35 core-seconds per combinational cell and corner and 685 per flip-flop and corner, CI with the set and enable flip-flops would take about 65 minutes on 2 cores.
+     - serious
+     - Table transients take their largest step from their span, at most 25 ps for the combinational tables and 50 ps for the flip-flop's long transients. The constraint searches close on the push-out with a root finder, and the failure edge is searched at one point of every table at tt only.
+     - ``tests/test_table_step.py`` (one table point of each cell kind again at 10 ps); the measured run times in the README and ``ci:two_core_budget``; ``liberty:flop_budget`` where the flip-flop is still over its share.
+   * - Q2
+     - The failure edge cannot come from the probes of a push-out search, because where the doubling stops on a late but right Q no probe below it saw Q wrong, and where the low end is wrong there is no push-out to close on.
+     - serious
+     - A probe at which Q is wrong counts as a push-out over its whole window (``push_out()``). The failure edge is searched to 5 ps at one point of every table at tt, and elsewhere the Liberty comment gives the greatest margin at which the search saw the constraint fail.
+     - ``tests/test_flop.py``: ``test_push_out_just_inside_and_past_the_criterion``, ``test_root_finder_with_a_failure_just_past_the_crossing``, ``test_point_without_the_edge_gives_the_greatest_margin_seen_failing`` and ``test_every_constraint_lies_above_where_the_flop_fails`` on the committed Liberty at three corners.
+   * - Q3
+     - On a concave axis the chord between two grid points reads below the least working value at a cell's centre, so STA can time a register with a setup or hold that pushes Q out past the criterion.
+     - serious
+     - After the grid, the least working value at the centre of every table cell is searched with the tables' options, and where interpolation reads below it the cell's four corners are raised by the shortfall. Centres that a raise moves are probed again. Points on a cell's edge away from its centre can still read low, and two such cases are listed (``liberty:sdfrq_between_points``).
+     - ``tests/test_flop_centres.py`` (every centre of the committed tables at tt and ss, and a 10.5 % push-out that its judge must refuse); ``tests/test_flop.py`` centre cases, among them a centre 10.5 % late that must be raised; ``tests/test_review_flop.py::test_interpolated_constraint_holds_between_grid_points``, one case passing and two listed.
+   * - Q5
+     - Neither Brent's method nor regula falsi with the Illinois step is bounded by bisection's probe count.
+     - minor
+     - Probes come in pairs, and the second of a pair bisects where the first has not halved the bracket.
+     - ``tests/test_flop.py``: ``test_root_finder_on_an_adversarial_curve_stays_within_twice_bisection`` and ``test_root_finder_on_a_smooth_curve_takes_fewer_probes_than_bisection``.

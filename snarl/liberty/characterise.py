@@ -23,7 +23,7 @@ from snarl.liberty import flop as flop_module
 from snarl.liberty.arcs import arcs, input_states, when
 from snarl.liberty.deck import (LEAD, SIDE_LOAD, TIMING_NAMES, Corner, DeckError, grid, leakage_deck,
                                 read_leakage, read_timing, timing_deck, write_run)
-from snarl.liberty.search import Outside, Unbracketed, bracketed
+from snarl.liberty.search import Garbled, Outside, Unbracketed, bracketed
 from snarl.liberty.writer import write_liberty
 from snarl.netlist import STATE, NetlistError, read_cell, read_library
 
@@ -406,7 +406,7 @@ def characterise(names, corners, out: Path, config: str, workers: int, library_p
             stored[name] = flop_module.characterise_flop(
                 cell, corners, netlist, pdk_root, out / "runs", workers,
                 [s * 1e-9 for s in SLEWS_NS], [c * 1e-12 for c in LOADS_PF], lambda folder: run_ngspice(folder))
-        except (flop_module.FlopError, Unbracketed, DeckError, OSError) as error:
+        except (flop_module.FlopError, Unbracketed, Garbled, DeckError, OSError) as error:
             raise CharacteriseError(str(error)) from None
         context = stored[name][2]
         print(f"{name}: {context.transients} transients in {context.batches} batches at {len(corners)} corners "

@@ -10,6 +10,7 @@ and corner.
 """
 
 import itertools
+import math
 import subprocess
 import threading
 import time
@@ -536,14 +537,19 @@ def push_out(result: Outcome, reference: float | None, whole: float) -> float:
     """How far a probe is past the criterion, as the figure that the root finder closes on:
     the push-out over PUSH_OUT, or the runt or excursion over GLITCH where that is worse,
     and at most zero exactly where holds() is true. A probe at which Q is wrong counts as
-    pushed out over the whole window after its trigger (whole), or as moved by the whole
-    swing where Q must stand."""
+    pushed out over the whole window after its trigger (whole) and moved by the whole
+    swing, which no probe with Q right exceeds. A figure that is not a number is passed on
+    as nan, for the search to refuse."""
+    measured = [whole, result.excursion] + ([result.delay] if result.correct and result.delay is not None else [])
+    if not all(math.isfinite(value) for value in measured):
+        return math.nan
+    moved = min(result.excursion, 1.0) - GLITCH
     if reference is None:
-        value = (result.excursion if result.correct else 1.0) - GLITCH
+        value = moved if result.correct else 1.0 - GLITCH
     elif not result.correct:
-        value = whole / reference - 1 - PUSH_OUT
+        value = max(whole / reference - 1 - PUSH_OUT, 1.0 - GLITCH)
     else:
-        value = max(result.delay / reference - 1 - PUSH_OUT, result.excursion - GLITCH)
+        value = max(result.delay / reference - 1 - PUSH_OUT, moved)
     if holds(result, reference):
         return min(value, 0.0)
     return max(value, 1e-9)
@@ -968,12 +974,14 @@ def centre_task(context: Context, corner: Corner, group: list[Race], tables: dic
     grid = [context.slews[k] for k in CONSTRAINT_POINTS]
     shortfalls = {cell: 0.0 for cell in centres(pulse)}
     checked = {}
-    for _ in range(CENTRE_ROUNDS):
+    for rounds in range(CENTRE_ROUNDS + 1):
         raised = raise_corners(stated, shortfalls, pulse)
         moved = [cell for cell in centres(pulse) if cell not in checked
                  or abs(interpolated(raised, cell, pulse) - checked[cell]) > 1e-18]
         if not moved:
             return shortfalls
+        if rounds == CENTRE_ROUNDS:
+            break
         for cell in moved:
             i, j = cell
             constrained, related = (grid[i] + grid[i + 1]) / 2, (grid[j] + grid[j + 1]) / 2

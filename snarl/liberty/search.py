@@ -64,6 +64,10 @@ class Unbracketed(RuntimeError):
     pass
 
 
+class Garbled(ValueError):
+    """A probe's figure that is not a number."""
+
+
 @dataclass(frozen=True)
 class Bracket:
     """The last value at which a probe failed and the first at which it passed."""
@@ -141,13 +145,14 @@ def least(probe: Callable[[float], bool], guess: float, width: float, resolution
 def _widen(guess, width, resolution, doublings, where, passes):
     """The widening of searching(), on figures: yields values, is sent their figures, and
     returns (low, figure there, high, figure there, probes) with the low end failing and
-    the high end passing. Where the two ends give different figures on the same side, the
-    next probe goes a resolution past where the line through them crosses zero, where that
-    is nearer than the doubled reach and at least half the bracket beyond it, since a
-    push-out falls steadily towards its criterion."""
+    the high end passing. The reach doubles with every probe. Where the two ends give
+    different figures on the same side, the probe goes a resolution past where the line
+    through them crosses zero instead, if that is short of the reach and at least half the
+    bracket beyond it, since a push-out falls steadily towards its criterion. The last
+    probe goes to the whole reach, so the search reaches as far as doubling does."""
     low, high = guess - width, guess + width
     at_low, at_high = yield (low, high)
-    count, reach, doubled = 2, width, 0
+    count, doubled = 2, 0
     while not (passes(at_high) and not passes(at_low)):
         if doubled == doublings:
             side = "passes" if passes(at_high) else "fails"
@@ -155,21 +160,20 @@ def _widen(guess, width, resolution, doublings, where, passes):
                               f"{doublings} doublings of the bracket around {guess:g}")
         doubled += 1
         count += 1
+        reach = width * 2 ** doubled
         crossing = None
-        if at_low != at_high:
+        if at_low != at_high and doubled < doublings:
             crossing = low + at_low * (high - low) / (at_low - at_high)
         if passes(at_high):
-            step = guess - 2 * reach
+            step = guess - reach
             if crossing is not None and step < crossing - resolution < low - (high - low) / 2:
                 step = crossing - resolution
-            reach = guess - step
             high, at_high, low = low, at_low, step
             at_low, = yield (low,)
         else:
-            step = guess + 2 * reach
+            step = guess + reach
             if crossing is not None and high + (high - low) / 2 < crossing + resolution < step:
                 step = crossing + resolution
-            reach = step - guess
             low, at_low, high = high, at_high, step
             at_high, = yield (high,)
     return low, at_low, high, at_high, count
@@ -192,7 +196,7 @@ def closing(guess: float, width: float, resolution: float, doublings: int, where
 
     def passes(figure):
         if not math.isfinite(figure):
-            raise ValueError(f"{where}: a probe gave the figure {figure!r}")
+            raise Garbled(f"{where}: a probe gave the figure {figure!r}")
         return figure <= 0
 
     low, at_low, high, at_high, count = yield from _widen(guess, width, resolution, doublings, where, passes)

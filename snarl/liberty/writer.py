@@ -1,5 +1,6 @@
 """Liberty text of one corner, in the kit's units and thresholds."""
 
+import math
 import statistics
 
 from snarl.netlist import parse_expression
@@ -14,6 +15,15 @@ def _number(value):
 
 def _list(values):
     return ", ".join(_number(value) for value in values)
+
+
+def _up(value):
+    """value rounded up to the 6 digits that _number writes, so that a constraint is never
+    written below what was found to hold."""
+    if value == 0:
+        return 0.0
+    unit = 10.0 ** (math.floor(math.log10(abs(value))) - 5)
+    return math.ceil(value / unit - 1e-6) * unit
 
 
 def _table(name, template, slews, loads, values, indent):
@@ -210,10 +220,10 @@ def _constraint(name, template, slews, stated, failed, edge, raised, indent):
     pad = " " * indent
     pulse = not isinstance(stated[0], list)
     if pulse:
-        lines = _table_1d(name, template, slews, [value * 1e9 for value in stated], indent)
+        lines = _table_1d(name, template, slews, [_up(value * 1e9) for value in stated], indent)
         rows = f'"{_list(value * 1e9 for value in failed)}"'
     else:
-        lines = _table(name, template, slews, slews, [[value * 1e9 for value in row] for row in stated], indent)
+        lines = _table(name, template, slews, slews, [[_up(value * 1e9) for value in row] for row in stated], indent)
         rows = ", ".join(f'"{_list(value * 1e9 for value in row)}"' for row in failed)
     lines.append(f"{pad}/* {name} fails at: {rows} */")
     if edge is not None:
