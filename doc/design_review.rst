@@ -661,3 +661,48 @@ answered here. Q4 concerns the registered block and is answered with it.
      - minor
      - Probes come in pairs, and the second of a pair bisects where the first has not halved the bracket.
      - ``tests/test_flop.py``: ``test_root_finder_on_an_adversarial_curve_stays_within_twice_bisection`` and ``test_root_finder_on_a_smooth_curve_takes_fewer_probes_than_bisection``.
+
+Review of the constraint search
+-------------------------------
+
+The root finder, the failure edge at one point of every table and the centre searches
+were given to a fresh reviewer with the plan's requirements only, at commit f13b982.
+The reviewer drove the searches with made-up cells through their generator protocol,
+ran 300,000 random figures through the root finder, and ran centre searches of
+``snarl_sdfrq_1`` in ngspice, and found C1 to C5. Each has a case in
+``tests/test_review_search.py``, which failed on that commit and passes after the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - C1
+     - A widening step taken a resolution past the line through two ends could grow the reach by as little as 1.25 times a step, so ten steps reached about 48 ps where doubling reaches 3.3 ns. On a convex push-out crossing at 300 ps from a guess of 10 ps, the search stopped at 275.5 to 296.2 ps, still saying "10 doublings".
+     - serious
+     - The reach doubles with every probe whether or not the probe went to the line's crossing, and the last probe goes to the whole reach.
+     - ``test_widening_reaches_as_far_as_doubling_on_a_convex_push_out``
+   * - C2
+     - The centres probed in the last of the four rounds were never checked, so a run whose fourth round held everywhere still stopped, saying the centres had moved.
+     - minor
+     - A last check follows the last round.
+     - ``test_centres_that_hold_in_the_last_round_are_accepted``
+   * - C3
+     - Values were written to 6 significant digits rounded to nearest, so a raised cell could read 0.225 fs below the value that held at its centre.
+     - minor
+     - Constraint values are written rounded up.
+     - ``test_written_raise_reads_at_least_the_centre_value``
+   * - C4
+     - A runt that was not a number counted as a plain failure, and the search went on.
+     - minor
+     - ``push_out()`` passes such a figure on as nan, and the root finder stops with the point named.
+     - ``test_garbled_runt_stops_the_search``
+   * - C5
+     - A wrong Q scored 0.45 at 116 ps, below a right Q at 118 ps with a runt of 1.022 that scored 0.92, so the figure was not monotonic across the failure edge.
+     - minor
+     - A wrong Q scores at least the whole swing over the glitch, and a runt counts at most the whole swing, so no right Q scores above a wrong one.
+     - ``test_wrong_q_scores_at_least_a_right_q_with_a_runt``

@@ -10,7 +10,7 @@ module snarl_inv_1 (A, Y);
 
 	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0234 pF
 	specify
-		(A -=> Y) = (0.1153, 0.1062);
+		(A -=> Y) = (0.1153, 0.1064);
 	endspecify
 
 endmodule

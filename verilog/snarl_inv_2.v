@@ -10,7 +10,7 @@ module snarl_inv_2 (A, Y);
 
 	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0468 pF
 	specify
-		(A -=> Y) = (0.1142, 0.1053);
+		(A -=> Y) = (0.1143, 0.1054);
 	endspecify
 
 endmodule

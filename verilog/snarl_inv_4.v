@@ -10,7 +10,7 @@ module snarl_inv_4 (A, Y);
 
 	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0936 pF
 	specify
-		(A -=> Y) = (0.1144, 0.1054);
+		(A -=> Y) = (0.1144, 0.1056);
 	endspecify
 
 endmodule

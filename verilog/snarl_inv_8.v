@@ -10,7 +10,7 @@ module snarl_inv_8 (A, Y);
 
 	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.1872 pF
 	specify
-		(A -=> Y) = (0.1141, 0.1053);
+		(A -=> Y) = (0.1143, 0.1054);
 	endspecify
 
 endmodule
