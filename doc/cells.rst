@@ -649,50 +649,70 @@ and a half times the delay with ample margin after its last edge, and no sooner
 than the settling time (0.3 ns, 0.6 ns at the slow corner). ``holds()`` puts the
 three rules together.
 
-The edge of failure is searched as well. A comment after every table gives, point
-by point, the greatest margin at which ``Q`` was seen wrong, or crossing mid-rail
-where it should not. Where the probes are not monotonic in the margin, the stated
-edge still lies above every probe that saw ``Q`` wrong. For example, at the
-typical corner with both slews at 0.0186 ns, ``D`` rising is stated at 146 ps of
-setup, where ``Q`` follows the clock by 241 ps against 220 ps with ample margin. At
-120 ps it follows by 293 ps, and the comment after the table puts the failure edge
-at 115 ps.
+The edge of failure, the least margin at which ``Q`` is still right, is searched
+to 5 ps at one point of every table at the typical corner, with both slews at
+0.0186 ns (a pulse at its fastest slew), and a comment after the table gives its
+bracket. Where the probes are not monotonic in the margin, the stated edge still
+lies above every probe that saw ``Q`` wrong. Everywhere else a comment gives, point
+by point, the greatest margin at which the search saw the race fail, with ``Q``
+wrong or late, so that every stated value can be held above the search's own
+probes. For example, at the typical corner with both slews at 0.0186 ns, ``D``
+rising is stated at 145.0 ps of setup, and the edge lies between 113.5 and
+116.1 ps.
 
 A select pin must serve for storing either level. ``SE`` therefore has one race
 for each level at stake, with ``D`` and ``SI`` apart, and its table takes the
 greater of the two at each point. The pulses of ``CLK`` take the worse of storing 0
 and 1, and the pulse of ``RN`` the worse of the clock low and high.
 
-Each point is searched with ``search.least``. A bracket of 3.2 ps either side of a
-guess is doubled away from the side that agrees until its ends disagree, at most
-10 times, and is then halved down to 1.6 ps, at most 12 times. The stated value is
-the upper end. A bracket that never closes stops the run with the cell, pin, edge
-and point named. The first point of a table starts from a share of the delay with
-ample margin (half of it for setup and recovery, all of it for a pulse, zero for
-hold and removal), with a bracket of 20 % of that delay either side. Down the
-first column and along the first row a point is extrapolated from the points
-before it, and along the other rows a point takes the point before it plus the
-step that the row above makes. The races of ``SI`` and ``SE`` follow the race of
-``D`` of the same kind that stores the same level, and a point takes the point
-before it plus the step that ``D``'s table makes there. At the slow and fast
-corners the other races follow themselves at the typical corner in the same way,
-and their first point starts from the typical one scaled by the ratio of the
-delays with ample margin. The failure edge starts from the probes of the
-constraint where they bracket it, and otherwise from the constraint less the gap
-between the two at the point before.
+Each point is searched with ``search.closing``, a root finder on the push-out. The
+figure of a probe is its push-out over the 10 % criterion, or its runt or excursion
+over the 10 % glitch where that is worse (``push_out()``), so it is at most zero
+exactly where ``holds()`` passes. A probe at which ``Q`` is wrong counts as pushed
+out over its whole window and moved by the whole swing, which gives the finder a
+value on the failing side too. A bracket either side of a guess is widened until
+its ends disagree, doubling its reach with every probe, at most 10 times. Where
+both ends fail, or both pass, with different figures, the next end goes a
+resolution past where the line through them reaches zero instead, if that is
+nearer. The bracket is then closed to 1.6 ps by false position with the Illinois
+step. Each probe goes half a resolution above the estimate, so that a good
+estimate closes the bracket in two probes, and within four resolutions a probe a
+resolution in from one end closes it or takes it in by a resolution. Probes come in
+pairs, and the second of a pair bisects where the first has not halved the
+bracket, so a search takes at most twice the probes of bisection. The stated value
+is the upper end. A bracket that never closes, or a figure that is not a number,
+stops the run with the cell, pin, edge and point named.
+
+The first point of a table starts from a share of the delay with ample margin
+(half of it for setup and recovery, all of it for a pulse, zero for hold and
+removal), with a bracket of 20 % of that delay either side. Down the first column
+and along the first row a point is extrapolated from the points before it. Such a
+guess is often 50 to 200 ps off, so its bracket is a tenth of the delay with ample
+margin where one point goes before it, and a quarter of the extrapolated step
+otherwise. Along the other rows a point takes the point before it plus the step
+that the row above makes, with a bracket of 3.2 ps either side. The races of ``SI``
+and ``SE`` follow the race of ``D`` of the same kind that stores the same level,
+and a point takes the point before it plus the step that ``D``'s table makes
+there. At the slow and fast corners the other races follow themselves at the
+typical corner in the same way, with a bracket of a quarter of that step, and their
+first point starts from the typical one scaled by the ratio of the delays with
+ample margin.
 
 Probes take a relative tolerance of 3e-3, a charge tolerance of 1e-15 and a
 ``trtol`` of 7, against 1e-3, 1e-16 and 0.5 for the tables, and the same largest
-step of 10 ps. At the fastest slews this makes a probe two to three times quicker,
-and a probe with a slow ramp about a fifth quicker. Against the tables' options
-the delays move by up to about 3 ps, and a push-out near 10 % by up to 0.5 % of
-the reference either way, which is about one step of the search. The upper end of
-every bracket is therefore probed again with the tables' options, against a delay
-with ample margin taken with the same options, and where it fails there the search
-goes on upward with those options. At the typical corner this took 60 of the 180
-points up, by 1.6 to 4 ps. A largest step of 50 ps, as the probes had before,
-stated the setup of ``D`` rising at 138.3 ps, where the tables' options put ``Q``
-13 % late. The long transients of the tables take a largest step of 50 ps.
+step of 10 ps. Against the tables' options the delays move by up to about 3 ps,
+and a push-out near 10 % by up to 0.5 % of the reference either way, which is
+about one step of the search. The upper end of every bracket is therefore probed
+again with the tables' options, against a delay with ample margin taken with the
+same options, and where it fails there the search goes on upward with those
+options. A largest step of 50 ps, as the probes once had, stated the setup of
+``D`` rising at 138.3 ps, where the tables' options put ``Q`` 13 % late. The long
+transients of the tables take a largest step of 50 ps. Searching with the tables'
+options alone would leave out the probes again but make every probe dearer. In a
+trial run at commit 57015db of five races (setup of ``D`` and ``SI`` rising, hold
+of ``D`` falling, recovery of ``RN`` and the high pulse of ``CLK`` storing 1) at the
+typical and slow corners on two cores, it took 5 to 24 % more ngspice time than the
+looser probes with their checks, so the probes stay.
 
 The looser options can make a probe pass below one that fails, and the search then
 takes the upper edge. Every corner has one ngspice process per core that keeps the
@@ -700,6 +720,25 @@ circuit loaded (``ngspice -p``), and each search hands its next probe on as soon
 as its last one is done, so no core waits for another. The result of a transient
 does not depend on what ran before it on the same process, so the tables do not
 depend on the order either.
+
+Linear interpolation between the points of a table reads low where the
+constraint is concave along an axis, as setup is along the data slew. After the
+grid of a table, the least working value at the centre of each of its cells, at
+the mean of the two slews on each axis, is searched with the tables' options. The
+search starts at the interpolated value, which is the mean of the cell's four
+corners, and goes upward only where that fails, since a least working value below
+interpolation leaves the table as it is. Where interpolation reads low, the cell's
+four corners are raised by the shortfall, a point that bounds several cells takes
+the greatest of their shortfalls, and every centre that a raise moves is probed
+again at its new value, for up to four rounds. A comment after the table gives each
+cell's shortfall, and the values are written rounded up to their 6 digits. A raise
+serves the centre of a cell. On the edge of a cell, away from its centre, the chord
+can still read low: at the typical corner with ``D`` at 0.0186 ns and ``CLK`` at
+0.0966 ns, hold of ``D`` rising reads -34.0 ps, where ``Q`` is pushed out by
+11.5 %, and setup of ``D`` rising at ``D`` 0.6408 ns and ``CLK`` 0.0186 ns
+reads 337.1 ps, where ``Q`` is pushed out by 18.3 %
+(``liberty:sdfrq_between_points``). Searching the middle of every cell edge as well
+would add three times the probes of the centres.
 
 At the three corners on two cores (``taskset -c 4,5``, GNU time, wall clock), the
 flip-flop took 1027 s and 7238 transients at commit 3632967: 75 for the clock and
@@ -728,8 +767,13 @@ arc, so the split of the load's charge between the two edges does not matter.
 The XOR is set against ``sg13g2_xor2_1`` with ``Z`` taken as its output, and
 its arcs are those without ``when`` on both sides. The table was printed by
 ``python3 -m snarl.liberty.compare --ratios lib/snarl_tt_1p20V_25C.lib`` with the
-kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at the commit that added the Liberty
-views.
+kit's ``sg13g2_stdcell_typ_1p20V_25C.lib``, on the Liberty of commit cfb61eb. Against
+the table that stood here before, printed at the commit that added the Liberty
+views, three ratios moved by more than 3 %. The energy of ``snarl_inv_2`` went from
+0.95 to 0.92 with this Liberty, the one ratio that the longer largest step of the
+table transients moved that far. The input capacitance of ``snarl_buf_2`` (1.09 to
+1.15) and of ``A`` of ``snarl_dxor2_1`` (1.20 to 1.24) had already moved in the
+Liberty of commit 942c0c7, before this change, and this Liberty keeps them.
 
 .. list-table:: Ours over the kit's at input slew 0.0966 ns and load 0.0234 pF times the drive
    :header-rows: 1
@@ -747,11 +791,11 @@ views.
    * - snarl_inv_1
      - sg13g2_inv_1
      - A -> Y
+     - 0.91
      - 0.90
-     - 0.90
+     - 0.94
      - 0.93
-     - 0.92
-     - 0.99
+     - 0.98
      - 1.04
      - 0.90
    * - snarl_inv_2
@@ -759,89 +803,89 @@ views.
      - A -> Y
      - 0.90
      - 0.90
-     - 0.92
+     - 0.93
      - 0.91
      - 0.92
-     - 1.01
+     - 1.03
      - 0.90
    * - snarl_inv_4
      - sg13g2_inv_4
      - A -> Y
      - 0.90
-     - 0.89
+     - 0.90
+     - 0.93
      - 0.92
-     - 0.91
-     - 0.96
-     - 1.02
+     - 0.97
+     - 1.03
      - 0.90
    * - snarl_inv_8
      - sg13g2_inv_8
      - A -> Y
      - 0.90
      - 0.89
-     - 0.92
-     - 0.90
+     - 0.93
+     - 0.91
      - 0.94
-     - 1.04
+     - 1.03
      - 0.90
    * - snarl_buf_1
      - sg13g2_buf_1
      - A -> X
      - 0.96
      - 0.97
-     - 0.99
-     - 1.04
+     - 1.00
+     - 1.05
      - 0.94
-     - 1.09
+     - 1.11
      - 0.87
    * - snarl_buf_2
      - sg13g2_buf_2
      - A -> X
      - 0.90
-     - 0.91
+     - 0.92
      - 0.98
-     - 1.02
-     - 0.88
-     - 1.09
+     - 1.03
+     - 0.86
+     - 1.15
      - 0.90
    * - snarl_buf_4
      - sg13g2_buf_4
      - A -> X
-     - 0.81
-     - 0.90
+     - 0.80
+     - 0.89
      - 0.96
      - 1.01
-     - 0.86
-     - 1.21
+     - 0.84
+     - 1.23
      - 0.91
    * - snarl_buf_8
      - sg13g2_buf_8
      - A -> X
      - 0.90
      - 0.89
-     - 0.98
+     - 0.99
      - 1.01
      - 0.86
-     - 1.02
+     - 1.04
      - 0.90
    * - snarl_dxor2_1
      - sg13g2_xor2_1
      - A -> Z
      - 0.63
-     - 4.20
+     - 4.22
      - 0.47
-     - 5.59
-     - 1.37
-     - 1.20
+     - 5.63
+     - 1.39
+     - 1.24
      - 8.23
    * - snarl_dxor2_1
      - sg13g2_xor2_1
      - B -> Z
-     - 3.39
-     - 4.54
-     - 3.74
-     - 5.51
-     - 1.31
+     - 3.40
+     - 4.55
+     - 3.77
+     - 5.55
+     - 1.32
      - 0.38
      - 8.23
 
@@ -906,8 +950,8 @@ this point the kit's Liberty gives ``SCD`` the same setup as ``D``.
 
 The table was printed by ``python3 -m snarl.liberty.compare --flop
 snarl_tt_1p20V_25C.lib sg13g2_stdcell_typ_1p20V_25C.lib``, with the typical
-Liberty that the characteriser wrote for ``snarl_sdfrq_1`` at commit 3632967,
-which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
+Liberty of commit cfb61eb. Against the table of commit 3632967 no ratio moved by
+more than 3 %, and no constraint by more than 1.3 ps.
 
 .. list-table:: Our flip-flops against the kit's
    :header-rows: 1
@@ -930,7 +974,7 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - clock 0.0966 ns, load 0.0234 pF
      - 0.3271 ns
      - 0.286 ns
-     - +0.04103 ns
+     - +0.04104 ns
      - 1.143
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -948,9 +992,9 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK -> D
      - setup_rising rise_constraint
      - data and clock 0.0186 ns
-     - 0.1455 ns
+     - 0.145 ns
      - 0.1907 ns
-     - -0.04518 ns
+     - -0.04575 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -958,9 +1002,9 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK -> D
      - setup_rising fall_constraint
      - data and clock 0.0186 ns
-     - 0.1465 ns
+     - 0.1468 ns
      - 0.2127 ns
-     - -0.06621 ns
+     - -0.0659 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -968,9 +1012,9 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK -> D
      - hold_rising rise_constraint
      - data and clock 0.0186 ns
-     - -0.04598 ns
+     - -0.04626 ns
      - -0.1467 ns
-     - +0.1007 ns
+     - +0.1004 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -978,9 +1022,9 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK -> D
      - hold_rising fall_constraint
      - data and clock 0.0186 ns
-     - -0.0302 ns
+     - -0.02917 ns
      - -0.1492 ns
-     - +0.119 ns
+     - +0.12 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -988,9 +1032,9 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK -> SCD
      - setup_rising rise_constraint
      - data and clock 0.0186 ns
-     - 0.1391 ns
+     - 0.1386 ns
      - 0.1907 ns
-     - -0.05158 ns
+     - -0.05215 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -998,9 +1042,9 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK -> SCD
      - setup_rising fall_constraint
      - data and clock 0.0186 ns
-     - 0.1417 ns
+     - 0.1404 ns
      - 0.2127 ns
-     - -0.07101 ns
+     - -0.0723 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -1008,9 +1052,9 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK -> SCD
      - hold_rising rise_constraint
      - data and clock 0.0186 ns
-     - -0.04278 ns
+     - -0.04212 ns
      - -0.1467 ns
-     - +0.1039 ns
+     - +0.1046 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -1018,9 +1062,9 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK -> SCD
      - hold_rising fall_constraint
      - data and clock 0.0186 ns
-     - -0.027 ns
+     - -0.02609 ns
      - -0.1467 ns
-     - +0.1197 ns
+     - +0.1206 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -1028,20 +1072,20 @@ which is the committed ``lib/snarl_tt_1p20V_25C.lib``.
      - CLK
      - pin rise_power
      - clock 0.0966 ns
-     - 12.87 fJ
+     - 12.85 fJ
      - 10.46 fJ
-     - +2.41 fJ
-     - 1.230
+     - +2.39 fJ
+     - 1.229
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
      - CLK
      - CLK
      - pin fall_power
      - clock 0.0966 ns
-     - 16.9 fJ
+     - 16.89 fJ
      - 10.71 fJ
-     - +6.188 fJ
-     - 1.578
+     - +6.181 fJ
+     - 1.577
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
      -
@@ -1083,7 +1127,7 @@ in our own flip-flop testbench (``tests/test_kit_second_run.py``), with no wirin
      - 267 ps
    * - setup of ``D`` rising (0.0186 ns, 0.0186 ns)
      - 191 ps
-     - Q wrong at 170 ps; our criterion gives 200 ps
+     - Q wrong at 169 ps; our criterion gives 198 ps
 
 The clock-to-Q comes out 5 to 7 % below the kit's Liberty, because the CDL has no
 wiring, as with the kit's inverter. The kit's setup lies between where the cell

@@ -170,9 +170,9 @@ def test_kit_flop_clock_to_q_from_its_cdl_agrees_with_the_kit_liberty(tmp_path):
 def test_kit_flop_setup_from_its_cdl_lies_between_our_failure_edge_and_our_constraint(tmp_path):
     """The kit's Liberty does not say by what criterion its setup was found, so we search
     the kit's cell in our own bench for D rising, with D and the clock at 0.0186 ns, and
-    set both of our figures beside it. Measured: Q is wrong at 170 ps (our failure edge)
-    and pushed out by no more than 10 % from 200 ps (our constraint), against the kit's
-    191 ps. A probe at 191 ps gave Q 185 ps after the clock against 162 ps with ample
+    set both of our figures beside it. Measured: Q is wrong at 169 ps (our failure edge,
+    searched to 5 ps) and pushed out by no more than 10 % from 198 ps (our constraint),
+    against the kit's 191 ps. A probe at 191 ps gave Q 185 ps after the clock against 162 ps with ample
     margin, so the kit's value sits at about 15 % of push-out. The CDL has no wiring,
     and our bench gives the kit's clock-to-Q about 6 % fast, so each side has a margin of
     a tenth of the kit's value; a factor of 2 either way lies far outside."""
