@@ -88,8 +88,8 @@ class Bench:
     ("recovery of RN rise (capture 1)", "RN", "recovery_rising", "rise_constraint"),
 ])
 def test_stated_constraint_holds_with_a_10_ps_step(tmp_path, name, pin, timing_type, table_name):
-    # The probes run with reltol 3e-3, trtol 7 and a 50 ps largest step. With the options
-    # and the 10 ps step of the tables, the stated value pushes Q out by 11 to 14 %.
+    # The probes once ran with reltol 3e-3, trtol 7 and a 50 ps largest step, and with the
+    # options and the 10 ps step of the tables their stated values pushed Q out by 11 to 14 %.
     stated = constraint(pin, timing_type, table_name, 0, 0)
     bench = Bench(tmp_path / "fine")
     try:

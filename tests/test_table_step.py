@@ -1,6 +1,7 @@
 """The largest step of a table transient against a 10 ps step, on the extracted netlists at
 the typical corner. Each cell kind is run at the point where the step is largest: the
-slowest slew (1.263 ns) into the largest load (0.3 pF times the drive), both edges."""
+slowest slew (1.263 ns) into the largest load (0.3 pF times the drive), both edges. The
+buffers keep the 10 ps step."""
 
 import os
 from dataclasses import replace
@@ -61,7 +62,7 @@ def slowest_point(folder, name, family_name):
     for attempt in range(ch.RETRIES + 1):
         run = folder / f"try{attempt}"
         write_run(run, timing_deck(view, family, TT, extracted(name), pdk, SLEWS, loads, todo), pdk)
-        steps |= {deck.table_step(point.stop) for point in todo}
+        steps |= {deck.table_step(point.stop, name) for point in todo}
         again = []
         for point, (values, problem) in zip(todo, read_timing(ch.run_ngspice(run), todo, names, name)):
             assert problem is None, (point, problem)
@@ -81,7 +82,6 @@ def slowest_point(folder, name, family_name):
 # the side state whose energy moves most at that point with the table's own step
 @pytest.mark.parametrize("name, family", [
     ("snarl_inv_1", "A-Y-none"),
-    ("snarl_buf_1", "A-X-none"),
     ("snarl_dxor2_1", "A_N-Z_N-A1_B0_B_N0"),
     ("snarl_dcarry_1", "C_N-CO-A_N0_B_N1_P_N0"),
     ("snarl_trc_1", "X0-Z1-X10_Y00_Y11"),
@@ -89,11 +89,17 @@ def slowest_point(folder, name, family_name):
 def test_table_step_at_the_slowest_slew_into_the_largest_load(tmp_path, monkeypatch, name, family):
     ours, steps = slowest_point(tmp_path / "table", name, family)
     assert steps == {deck.LARGEST_STEP} and deck.LARGEST_STEP > STEP
-    monkeypatch.setattr(deck, "table_step", lambda span: STEP)
+    monkeypatch.setattr(deck, "table_step", lambda span, cell="": STEP)
     fine, steps = slowest_point(tmp_path / "fine", name, family)
     assert steps == {STEP}
     for edge in ("rise", "fall"):
         assert_close(ours[edge], fine[edge], f"{name} {family}, input {edge}")
+
+
+@pytest.mark.parametrize("name", deck.FIXED_STEP_CELLS)
+def test_buffers_keep_the_10_ps_step(name):
+    assert deck.table_step(6.5e-9, name) == STEP
+    assert deck.table_step(6.5e-9, "snarl_inv_1") == deck.LARGEST_STEP
 
 
 # The flip-flop's clock arc

@@ -23,6 +23,9 @@ STEP = 10e-12
 # energies of edges whose output falls by up to 9.6 % (0.093 fJ of snarl_trc_1).
 SPAN_STEPS = 50
 LARGEST_STEP = 25e-12
+# The buffers keep the 10 ps step. At 25 ps the rise energy of snarl_buf_2 at slew
+# 0.6408 ns into 0.0468 pF came out at 7.29 fJ against 7.78 fJ, 6.2 % low.
+FIXED_STEP_CELLS = ("snarl_buf_1", "snarl_buf_2", "snarl_buf_4", "snarl_buf_8")
 SETTLE_BASE = 0.5e-9
 SETTLE_PER_FARAD = 20e-9 / 1e-12
 SIDE_LOAD = 1e-15
@@ -86,8 +89,10 @@ def grid(slews, loads, drive, stretch=1):
             for i, slew in enumerate(slews) for j, load in enumerate(loads) for edge in EDGES]
 
 
-def table_step(span: float) -> float:
-    """Largest step of a table transient that runs from 0 for span."""
+def table_step(span: float, cell: str = "") -> float:
+    """Largest step of a table transient of cell that runs from 0 for span."""
+    if cell in FIXED_STEP_CELLS:
+        return STEP
     return min(span / SPAN_STEPS, LARGEST_STEP)
 
 
@@ -116,7 +121,7 @@ def timing_deck(cell, family, corner, netlist, pdk_root, slews, loads, points):
     for point in points:
         ramp = slews[point.slew] / 0.6
         stop = point.stop
-        step = table_step(stop)
+        step = table_step(stop, cell.name)
         start, end = (0, vdd) if point.edge == "rise" else (vdd, 0)
         rising = (point.edge == "rise") == (family.sense == "positive")
         out_edge = "rise" if rising else "fall"
