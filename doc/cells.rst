@@ -467,8 +467,8 @@ delays and slews by under 1 ps and energies by at most 3.3 % against 10 ps
 (``tests/test_table_step.py``). A 50 ps cap moved the small energies of edges whose
 output falls by up to 9.6 %. The buffers keep the 10 ps step, because at 25 ps the
 rise energy of ``snarl_buf_2`` at 0.6408 ns into 0.0468 pF came out 6.2 % low.
-Energies under 1 fJ, most of them the slightly negative energy of an output that
-falls, move by more than 5 % of themselves but by no more than 0.09 fJ
+Some energies under 1 fJ, all of them of edges whose output falls and half of them
+slightly negative, move by more than 5 % of themselves but by no more than 0.09 fJ
 (``liberty:table_step_small_energies``). The transient runs on for 0.5 ns plus 20 ns/pF times the load over the drive (twice
 that at the slow corner), and a point whose output has not come within 2 % of its
 rail by then is simulated again with four times that time, up to three times. A point that still fails, a measure
