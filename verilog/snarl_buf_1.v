@@ -10,7 +10,7 @@ module snarl_buf_1 (A, X);
 
 	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0234 pF
 	specify
-		(A +=> X) = (0.1437, 0.1380);
+		(A +=> X) = (0.1436, 0.1380);
 	endspecify
 
 endmodule

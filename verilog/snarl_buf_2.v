@@ -10,7 +10,7 @@ module snarl_buf_2 (A, X);
 
 	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0468 pF
 	specify
-		(A +=> X) = (0.1488, 0.1468);
+		(A +=> X) = (0.1486, 0.1467);
 	endspecify
 
 endmodule

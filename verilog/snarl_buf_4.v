@@ -10,7 +10,7 @@ module snarl_buf_4 (A, X);
 
 	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.0936 pF
 	specify
-		(A +=> X) = (0.1523, 0.1471);
+		(A +=> X) = (0.1522, 0.1471);
 	endspecify
 
 endmodule

@@ -10,7 +10,7 @@ module snarl_buf_8 (A, X);
 
 	// Delays of snarl_tt_1p20V_25C at input slew 0.0966 ns and load 0.1872 pF
 	specify
-		(A +=> X) = (0.1508, 0.1489);
+		(A +=> X) = (0.1507, 0.1489);
 	endspecify
 
 endmodule
