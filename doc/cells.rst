@@ -713,7 +713,7 @@ options. A largest step of 50 ps, as the probes once had, stated the setup of
 ``D`` rising at 138.3 ps, where the tables' options put ``Q`` 13 % late. The long
 transients of the tables take a largest step of 50 ps. Searching with the tables'
 options alone would leave out the probes again but make every probe dearer. In a
-trial run at commit 57015db of five races (setup of ``D`` and ``SI`` rising, hold
+trial run just before commit 57015db of five races (setup of ``D`` and ``SI`` rising, hold
 of ``D`` falling, recovery of ``RN`` and the high pulse of ``CLK`` storing 1) at the
 typical and slow corners on two cores, it took 5 to 24 % more ngspice time than the
 looser probes with their checks, so the probes stay.
@@ -744,21 +744,122 @@ reads 337.1 ps, where ``Q`` is pushed out by 18.3 %
 (``liberty:sdfrq_between_points``). Searching the middle of every cell edge as well
 would add three times the probes of the centres.
 
-At the three corners on two cores (``taskset -c 4,5``, GNU time, wall clock), the
-flip-flop took 1027 s and 7238 transients at commit 3632967: 75 for the clock and
-clear tables, 15 for the input edges, 12 leakage walks and 7136 probes (2486 at
-the typical, 2414 at the slow and 2236 at the fast corner). About 330 of the
-probes at the typical corner ran with the tables' options. This is over the budget
-of 8 minutes. With the 50 ps step that the probes had before, it took 388 s and
-6293 transients. The 10 ps step roughly doubles the cost of a probe, because a
-probe spends its preamble and its ramps at the largest step. Each point takes
-about 7 probes for the constraint and 5 for the failure edge, and the second point
-along each axis of a race that follows no other race is often guessed more than
-10 ps off. ``make lib`` took 17.6 minutes on four cores.
+Characterisation cost
+---------------------
 
-On the Liberty of commit 3632967, ``signoff run signoff/snarl.toml --only
-liberty,arcs`` passed all 16 liberty items and all 114 arcs items of the flip-flop
-at the three corners, among them every constraint at its own point.
+``python3 -m snarl.liberty --all`` at the three corners, held to two cores with
+``taskset -c 0,1`` and nothing else running, took 2200 s of wall clock (GNU time,
+4256 s user) at commit a50f3b9. The flip-flop took 1371 s of it and the 13
+combinational cells with their extraction the rest. Both are over their budgets of
+15 core-seconds per combinational cell and corner and 300 per flip-flop and corner
+(``liberty:flop_budget``, ``liberty:logic_budget``). Times on this machine drift by
+a fifth or more between runs of the same commands, so the figures below are shares
+of one run rather than rates to carry over.
+
+The combinational cells spend nearly all of their time in the three dual-rail
+cells, whose arcs run over every side state of the other inputs of their gates.
+The table gives the ngspice time of each cell in that run, from the time each deck
+was written to the time its log was, in core-seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss
+     - ff
+   * - ``snarl_dcarry_1``
+     - 162
+     - 198
+     - 152
+   * - ``snarl_trc_1``
+     - 133
+     - 191
+     - 184
+   * - ``snarl_dxor2_1``, of which re-runs of unsettled points
+     - 145, 73
+     - 249, 140
+     - 82, 0
+   * - ``snarl_inv_1`` to ``_8``, ``snarl_buf_1`` to ``_8`` and the ties
+     - 39
+     - 61
+     - 42
+
+On one core at the typical corner, the 13 combinational cells took 718 core-seconds
+of simulation before the table transients took their largest step from their span
+(commit 942c0c7) and 438 after it (commit 1967aa8), in runs of ``python3 -m
+snarl.liberty CELL --corner tt_1p20V_25C -j 1`` under ``taskset -c 6`` one after the
+other. The rest of the gain the plan counted on is not there, because the dual-rail
+cells settle slowly into the larger loads, and ``snarl_dxor2_1`` re-runs about half
+of its points with four times the window.
+
+The flip-flop's run prints its trials by purpose, with the time of each batch shared
+among its trials by their count of largest steps. In the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - purpose
+     - tt trials
+     - tt s
+     - ss trials
+     - ss s
+     - ff trials
+     - ff s
+   * - clock and clear tables, input edges, leakage walks
+     - 34
+     - 62
+     - 34
+     - 72
+     - 34
+     - 67
+   * - delays with ample margin
+     - 192
+     - 109
+     - 192
+     - 153
+     - 192
+     - 110
+   * - constraint probes
+     - 1088
+     - 445
+     - 1024
+     - 571
+     - 1026
+     - 405
+   * - upper ends again with the tables' options
+     - 243
+     - 105
+     - 219
+     - 124
+     - 255
+     - 108
+   * - edge of failure
+     - 91
+     - 19
+     - 0
+     - 0
+     - 0
+     - 0
+   * - centres
+     - 218
+     - 112
+     - 248
+     - 131
+     - 200
+     - 99
+
+Commit 3632967 took 7238 transients, and about 5 of the 12 probes of every point
+went to the failure edge. This run took 5290. The failure edge at one point of every
+table takes 91 probes, and the centres add 666 trials with the tables' options. A
+point takes about 6 probes for its constraint. In the trial run of five races made
+just before commit 57015db, the guesses at the slow corner along the first row and column of a
+race that follows its own table at the typical corner were 20 to 80 ps off.
+
+On the Liberty of commit cfb61eb, ``signoff run signoff/snarl.toml --only
+liberty,arcs`` passed every liberty and arcs item of the 14 characterised cells at
+the three corners (279 of 288 liberty items and 1325 of 1334 arcs items, the others
+being the cells that are not built yet).
 
 
 Comparison with the kit's cells

@@ -131,11 +131,15 @@ def least(probe: Callable[[float], bool], guess: float, width: float, resolution
           doublings: int, steps: int, where: str = "") -> Bracket:
     """The least value at which probe passes, for a probe that fails below some value and
     passes above it, as the bracket that holds it."""
-    search = searching(guess, width, resolution, doublings, steps, where)
+    return _drive(searching(guess, width, resolution, doublings, steps, where), lambda value: bool(probe(value)))
+
+
+def _drive(search, probe):
+    """Run a search generator with probe, one value at a time, to its answer."""
     try:
         values = next(search)
         while True:
-            values = search.send(tuple(bool(probe(value)) for value in values))
+            values = search.send(tuple(probe(value) for value in values))
     except StopIteration as stop:
         return stop.value
 
@@ -246,10 +250,4 @@ def closing(guess: float, width: float, resolution: float, doublings: int, where
 def least_figure(figure: Callable[[float], float], guess: float, width: float, resolution: float,
                  doublings: int, where: str = "") -> Bracket:
     """closing() driven by a function, one value at a time."""
-    search = closing(guess, width, resolution, doublings, where)
-    try:
-        values = next(search)
-        while True:
-            values = search.send(tuple(float(figure(value)) for value in values))
-    except StopIteration as stop:
-        return stop.value
+    return _drive(closing(guess, width, resolution, doublings, where), lambda value: float(figure(value)))
