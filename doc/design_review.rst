@@ -586,8 +586,8 @@ behind them in ``tests/cases/review_flop/``.
    * - F2
      - Between their points the 3 by 3 tables read below the least working value by linear interpolation. At tt with D at 0.0186 ns and CLK at 0.0966 ns, hold of D falling reads -3.7 ps, where Q is pushed out by 11.5 %, and setup of D rising at D 0.6408 ns reads 335.1 ps, where Q is pushed out by 19.8 %.
      - serious
-     - None within the plan's 3 by 3 tables, and raising the grid points would state numbers that are not the least working values there. It is listed with its figures (``liberty:sdfrq_between_points``).
-     - ``tests/test_review_flop.py::test_interpolated_constraint_holds_between_grid_points`` (three cases), a listed miss.
+     - At first none within the plan's 3 by 3 tables. Since Q3 the centre of every cell is searched and the cell's corners raised where interpolation reads low there, which mends hold of D falling. The other two cases lie on a cell's edge away from its centre and stay listed with their figures (``liberty:sdfrq_between_points``).
+     - ``tests/test_review_flop.py::test_interpolated_constraint_holds_between_grid_points`` (three cases), one passing and two listed misses.
    * - F3
      - A switching race was judged only 1.5 reference delays after its last edge and never for a return after Q's crossing. RN low for 217.5 ps with CLK high held, and then Q climbed back by 17 % of the swing, because the master was never cleared.
      - serious
