@@ -9,7 +9,7 @@ CASES := signoff/cases.toml
 # arcs and routed out of a cells configuration, so the suite runs the drawn checks.
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef,original,logic
 
-.PHONY: all cells lib verilog views block cases test signoff check clean
+.PHONY: all cells lib verilog views block cases test signoff release check clean
 .NOTPARALLEL:
 
 all: views block
@@ -17,9 +17,15 @@ all: views block
 cells:
 	$(SNARL) build --all
 
-# Liberty of every corner, from ngspice on the netlists of signoff extract
+# Liberty of every corner, from ngspice on the netlists of signoff extract. CI leaves
+# the fast corner out, since .ci/run on 2 cores passed 50 minutes with it, and the
+# release target characterises it and compares it with the committed file.
+ifeq ($(CI),true)
+LIB_CORNERS ?= --corner tt_1p20V_25C --corner ss_1p08V_125C
+endif
+
 lib: cells
-	$(PYTHON) -m snarl.liberty --all
+	$(PYTHON) -m snarl.liberty --all $(LIB_CORNERS)
 
 # path delays from the committed typical Liberty, which rebuilt holds to a fresh one
 PATH_DELAYS := $(SNARL) verilog --all --liberty lib/snarl_tt_1p20V_25C.lib
@@ -70,6 +76,10 @@ test:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# every corner characterised and compared with the committed Liberty
+release: views block
+	$(SIGNOFF) run signoff/release.toml
 
 # check builds the GDS but never copies views, so that the rebuilt check
 # compares what is committed with what was just built
