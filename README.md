@@ -13,7 +13,7 @@ The kit is read where it is installed, at `$PDK_ROOT/ihp-sg13g2`. `make` runs `s
 
     make check
 
-This builds the cells, their Liberty and Verilog views, the routed block and the gate suite, runs the unit tests in tests/, then `signoff run signoff/snarl.toml` and `signoff run signoff/cases.toml` on the drawn checks, and prints signoff/pending. `.ci/run` installs what is missing on a clean machine and runs the same command.
+This builds the cells, their Liberty and Verilog views, the routed block and the gate suite, runs the unit tests in tests/, then `signoff run signoff/snarl.toml` and `signoff run signoff/cases.toml` on the drawn checks, and prints signoff/pending. `.ci/run` installs what is missing on a clean machine and runs the same command. Under CI (`CI=true`) `make lib` characterises the typical and slow corners only, and the committed fast-corner Liberty is still read and re-simulated by signoff's liberty and arcs checks. `make release` characterises every corner and runs `signoff run signoff/release.toml`, which compares the fast corner's Liberty with a fresh build as well (signoff/pending, `ci:fast_corner`).
 
 Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, and that list also holds the cells, benches and faults of the release that are not built yet.
 
@@ -36,9 +36,9 @@ Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN m
 | snarl_tiehi | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_tiehi, 7.26 um2 | 0.89 |
 | snarl_tielo | 1.92 x 3.36 um | 6.45 um2 | none | sg13g2_tielo, 7.26 um2 | 0.89 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at commit 4499a6e, which put the pins on the Metal2 tracks, and the Metal2 areas are from `snarl build` in the same tree. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there, and every one but snarl_sdfrq_1 passes liberty and arcs at all three corners. snarl_sdfrq_1 got its Liberty later, and `signoff run signoff/snarl.toml` at commit 74deb08 passed all 16 liberty items and 114 arcs items of it at the three corners, among them every setup, hold, recovery, removal and pulse width at its own point. All are built on the two-row gate band, which doc/template.rst compares with the one-row band.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/snarl.toml` at commit 4499a6e, which put the pins on the Metal2 tracks, and the Metal2 areas are from `snarl build` in the same tree. Every cell of the table passes drc, lvs, pex, lef, abutment, original and logic at all three corners there, and every one but snarl_sdfrq_1 passes liberty and arcs at all three corners. snarl_sdfrq_1 got its Liberty later, and `signoff run signoff/snarl.toml` at commit 74deb08 passed all 16 liberty items and 114 arcs items of it at the three corners, among them every setup, hold, recovery, removal and pulse width at its own point. At commit 075c360, whose Liberty has span-limited table steps and constraint tables raised for their cell centres, the same run passed every liberty and arcs item of all 14 characterised cells at the three corners. All are built on the two-row gate band, which doc/template.rst compares with the one-row band.
 
-doc/cells.rst describes how the Liberty is characterised and compares the inverters, buffers and snarl_dxor2_1 with the kit's cells in delay, slew, energy, input capacitance and leakage, and snarl_sdfrq_1 with sg13g2_sdfrbpq_1 in clock-to-Q, setup, hold, clock energy, leakage and area.
+doc/cells.rst describes how the Liberty is characterised, with the cost of each cell and of each purpose of the flip-flop's trials, and compares the inverters, buffers and snarl_dxor2_1 with the kit's cells in delay, slew, energy, input capacitance and leakage, and snarl_sdfrq_1 with sg13g2_sdfrbpq_1 in clock-to-Q, setup, hold, clock energy, leakage and area.
 
 snarl_trc_1 and snarl_sdfrq_1 use Metal2 because poly and Metal1 alone do not route them (signoff/pending, `synth:metal1_routing`). Their LEF covers every Metal2 shape with OBS. Both are routed from stored placements, `cells/snarl_trc_1.place` and `cells/snarl_sdfrq_1.place`, which `snarl build --store` wrote with the way each routed, so that the build does not pay for their search. The placement of snarl_sdfrq_1 was first found by a one-off search outside `snarl build`, and the synthesiser's own search does not yet route it (`synth:sdfrq_search`).
 
@@ -106,28 +106,28 @@ The platform keeps the kit's technology LEF, layer map, fill and extraction rule
 | --- | --- |
 | core | 31.68 x 26.88 um, 851.56 um2, in a die of 4480.96 um2 |
 | cell area, utilisation | 491.90 um2 (taps included, fill cells not), 57.8 % |
-| instances | 111: 8 snarl_dxor2_1, 4 snarl_dcarry_1, 7 snarl_trc_1, one each of snarl_inv_1, _2, _4, _8, snarl_buf_1, _2, _4, _8, snarl_tiehi and snarl_tielo, 26 snarl_tap, and 15, 12, 12 and 17 of snarl_fill_1, _2, _4 and _8 |
-| total wirelength | 1155 um |
+| instances | 112: 8 snarl_dxor2_1, 4 snarl_dcarry_1, 7 snarl_trc_1, one each of snarl_inv_1, _2, _4, _8, snarl_buf_1, _2, _4, _8, snarl_tiehi and snarl_tielo, 26 snarl_tap, and 13, 15, 13 and 16 of snarl_fill_1, _2, _4 and _8 |
+| total wirelength | 1145 um |
 | detailed route violations | 0 |
 | antenna violations | 0 |
-| density after fill | Activ 4.41 %, GatPoly 1.69 %, Metal1 32.40 %, Metal2 25.02 %, Metal3 31.76 %, Metal4 32.78 %, Metal5 39.36 %, TopMetal1 45.92 %, TopMetal2 42.48 % |
-| worst path, tt | 2.3830 ns, B_N[1] to E1 (max_delay 4.0 ns) |
-| worst path, ss | 4.3741 ns, B_N[1] to E1, with 8 max_slew and 6 max_capacitance violations on the sum outputs of snarl_dxor2_1 |
-| flow wall time on 2 cores | 71 s (the flow alone, `taskset -c 0,1 make block`) |
+| density after fill | Activ 4.41 %, GatPoly 1.69 %, Metal1 32.40 %, Metal2 25.35 %, Metal3 29.96 %, Metal4 31.57 %, Metal5 39.36 %, TopMetal1 45.92 %, TopMetal2 42.48 % |
+| worst path, tt | 2.3714 ns, B_N[1] to E1 (max_delay 4.0 ns) |
+| worst path, ss | 4.3512 ns, B_N[1] to E1, with 8 max_slew and 6 max_capacitance violations on the sum outputs of snarl_dxor2_1 |
+| flow wall time on 2 cores | 71 s at commit e4f4829 (the flow alone, `taskset -c 0,1 make block`) |
 
 ![snarl_adder4 after routing and fill](doc/snarl_adder4_routed.png)
 
 The picture is the routing view that the flow's final report draws (`make block` copies it to build/block/snarl_adder4_routed.png), from the run at commit e4f4829. The fill shapes on every metal cover most of the picture.
 
-The figures are those that `make block` printed at commit e4f4829, held to 2 cores. signoff's routed check passes the block in DRC and LVS (268 devices match) and finds every drawn row cell but snarl_sdfrq_1 in it. Activ and GatPoly have no fill in the kit's fill rules, and Metal1 to Metal4 stay under the kit's 35 % minimum, so those density rules are listed (`block:density:*`), as are the ss slack and limit violations (`block:sta:ss:*`). The STA figure has not yet been compared with an ngspice run of the same path (`block:sta_vs_ngspice`).
+The figures are those that `make block` printed in the `.ci/run` of commit 075c360 below, held to 2 cores, except the flow's wall time. The Liberty of that commit moved the routing, so the density of Metal2 to Metal4 and the worst paths differ from the run at commit e4f4829, which the picture shows. signoff's routed check passes the block in DRC and LVS (268 devices match) and finds every drawn row cell but snarl_sdfrq_1 in it. Activ and GatPoly have no fill in the kit's fill rules, and Metal1 to Metal4 stay under the kit's 35 % minimum, so those density rules are listed (`block:density:*`), as are the ss slack and limit violations (`block:sta:ss:*`). The STA figure has not yet been compared with an ngspice run of the same path (`block:sta_vs_ngspice`).
 
 ### Build and check times
 
 `snarl build --all` took 32 s on 2 cores (`taskset -c 2,3`, GNU time, wall clock) at commit d49ca53, against a budget of 3 minutes. snarl_trc_1 and snarl_sdfrq_1 are routed from their stored placements, not searched, and `make cases` took 111 s in the same way.
 
-The flip-flop's characterisation at three corners alone (`python3 -m snarl.liberty snarl_sdfrq_1 -j 2` under `taskset -c 4,5`, GNU time, wall clock) took 1027 s at commit 3632967, against its budget of 8 minutes (signoff/pending, `liberty:flop_budget`). With the 50 ps largest step that its probes had before, it took 388 s at commit 6a4f117, but the constraints it stated then were up to 13 % late by the tables' own options (doc/design_review.rst, F1).
+The characterisation at three corners (`python3 -m snarl.liberty --all` under `taskset -c 0,1` with nothing else running, GNU time, wall clock) took 2200 s at commit a50f3b9, 1371 s of it for snarl_sdfrq_1, against budgets of 900 s and 450 s (signoff/pending, `liberty:logic_budget` and `liberty:flop_budget`). Earlier sessions measured 1982 s for the same command and 1027 s for the flip-flop alone (commits a10eb33 and 3632967), but times on this machine drift by a fifth or more between runs, so doc/cells.rst gives the cost by cell and by purpose from one run rather than a ratio. On one core at the typical corner, the combinational cells took 0.61 times the simulation time of commit 942c0c7 once the table transients took their largest step from their span.
 
-`.ci/run` on a clean clone of commit a10eb33, held to 2 cores with `taskset -c 0,1` and run with an empty HOME, took 9 s to install and 2766 s for `make check` (46 min 14 s in all, against the limit of 60 minutes). Within the check, the characterisation took 1982 s (19 cells with the flip-flop, three corners, as `python3 -m snarl.liberty --all` printed it), the block's flow 61 s (as `make block` printed it) and the unit tests 278 s (828 tests passed and eight listed misses). The builds and the two signoff runs were not timed apart. The whole fits, so the fast corner stays in CI. The set and enable flip-flops and the studies are not built yet, and the plan's estimate with them is over the limit (signoff/pending, `ci:two_core_budget`).
+`.ci/run` on a clean clone of commit 075c360, held to 2 cores with `taskset -c 0,1` and run with an empty HOME and `CI=true`, took 11 s to install and 3242 s for `make check` (54 min 14 s in all, against the limit of 60 minutes). Within the check, the characterisation at the typical and slow corners took 1762 s, 1020 s of it for the flip-flop (as `python3 -m snarl.liberty` printed them), the block's flow 121 s (as `make block` printed it) and the unit tests 591 s (875 tests passed and seven listed misses). The builds and the two signoff runs were not timed apart. Its signoff run passed every liberty and arcs item of the 14 characterised cells at the three corners, and rebuilt on the typical and slow corners. A run of the unit tests on two other cores of the machine overlapped its first 12 minutes. With the fast corner in CI, `.ci/run` at commit ba364f2 had taken 2510 s by the end of `make block`, 2323 s of it characterisation, with the unit tests and both signoff runs still to come, past the plan's 50 minutes, so CI leaves the fast corner out (signoff/pending, `ci:fast_corner`). The set and enable flip-flops and the studies are not built yet (`ci:two_core_budget`).
 
 ## Tools
 
