@@ -77,8 +77,9 @@ test:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# every corner characterised and compared with the committed Liberty
-release: views block
+# Every corner characterised and compared with the committed Liberty. Like check, it
+# never copies views, so that rebuilt compares the committed files with fresh ones.
+release: cells lib verilog block
 	$(SIGNOFF) run signoff/release.toml
 
 # check builds the GDS but never copies views, so that the rebuilt check
