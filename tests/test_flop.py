@@ -311,6 +311,43 @@ def test_switching_probe_is_judged_until_the_master_has_settled():
     assert standing.windows[0].settles is None
 
 
+# Histories before a race
+
+def test_clock_pulse_in_the_clear_comes_before_the_race():
+    flop = fl.read_flop(sdfrq())
+    recovery = race("recovery of RN rise (capture 1)")
+    plain = fl.reach(flop, recovery.state, 300 * PS, 1.86e-11)
+    start, moves, ready = fl.reach(flop, replace(recovery.state, pulsed=True), 300 * PS, 1.86e-11)
+    assert dict(start)["RN"] is False and dict(start)["CLK"] is False
+    assert [(move.pin, move.level) for move in moves] == [("CLK", True), ("CLK", False)]
+    assert moves[1].time - moves[0].time == pytest.approx(300 * PS)
+    assert ready == pytest.approx(plain[2] + 600 * PS)
+
+
+def test_level_shifted_in_before_the_race_is_captured_with_its_word():
+    flop = fl.read_flop(sdfrq())
+    hold = race("hold of SE rise (D0_SI1_RN1)")
+    scan = (("D", False), ("SI", True), ("SE", True), ("RN", True))
+    start, moves, _ = fl.reach(flop, replace(hold.state, captured=scan), 300 * PS, 1.86e-11)
+    assert dict(start) == {"D": False, "SI": True, "SE": True, "RN": False, "CLK": False}
+    assert [(move.pin, move.level) for move in moves] == [("RN", True), ("CLK", True), ("SE", False), ("CLK", False)]
+
+
+def test_history_that_cannot_give_the_state_is_refused():
+    flop = fl.read_flop(sdfrq())
+    hold = race("hold of SE rise (D0_SI1_RN1)")
+    # SE high and SI low store 0, and the race starts from a 1
+    wrong = (("D", False), ("SI", False), ("SE", True), ("RN", True))
+    with pytest.raises(fl.FlopError, match="does not store 1"):
+        fl.reach(flop, replace(hold.state, captured=wrong), 300 * PS, 1.86e-11)
+    with pytest.raises(fl.FlopError, match="clock pulse in the clear"):
+        fl.reach(flop, replace(hold.state, pulsed=True), 300 * PS, 1.86e-11)
+    clear_pulse = race("pulse of RN fall (CLK1)")
+    with pytest.raises(fl.FlopError, match="clock pulse in the clear"):
+        fl.reach(flop, replace(clear_pulse.state, stored=False, word=race("recovery of RN rise (capture 1)").state.word,
+                                pulsed=True), 300 * PS, 1.86e-11)
+
+
 # Races, guesses and tables
 
 def test_races_of_the_scan_flop():

@@ -18,6 +18,7 @@ from snarl.netlist import read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = Corner("tt_1p20V_25C", "tt", 1.2, 25.0)
+SS = Corner("ss_1p08V_125C", "ss", 1.08, 125.0)
 LIBERTY = ROOT / "lib" / "snarl_tt_1p20V_25C.lib"
 MODEL = ROOT / "verilog" / "snarl_sdfrq_1.v"
 PS = 1e-12
@@ -37,8 +38,8 @@ def race(name):
     return next(item for item in fl.races(flop()) if item.name == name)
 
 
-def constraint(pin, timing_type, name, i, j):
-    cell = find_cell(read_liberty(LIBERTY), "snarl_sdfrq_1")
+def constraint(pin, timing_type, name, i, j, corner=TT):
+    cell = find_cell(read_liberty(ROOT / "lib" / f"snarl_{corner.name}.lib"), "snarl_sdfrq_1")
     group = next(group for group in find_pin(cell, pin).children("timing")
                  if group.attributes["timing_type"] == timing_type)
     return table(group, name).values[i][j] * 1e-9
@@ -47,32 +48,33 @@ def constraint(pin, timing_type, name, i, j):
 class Bench:
     """The characteriser's own trials of a race on one ngspice process."""
 
-    def __init__(self, folder, options=fl.FINE, step=STEP, slews=None):
-        self.flop, self.options, self.step = flop(), options, step
+    def __init__(self, folder, options=fl.FINE, step=STEP, slews=None, corner=TT):
+        self.flop, self.options, self.step, self.corner = flop(), options, step, corner
+        self.settle = fl.SETTLE * fl.stretch(corner)
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines = fl.circuit(self.flop.cell, self.flop.output, TT, netlist(), pdk)
+        lines = fl.circuit(self.flop.cell, self.flop.output, corner, netlist(), pdk)
         self.server = fl.Server(folder, lines, pdk)
         self.slews = slews or [SLEWS_NS[k] * 1e-9 for k in fl.CONSTRAINT_POINTS]
 
     def run(self, trials):
-        text = self.server.send(fl.commands(self.flop.cell, TT, trials))
+        text = self.server.send(fl.commands(self.flop.cell, self.corner, trials))
         return fl.read_trials(text, len(trials), "review bench")
 
     def race(self, item, i, j, gaps, late=None):
         """The reference delay with ample margin and the outcome at each gap."""
-        settle, load = fl.SETTLE, LOADS_PF[0] * 1e-12
+        corner, settle, load = self.corner, self.settle, LOADS_PF[0] * 1e-12
         first = i if item.kind == "pulse" else 0
         ample = fl.ample(item, self.slews, first, j, settle)
-        trial, trigger = fl.race_trial(self.flop, TT, item, self.slews, first, j, ample, 2 * settle, settle, load)
+        trial, trigger = fl.race_trial(self.flop, corner, item, self.slews, first, j, ample, 2 * settle, settle, load)
         result, = self.run([replace(trial, options=self.options, step=self.step)])
-        reference = fl.outcome(result, item, TT.vdd, trigger, "reference").delay
+        reference = fl.outcome(result, item, corner.vdd, trigger, "reference").delay
         if late is None:
             late = fl.LATE * reference if reference is not None else 2 * settle
         outcomes = []
         for gap in gaps:
-            probe, moment = fl.race_trial(self.flop, TT, item, self.slews, i, j, gap, late, settle, load)
+            probe, moment = fl.race_trial(self.flop, corner, item, self.slews, i, j, gap, late, settle, load)
             measured, = self.run([replace(probe, options=self.options, step=self.step)])
-            outcomes.append(fl.outcome(measured, item, TT.vdd, moment, f"gap {gap * 1e12:.1f} ps"))
+            outcomes.append(fl.outcome(measured, item, corner.vdd, moment, f"gap {gap * 1e12:.1f} ps"))
         return reference, outcomes
 
     def close(self):
@@ -100,6 +102,48 @@ def test_stated_constraint_holds_with_a_10_ps_step(tmp_path, name, pin, timing_t
     push = found.delay / reference - 1
     assert fl.working(found.delay, reference), \
         f"{name} at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against {reference / PS:.1f} ps, {push:.1%}"
+
+
+# Constraints in the input states and histories of ordinary use
+
+STATES = pytest.mark.xfail(strict=True, reason="listed in signoff/pending as liberty:sdfrq_input_states")
+
+
+@STATES
+def test_stated_setup_of_d_falling_holds_with_si_high(tmp_path):
+    # With SE low and SI high, N6 joins its stack node to the mux output, which then moves
+    # more slowly than with SI low.
+    item = race("setup of D fall (SI0_SE0_RN1)")
+    word = tuple((pin, True if pin == "SI" else level) for pin, level in item.state.word)
+    item = replace(item, side="SI1_SE0_RN1", state=replace(item.state, word=word))
+    stated = constraint("D", "setup_rising", "fall_constraint", 0, 0)
+    bench = Bench(tmp_path / "si_high")
+    try:
+        reference, (found,) = bench.race(item, 0, 0, [stated])
+    finally:
+        bench.close()
+    assert found.correct, f"Q stores the wrong level at the stated {stated / PS:.1f} ps"
+    assert fl.working(found.delay, reference), \
+        f"setup of D fall with SI high at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against " \
+        f"{reference / PS:.1f} ps, {found.delay / reference - 1:.1%}"
+
+
+@STATES
+def test_stated_recovery_holds_after_a_clock_pulse_in_reset(tmp_path):
+    # A clock pulse with RN low leaves the stack nodes of the master keeper charged, where
+    # the operating point with the clear asserted has them at ground.
+    item = race("recovery of RN rise (capture 1)")
+    item = replace(item, side="capture 1 after CLK in the clear", state=replace(item.state, pulsed=True))
+    stated = constraint("RN", "recovery_rising", "rise_constraint", 0, 0, SS)
+    bench = Bench(tmp_path / "pulsed", corner=SS)
+    try:
+        reference, (found,) = bench.race(item, 0, 0, [stated])
+    finally:
+        bench.close()
+    assert found.correct, f"Q stores the wrong level at the stated {stated / PS:.1f} ps"
+    assert fl.working(found.delay, reference), \
+        f"recovery after a clock pulse in reset at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against " \
+        f"{reference / PS:.1f} ps, {found.delay / reference - 1:.1%}"
 
 
 def test_stated_clear_pulse_clears_with_a_10_ps_step(tmp_path):

@@ -273,9 +273,16 @@ def read_trials(text: str, count: int, where: str) -> list[dict]:
 
 @dataclass(frozen=True)
 class State:
+    """Input levels, the clock level and the stored level that a race starts from, and how
+    the stored level was reached: captured is the data word whose clock edge stored it (by
+    default the word of capture(True) for a 1, and the clear itself for a 0), and pulsed
+    puts a clock pulse in while the clear is asserted, as a clock that runs during reset
+    leaves it."""
     word: tuple[tuple[str, bool], ...]
     clock: bool
     stored: bool
+    captured: tuple[tuple[str, bool], ...] | None = None
+    pulsed: bool = False
 
 
 @dataclass(frozen=True)
@@ -348,13 +355,27 @@ def reach(flop: Flop, state: State, settle: float, quick: float):
     takes the new data only once the clock is low. The race's check of the output at its
     start fails loudly where this leaves the state short."""
     word = dict(state.word)
+    clear = dict(flop.clear)
     asserted = all(word.get(pin) == level for pin, level in flop.clear)
     if state.stored and asserted:
         raise FlopError(f"cell {flop.cell.name}: the clear holds the state at 0, not 1")
+    captured = state.captured
+    if captured is None and state.stored:
+        captured = flop.capture(True)
+    if captured is not None and flop.next_state(captured) != state.stored:
+        raise FlopError(f"cell {flop.cell.name}: word {_side(captured)} does not store {int(state.stored)}")
+    if state.pulsed and not asserted:
+        raise FlopError(f"cell {flop.cell.name}: a clock pulse in the clear needs a state that holds the clear")
     moves = []
     time = ramp(quick) / 2 + STEP
-    if state.stored:
-        start = dict(flop.capture(True)) | dict(flop.clear) | {flop.clock: False}
+    start = (dict(captured) if captured is not None else word) | clear | {flop.clock: False}
+
+    # the clock runs during reset
+    if state.pulsed:
+        moves += [Move(flop.clock, True, time, quick), Move(flop.clock, False, time + settle, quick)]
+        time += 2 * settle
+
+    if captured is not None:
         moves += [Move(pin, level, time, quick) for pin, level in flop.released]
         time += settle / 4
         moves.append(Move(flop.clock, True, time, quick))
@@ -367,11 +388,14 @@ def reach(flop: Flop, state: State, settle: float, quick: float):
         if changed:
             time += settle
     else:
-        start = word | dict(flop.clear) | {flop.clock: state.clock}
+        if state.clock:
+            if state.pulsed:
+                raise FlopError(f"cell {flop.cell.name}: a clock pulse in the clear ends with the clock low")
+            start[flop.clock] = True
         changed = [Move(pin, level, time, quick) for pin, level in word.items() if start.get(pin) != level]
         moves += changed
         if changed:
-            time += settle / 4 if all(move.pin in dict(flop.clear) for move in changed) else settle
+            time += settle / 4 if all(move.pin in clear for move in changed) else settle
     return tuple(start.items()), moves, time
 
 
