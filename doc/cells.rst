@@ -578,8 +578,8 @@ library entry, with ``next_state``, ``clocked_on`` and ``clear`` turned into
 Liberty's syntax (``"(SE&SI)|(!SE&D)"``, ``"CLK"``, ``"!RN"``), and ``Q`` has
 ``function : "IQ"``. Every transient starts from an operating point with the clear
 asserted, so no inner node of the cell has to be named. The clear is released, a
-rising clock edge stores 1 where the transient needs it, and the inputs are then set
-to the transient's own levels. Each transient checks that ``Q`` is at the expected
+rising clock edge stores the level that the transient starts from where the clear
+does not leave it, and the inputs are then set to the transient's own levels. Each transient checks that ``Q`` is at the expected
 level before its own edges.
 
 The clock-to-``Q`` arc (``rising_edge``) and the clear arc (``RN`` to ``Q``,
@@ -661,13 +661,80 @@ lies above every probe that saw ``Q`` wrong. Everywhere else a comment gives, po
 by point, the greatest margin at which the search saw the race fail, with ``Q``
 wrong or late, so that every stated value can be held above the search's own
 probes. For example, at the typical corner with both slews at 0.0186 ns, ``D``
-rising is stated at 145.0 ps of setup, and the edge lies between 113.5 and
-116.1 ps.
+rising is stated at 156.1 ps of setup, and the edge lies between 126.1 and
+128.9 ps.
 
-A select pin must serve for storing either level. ``SE`` therefore has one race
-for each level at stake, with ``D`` and ``SI`` apart, and its table takes the
-greater of the two at each point. The pulses of ``CLK`` take the worse of storing 0
-and 1, and the pulse of ``RN`` the worse of the clock low and high.
+A constraint table has no ``when``, so it must hold in every state that ordinary
+use leaves the cell in. Setup and hold of a data pin are therefore searched as
+races under every word of the other data pins in which that pin decides what is
+stored. ``D`` runs with ``SI`` low and high (``SE`` low), ``SI`` with ``D`` low
+and high (``SE`` high), and ``SE`` with ``D`` and ``SI`` apart, which stores 1 in
+one word and 0 in the other. The side word matters. With ``SE`` low and ``SI``
+high, N6 joins its stack node to the mux output ``x``, which then moves more
+slowly in both directions. The setup of ``D`` comes out 6.4 to 34.8 ps longer with
+``SI`` high than with ``SI`` low, and its hold is mostly the longer with ``SI``
+low, by up to 31.4 ps.
+
+Before a race, the clear leaves a 0 in the cell, and a 1 is stored by a clock edge
+with ``D`` high and ``SI`` and ``SE`` low. The floating stack nodes keep the charge
+of earlier phases, so two more histories are run. Every race of ``SE`` is run again
+after the level before it was shifted in with ``SE`` high, as a scan shift before
+the capture leaves it. The node between P6 and P7 is then left low, and the hold
+of ``SE`` rising comes out up to 26.4 ps longer. Recovery and removal are run again
+after a clock pulse with ``RN`` low, as a clock that runs during reset gives. The
+stack nodes of the master keeper are then left charged, where the operating point
+has them at ground, and recovery comes out up to 16.2 ps longer. Each table
+takes the greatest of its races at every point. The pulses of ``CLK`` take the
+worse of storing 0 and 1, and the pulse of ``RN`` the worse of the clock low and
+high. Other histories are not run. A 0 stored by a clock edge, captured through
+``D`` or shifted in through ``SI``, also leaves other charge than the clear, and the
+hold of ``D`` falling then needs up to 6.4 ps more than its table states. Run with
+those histories, 60 races came within 3.2 ps of their tables' worst, and the
+flip-flop took 1821 s on two cores against 1066 s, so they stay out of the
+characterisation (``liberty:sdfrq_input_states``).
+
+Searching all 42 races took 9081 transients at the three corners (682 s on six
+cores), against 5290 for the 24 races before, so ``cells/snarl_sdfrq_1.races``
+tells the characteriser how to treat each race. ``python3 -m snarl.liberty
+snarl_sdfrq_1 --every-race`` searches every race at every corner and writes the
+file. In each table, the race
+that is the worst at the most grid points is searched as described below. Any
+other race that came within 3.2 ps (twice the search's resolution) of the worst of
+the others at some grid point is checked. At each point it is probed once with the
+tables' options at the searched race's value, and searched upward from there only
+where it fails. A race that stayed more than 3.2 ps below the worst of the others at
+every grid point of every corner is left out, and the file gives its least
+distance. The run at commit COMMIT left out these races:
+
+.. list-table::
+   :header-rows: 1
+
+   * - race left out
+     - least distance below the others
+   * - setup of ``D``, rising and falling, with ``SI`` low
+     - 6.4 ps
+   * - setup of ``SI``, rising and falling, with ``D`` low
+     - 5.7 ps
+   * - hold of ``D`` falling with ``SI`` high
+     - 5.6 ps
+   * - hold of ``SI`` falling with ``D`` high
+     - 6.4 ps
+   * - hold of ``SE`` rising with ``D`` low and ``SI`` high, from the usual history
+     - 4.2 ps
+   * - hold of ``SE`` falling with ``D`` high and ``SI`` low, in both histories
+     - 30.0 ps
+   * - removal after a clock pulse in the clear
+     - 4.8 ps
+
+The file records the corners of its run and a fingerprint of the extracted netlist
+and of the search's settings. Characterisation stops when the file is missing, was
+written for another netlist or settings or without a corner being characterised,
+leaves a race without a role or out without its distance, or does not search
+exactly one race of a table. A change to the cell's layout therefore needs a new
+run of every race. The races left out are not probed at the cell centres during
+characterisation, but ``tests/test_flop_centres.py`` re-simulates every race, left
+out or not, at every centre of the committed tables at the typical and slow
+corners.
 
 Each point is searched with ``search.closing``, a root finder on the push-out. The
 figure of a probe is its push-out over the 10 % criterion, or its runt or excursion
@@ -694,10 +761,10 @@ and along the first row a point is extrapolated from the points before it. Such 
 guess is often 50 to 200 ps off, so its bracket is a tenth of the delay with ample
 margin where one point goes before it, and a quarter of the extrapolated step
 otherwise. Along the other rows a point takes the point before it plus the step
-that the row above makes, with a bracket of 3.2 ps either side. The races of ``SI``
-and ``SE`` follow the race of ``D`` of the same kind that stores the same level,
-and a point takes the point before it plus the step that ``D``'s table makes
-there. At the slow and fast corners the other races follow themselves at the
+that the row above makes, with a bracket of 3.2 ps either side. The searched races
+of ``SI`` and ``SE`` follow the searched race of ``D`` of the same kind that stores
+the same level, and a point takes the point before it plus the step that ``D``'s
+table makes there. At the slow and fast corners the other races follow themselves at the
 typical corner in the same way, with a bracket of a quarter of that step, and their
 first point starts from the typical one scaled by the ratio of the delays with
 ample margin.
@@ -740,7 +807,7 @@ serves the centre of a cell. On the edge of a cell, away from its centre, the ch
 can still read low: at the typical corner with ``D`` at 0.0186 ns and ``CLK`` at
 0.0966 ns, hold of ``D`` rising reads -34.0 ps, where ``Q`` is pushed out by
 11.5 %, and setup of ``D`` rising at ``D`` 0.6408 ns and ``CLK`` 0.0186 ns
-reads 337.1 ps, where ``Q`` is pushed out by 18.3 %
+reads 355.4 ps, where ``Q`` is pushed out by 17.0 % with ``SI`` high
 (``liberty:sdfrq_between_points``). Searching the middle of every cell edge as well
 would add three times the probes of the centres.
 
@@ -794,7 +861,10 @@ cells settle slowly into the larger loads, and ``snarl_dxor2_1`` re-runs about h
 of its points with four times the window.
 
 The flip-flop's run prints its trials by purpose, with the time of each batch shared
-among its trials by their count of largest steps. In the same run:
+among its trials by their count of largest steps. The table is from a run of the
+flip-flop alone at the three corners on cores 0 and 1 (``python3 -m snarl.liberty
+snarl_sdfrq_1 -j 2``), with the race file of commit COMMIT, while other work ran
+on the other cores:
 
 .. list-table::
    :header-rows: 1
@@ -808,53 +878,65 @@ among its trials by their count of largest steps. In the same run:
      - ff s
    * - clock and clear tables, input edges, leakage walks
      - 34
-     - 62
+     - 54
      - 34
-     - 72
+     - 61
      - 34
-     - 67
+     - 58
    * - delays with ample margin
-     - 192
-     - 109
-     - 192
-     - 153
-     - 192
-     - 110
-   * - constraint probes
-     - 1088
-     - 445
-     - 1024
-     - 571
-     - 1026
-     - 405
+     - 226
+     - 106
+     - 211
+     - 123
+     - 211
+     - 103
+   * - probes of the searched races
+     - 854
+     - 298
+     - 773
+     - 291
+     - 790
+     - 279
    * - upper ends again with the tables' options
-     - 243
-     - 105
+     - 174
+     - 65
+     - 165
+     - 58
+     - 193
+     - 69
+   * - probes of the checked races
+     - 240
+     - 103
      - 219
-     - 124
-     - 255
-     - 108
+     - 87
+     - 228
+     - 106
    * - edge of failure
-     - 91
-     - 19
+     - 156
+     - 26
      - 0
      - 0
      - 0
      - 0
    * - centres
-     - 218
-     - 112
-     - 248
-     - 131
-     - 200
-     - 99
+     - 278
+     - 121
+     - 319
+     - 138
+     - 255
+     - 104
 
-Commit 3632967 took 7238 transients, and about 5 of the 12 probes of every point
-went to the failure edge. This run took 5290. The failure edge at one point of every
-table takes 91 probes, and the centres add 666 trials with the tables' options. A
-point takes about 6 probes for its constraint. In the trial run of five races made
-just before commit 57015db, the guesses at the slow corner along the first row and column of a
-race that follows its own table at the typical corner were 20 to 80 ps off.
+That run took 5394 transients and 1155 s. The run before it, on the same cores
+with the code of commit 11057fe, searched the 24 races of one side word and one
+history in 5290 transients and 1066 s, so the races of every side word and the two
+histories cost 8.3 % more wall clock (the two runs were timed as whole processes,
+1164 s against 1074 s). The 17 searched races take fewer probes than the 24 did, and
+the 15 checked races, their delays with ample margin and the centres of both take
+the rest. Commit 3632967 took 7238 transients, when about 5 of the 12 probes of
+every point went to the failure edge. A point of a searched race takes about 6
+probes for its constraint. In the trial run of five races made just before commit
+57015db, the guesses at the slow corner along the first row and column of a race
+that follows its own table at the typical corner were 20 to 80 ps off.
 
 On the Liberty of commit cfb61eb, ``signoff run signoff/snarl.toml --only
 liberty,arcs`` passed every liberty and arcs item of the 14 characterised cells at
@@ -1055,8 +1137,9 @@ this point the kit's Liberty gives ``SCD`` the same setup as ``D``.
 
 The table was printed by ``python3 -m snarl.liberty.compare --flop
 snarl_tt_1p20V_25C.lib sg13g2_stdcell_typ_1p20V_25C.lib``, with the typical
-Liberty of commit cfb61eb. Against the table of commit 3632967 no ratio moved by
-more than 3 %, and no constraint by more than 1.3 ps.
+Liberty of commit COMMIT. Against the table of commit cfb61eb, the setups of ``D``
+and ``SI`` went up by 9.4 to 12.6 ps, because their tables now take the other data
+pin high, and no other figure moved.
 
 .. list-table:: Our flip-flops against the kit's
    :header-rows: 1
@@ -1097,9 +1180,9 @@ more than 3 %, and no constraint by more than 1.3 ps.
      - CLK -> D
      - setup_rising rise_constraint
      - data and clock 0.0186 ns
-     - 0.145 ns
+     - 0.156 ns
      - 0.1907 ns
-     - -0.04575 ns
+     - -0.0347 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -1107,9 +1190,9 @@ more than 3 %, and no constraint by more than 1.3 ps.
      - CLK -> D
      - setup_rising fall_constraint
      - data and clock 0.0186 ns
-     - 0.1468 ns
+     - 0.1594 ns
      - 0.2127 ns
-     - -0.0659 ns
+     - -0.05333 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -1137,9 +1220,9 @@ more than 3 %, and no constraint by more than 1.3 ps.
      - CLK -> SCD
      - setup_rising rise_constraint
      - data and clock 0.0186 ns
-     - 0.1386 ns
+     - 0.148 ns
      - 0.1907 ns
-     - -0.05215 ns
+     - -0.0427 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1
@@ -1147,9 +1230,9 @@ more than 3 %, and no constraint by more than 1.3 ps.
      - CLK -> SCD
      - setup_rising fall_constraint
      - data and clock 0.0186 ns
-     - 0.1404 ns
+     - 0.153 ns
      - 0.2127 ns
-     - -0.0723 ns
+     - -0.05973 ns
      -
    * - snarl_sdfrq_1
      - sg13g2_sdfrbpq_1

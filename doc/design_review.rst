@@ -587,7 +587,7 @@ behind them in ``tests/cases/review_flop/``.
      - Between their points the 3 by 3 tables read below the least working value by linear interpolation. At tt with D at 0.0186 ns and CLK at 0.0966 ns, hold of D falling reads -3.7 ps, where Q is pushed out by 11.5 %, and setup of D rising at D 0.6408 ns reads 335.1 ps, where Q is pushed out by 19.8 %.
      - serious
      - At first none within the plan's 3 by 3 tables. Since Q3 the centre of every cell is searched and the cell's corners raised where interpolation reads low there, which mends hold of D falling. The other two cases lie on a cell's edge away from its centre and stay listed with their figures (``liberty:sdfrq_between_points``).
-     - ``tests/test_review_flop.py::test_interpolated_constraint_holds_between_grid_points`` (three cases), one passing and two listed misses.
+     - ``tests/test_review_flop.py::test_interpolated_constraint_holds_between_grid_points`` (four cases), two passing and two listed misses.
    * - F3
      - A switching race was judged only 1.5 reference delays after its last edge and never for a return after Q's crossing. RN low for 217.5 ps with CLK high held, and then Q climbed back by 17 % of the swing, because the master was never cleared.
      - serious
@@ -623,6 +623,11 @@ behind them in ``tests/cases/review_flop/``.
      - minor
      - Both are in the README's build and check times, with their commits.
      - The README.
+   * - F10
+     - Tables held in one side word and history. Setup ran 38 % short with the other data pin high.
+     - serious
+     - Races run under every side word, SE after a scan shift, recovery after a clock in reset.
+     - ``test_review_flop.py`` input-state cases.
 
 Review of the characterisation cost
 -----------------------------------
@@ -706,3 +711,64 @@ ran 300,000 random figures through the root finder, and ran centre searches of
      - minor
      - A wrong Q scores at least the whole swing over the glitch, and a runt counts at most the whole swing, so no right Q scores above a wrong one.
      - ``test_wrong_q_scores_at_least_a_right_q_with_a_runt``
+
+Review of the input states and histories
+----------------------------------------
+
+The constraint races of ``snarl_sdfrq_1`` now run under every word of the other
+data pins, with a scan shift before the races of ``SE`` and a clock pulse in the
+clear before recovery and removal, and a race file tells the characteriser which
+races to search, check or leave out. A fresh reviewer was given the requirements
+and this change before its Liberty was regenerated, read the code and the race
+file, and ran about 15 minutes of ngspice on the extracted netlist with its own
+bisection to 1 ps, and found S1 to S8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - S1
+     - A 0 stored by a clock edge, captured through ``D`` or shifted in through ``SI``, leaves other charge than the clear, from which the races start. At tt with both slews at 0.0186 ns, hold of ``D`` falling after a 0 shifted in needs 6.4 ps more than its table, which pushes ``Q`` out by 12.9 %.
+     - serious
+     - None in this change. A run of every race with those histories, and with recovery and removal under every word that stores 1, kept 60 of 82 races, 43 of them checked, and characterisation with them took 1821 s on two cores against 1066 s, over the tenth that the budget allows. Listed (``liberty:sdfrq_input_states``).
+     - ``tests/test_review_flop.py::test_stated_hold_of_d_falling_holds_after_a_0_shifted_in``, a listed miss.
+   * - S2
+     - The race file was not tied to what it was planned on. A file with the roles of one table swapped, a negative distance or text after a name was read as it stood, and a change to the layout would have kept the old roles.
+     - serious
+     - The file carries a fingerprint of the extracted netlist and of the search's settings, a race left out must carry a distance past the margin, and no other line may carry anything after its race.
+     - ``tests/test_flop.py``: ``test_garbled_race_file_is_refused``, ``test_race_file_of_another_netlist_is_refused``, ``test_fingerprint_follows_the_netlist_and_the_search_settings`` and ``test_race_file_was_planned_on_this_netlist_and_search``.
+   * - S3
+     - The Liberty, the Verilog timing checks and the documents were not regenerated, and the kit's second run and the centre test expected one race a table.
+     - serious
+     - All are regenerated, and the kit's second run takes the race with the scan pins low from the clear, as its figures were measured.
+     - ``tests/test_kit_second_run.py``, ``tests/test_flop_centres.py`` and signoff's rebuilt check in CI.
+   * - S4
+     - The cost of the change was not measured.
+     - serious
+     - Measured on two cores, 1155 s against 1066 s for the races before, 8.3 % more.
+     - doc/cells.rst and ``liberty:flop_budget``.
+   * - S5
+     - A race is left out on its distance at the grid points, and left-out races are never probed at the cell centres.
+     - minor
+     - No change to the characteriser. The centre test re-simulates every race, left out or not.
+     - ``tests/test_flop_centres.py`` at tt and ss, every centre of every race.
+   * - S6
+     - A race can be left out for its distance below a checked race, whose stated value in a later run is the searched race's value or its own upward search, not its value in the run of every race.
+     - minor
+     - None needed. A checked race's stated value lies within one resolution of its least working value or above it, and the margin is two resolutions, so a race left out still lies below the stated value.
+     - ``tests/test_flop.py::test_plan_leaves_out_a_race_just_past_the_margin_and_checks_one_just_inside``.
+   * - S7
+     - Recovery and removal ran in one word of the data pins, with no run to show that the others cannot be worse.
+     - minor
+     - The run of every race under S1 took every word that stores 1. The other words came within 1.7 ps of the usual one, inside the search's resolution, so they are checked races, which the budget does not allow (``liberty:sdfrq_input_states``).
+     - The run of every race named under S1.
+   * - S8
+     - ``--every-race`` at some corners wrote a race file that every later run at the other corners refused.
+     - minor
+     - ``--every-race`` takes no ``--corner``.
+     - ``tests/test_flop.py::test_every_race_run_at_some_corners_is_refused``.

@@ -360,10 +360,48 @@ def test_races_of_the_scan_flop():
             for edge in ("rise", "fall"):
                 stakes = {item.stored for item in groups[pin, kind, edge]}
                 assert stakes == ({False, True} if pin == "SE" else {edge == "rise" if kind == "setup" else edge != "rise"})
-    assert [item.timed for item in groups["RN", "recovery", "rise"]] == [1]
-    assert [item.timed for item in groups["RN", "removal", "rise"]] == [None]
+    assert [item.timed for item in groups["RN", "recovery", "rise"]] == [1, 1]
+    assert [item.timed for item in groups["RN", "removal", "rise"]] == [None, None]
+    assert [item.state.pulsed for item in groups["RN", "recovery", "rise"]] == [False, True]
     assert {item.stored for item in groups["CLK", "pulse", "rise"]} == {False, True}
     assert len(groups["RN", "pulse", "fall"]) == 2
+
+
+def test_data_races_run_under_every_level_of_the_other_data_pin():
+    found = fl.races(fl.read_flop(sdfrq()))
+    for pin, other, select in (("D", "SI", False), ("SI", "D", True)):
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                words = [dict(item.state.word) for item in found if (item.pin, item.kind, item.edge) == (pin, kind, edge)]
+                assert sorted(word[other] for word in words) == [False, True]
+                assert all(word["SE"] is select for word in words)
+                assert all(item.state.captured is None for item in found if item.pin == pin)
+
+
+def test_select_pin_races_run_after_a_scan_phase_too():
+    flop = fl.read_flop(sdfrq())
+    assert fl.select_pins(flop) == {"SE"}
+    found = [item for item in fl.races(flop) if item.pin == "SE"]
+    assert len(found) == 16
+    for item in found:
+        if item.state.captured is None:
+            continue
+        # the level before the race was shifted in through SI, and the race's own word follows
+        captured = dict(item.state.captured)
+        assert captured["SE"] and captured["SI"] is (not item.stored)
+        assert flop.next_state(item.state.captured) is (not item.stored)
+        assert item.side.endswith(" after SE1")
+    shifted = next(item for item in found if item.name == "hold of SE rise (D0_SI1_RN1 after SE1)")
+    assert dict(shifted.state.captured) == {"D": False, "SI": True, "SE": True, "RN": True}
+
+
+def test_nearest_word_that_stores_a_level_and_none_that_can():
+    flop = fl.read_flop(sdfrq())
+    word = (("D", True), ("SI", False), ("SE", False), ("RN", True))
+    assert fl.nearest(flop, word, True, {"SE": True}) == (("D", True), ("SI", True), ("SE", True), ("RN", True))
+    assert fl.nearest(flop, word, False, {"SE": True}) == (("D", True), ("SI", False), ("SE", True), ("RN", True))
+    with pytest.raises(fl.FlopError, match="no word with SE1_SI0 stores 1"):
+        fl.nearest(flop, word, True, {"SE": True, "SI": False})
 
 
 def test_select_pin_is_guided_by_the_data_race_that_stores_the_same_level():
@@ -503,6 +541,203 @@ def test_failure_edge_lies_above_a_margin_seen_wrong_with_the_tables_options():
     found, _ = search_point(behaviour)
     assert found.constraint.low < 150 * PS <= found.constraint.high
     assert 139 * PS <= found.failure.low < found.constraint.high
+
+
+# Races checked at the searched race's values
+
+def check_point(behaviour, value, edge=False):
+    work = fl.Context(fl.read_flop(sdfrq()), Path("cell.spice"), "/pdk", Path("."), 1, (1.86e-11,) * 5, (1e-15,) * 5)
+    task = fl.point_task(work, TT, race("setup of D rise (SI0_SE0_RN1)"), 0, 0, fl.Start(), edge, value)
+    return drive(task, behaviour)
+
+
+def test_checked_race_that_holds_at_the_searched_value_takes_one_probe():
+    found, options = check_point(made_up({fl.PROBE: 140 * PS, fl.FINE: 140 * PS}), 150 * PS)
+    # the reference and the probe, both with the tables' options
+    assert options == [fl.FINE, fl.FINE]
+    assert found.constraint.high == 150 * PS and found.constraint.low == -math.inf
+    assert found.failing is None and found.failure is None
+
+
+@pytest.mark.parametrize("value", [139 * PS, 120 * PS])
+def test_checked_race_that_fails_at_the_searched_value_is_searched_upward(value):
+    found, options = check_point(made_up({fl.PROBE: 135 * PS, fl.FINE: 140 * PS}), value)
+    assert set(options) == {fl.FINE}
+    assert found.constraint.low < 140 * PS <= found.constraint.high <= 140 * PS + fl.RESOLUTION
+    assert value <= found.failing < 140 * PS
+
+
+def test_checked_race_at_the_edge_point_searches_its_edge_of_failure():
+    found, options = check_point(made_up({fl.PROBE: 140 * PS, fl.FINE: 140 * PS}), 150 * PS, edge=True)
+    assert fl.PROBE in options
+    assert found.failure.low < 50 * PS <= found.failure.high <= found.failure.low + fl.EDGE_RESOLUTION
+
+
+def test_worst_takes_the_failing_margin_of_the_races_that_saw_one():
+    held = {(0, 0): fl.Found(Bracket(-math.inf, 120.0, 1), None, 200.0, None)}
+    searched = {(0, 0): found(110, 90)}
+    assert fl.worst([held, searched]) == ([[120.0]], [[90]])
+    assert fl.worst([searched, held]) == ([[120.0]], [[90]])
+    with pytest.raises(fl.FlopError, match=r"no race of the constraint was seen failing at point \(0, 0\)"):
+        fl.worst([held])
+
+
+# Roles of the races
+
+def run_of(values):
+    """Tables of one corner from {race name: [value at (0, 0), value at (0, 1)]}."""
+    found = fl.races(fl.read_flop(sdfrq()))
+    by_name = {item.name: item for item in found}
+    return {by_name[name]: {(0, k): fl.Found(Bracket(value - 1.6 * PS, value, 4), None, 2e-10, value - 2 * PS)
+                             for k, value in enumerate(row)}
+            for name, row in values.items()}
+
+
+RISE = ("setup of D rise (SI0_SE0_RN1)", "setup of D rise (SI1_SE0_RN1)")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_plan_searches_the_race_worst_at_most_points_in_both_orders(order):
+    found = [race(RISE[k]) for k in order]
+    values = {RISE[0]: [100 * PS, 90 * PS], RISE[1]: [101 * PS, 95 * PS]}
+    roles, notes = fl.plan_roles(found, {"tt": run_of(values)})
+    assert roles[race(RISE[1])] == fl.SEARCH and roles[race(RISE[0])] == fl.CHECK and not notes
+
+
+def test_plan_leaves_out_a_race_just_past_the_margin_and_checks_one_just_inside():
+    found = [race(name) for name in RISE]
+    low = 100 * PS - fl.SKIP_MARGIN
+    past = {RISE[0]: [low - 0.01 * PS, 50 * PS], RISE[1]: [100 * PS, 60 * PS]}
+    roles, notes = fl.plan_roles(found, {"tt": run_of(past), "ss": run_of(past)})
+    assert roles[race(RISE[0])] == fl.SKIP
+    gap, corner, point = notes[race(RISE[0])]
+    assert gap == pytest.approx(fl.SKIP_MARGIN + 0.01 * PS) and (corner, point) == ("tt", (0, 0))
+    inside = {RISE[0]: [low + 0.01 * PS, 50 * PS], RISE[1]: [100 * PS, 60 * PS]}
+    # close at one corner only is enough to keep it
+    roles, _ = fl.plan_roles(found, {"tt": run_of(past), "ss": run_of(inside)})
+    assert roles[race(RISE[0])] == fl.CHECK
+
+
+def test_plan_refuses_a_run_without_a_race():
+    found = [race(name) for name in RISE]
+    with pytest.raises(fl.FlopError, match=r"no table of setup of D rise \(SI1_SE0_RN1\)"):
+        fl.plan_roles(found, {"tt": run_of({RISE[0]: [1e-10, 1e-10]})})
+
+
+CORNERS = ["tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"]
+RACE_FILE = ROOT / "cells" / "snarl_sdfrq_1.races"
+
+
+def planned_on(text):
+    return next(line.split()[1] for line in text.splitlines() if line.startswith("fingerprint "))
+
+
+def test_race_file_was_planned_on_this_netlist_and_search():
+    # the netlist that signoff extract writes, which make lib builds before the tests
+    netlist = ROOT / "build" / "extracted" / "snarl_sdfrq_1.spice"
+    assert netlist.exists(), f"{netlist} is missing; signoff extract writes it"
+    slews, loads = [s * 1e-9 for s in ch.SLEWS_NS], [c * 1e-12 for c in ch.LOADS_PF]
+    found = fl.races(fl.read_flop(sdfrq()))
+    roles = fl.read_roles(RACE_FILE, found, CORNERS, fl.fingerprint(netlist, slews, loads))
+    assert set(roles) == set(found)
+    # SI low stays well below SI high in the setup of D, and a clock pulse in the clear
+    # lowers the removal
+    assert roles[race("setup of D rise (SI0_SE0_RN1)")] == fl.SKIP
+    assert roles[race("setup of D rise (SI1_SE0_RN1)")] == fl.SEARCH
+    assert roles[race("removal of RN rise (capture 1 after CLK in the clear)")] == fl.SKIP
+
+
+def test_fingerprint_follows_the_netlist_and_the_search_settings(tmp_path, monkeypatch):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n.subckt cell a y\n.ends\n")
+    slews, loads = [s * 1e-9 for s in ch.SLEWS_NS], [c * 1e-12 for c in ch.LOADS_PF]
+    first = fl.fingerprint(netlist, slews, loads)
+    assert fl.fingerprint(netlist, slews, loads) == first
+    netlist.write_text("* cell\n.subckt cell a y\nc1 a y 1f\n.ends\n")
+    assert fl.fingerprint(netlist, slews, loads) != first
+    netlist.write_text("* cell\n.subckt cell a y\n.ends\n")
+    monkeypatch.setattr(fl, "PUSH_OUT", 0.11)
+    assert fl.fingerprint(netlist, slews, loads) != first
+
+
+def test_race_file_round_trips(tmp_path):
+    found = fl.races(fl.read_flop(sdfrq()))
+    groups = {}
+    for item in found:
+        groups.setdefault(item.group, []).append(item)
+    roles = {item: fl.SEARCH if item is members[0] else fl.CHECK for members in groups.values() for item in members}
+    roles[found[1]] = fl.SKIP
+    notes = {found[1]: (5e-12, "tt", (1, 2))}
+    text = fl.roles_text("snarl_sdfrq_1", found, roles, notes, ["tt", "ss"], "0123abcd")
+    assert "5.0 ps below at tt (1, 2)" in text
+    path = tmp_path / "snarl_sdfrq_1.races"
+    path.write_text(text)
+    assert fl.read_roles(path, found, ["ss"], "0123abcd") == roles
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("search setup of D rise (SI1_SE0_RN1)", "seek   setup of D rise (SI1_SE0_RN1)"),
+     "cannot read"),
+    (lambda text: text.replace("(SI1_SE0_RN1)", "(SI2_SE0_RN1)", 1), "not a race of the cell"),
+    (lambda text: text + "check  removal of RN rise (capture 1)\n", "given twice"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "pulse of CLK fall (stores 0)" not in line),
+     "has no role"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("corners")), "no corners line"),
+    (lambda text: text.replace(" ff_1p32V_m40C\n", "\n", 1), "did not cover ff_1p32V_m40C"),
+    (lambda text: text.replace("check  hold of D rise (SI1_SE0_RN1)", "search hold of D rise (SI1_SE0_RN1)"),
+     "hold of D rise searches 2 races"),
+    (lambda text: text.replace("search removal of RN rise (capture 1)", "check  removal of RN rise (capture 1)"),
+     "removal of RN rise searches 0 races"),
+    # a race left out must carry a distance past the margin, and no other race any
+    (lambda text: text.replace("6.4 ps below at ff_1p32V_m40C (0, 0)", "3.2 ps below at ff_1p32V_m40C (0, 0)", 1),
+     "left out without a distance"),
+    (lambda text: text.replace("6.4 ps below at ff_1p32V_m40C (0, 0)", "", 1), "left out without a distance"),
+    (lambda text: text.replace("6.4 ps below at ff_1p32V_m40C (0, 0)", "-6.4 ps below at ff_1p32V_m40C (0, 0)", 1),
+     "left out without a distance"),
+    (lambda text: text.replace("search setup of D rise (SI1_SE0_RN1)", "search setup of D rise (SI1_SE0_RN1) x"),
+     "cannot read 'x'"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("fingerprint")),
+     "written for another netlist"),
+])
+def test_garbled_race_file_is_refused(tmp_path, edit, message):
+    found, text = fl.races(fl.read_flop(sdfrq())), RACE_FILE.read_text()
+    path = tmp_path / "snarl_sdfrq_1.races"
+    path.write_text(edit(text))
+    with pytest.raises(fl.FlopError, match=message):
+        fl.read_roles(path, found, CORNERS, planned_on(text))
+    with pytest.raises(fl.FlopError, match="no such race file"):
+        fl.read_roles(tmp_path / "missing.races", found, CORNERS, planned_on(text))
+
+
+def test_race_file_of_another_netlist_is_refused():
+    found = fl.races(fl.read_flop(sdfrq()))
+    with pytest.raises(fl.FlopError, match="written for another netlist or search settings"):
+        fl.read_roles(RACE_FILE, found, CORNERS, "f" * 16)
+
+
+def test_every_race_run_at_some_corners_is_refused(capsys):
+    # it would write a race file that the other corners refuse
+    assert ch.main(["snarl_sdfrq_1", "--every-race", "--corner", "tt_1p20V_25C"]) == 1
+    assert "takes no --corner" in capsys.readouterr().err
+
+
+def test_characterisation_without_a_race_file_stops(tmp_path, capsys, monkeypatch):
+    # a missing file stops the run rather than searching every race
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for name in ("snarl_sdfrq_1.sp",):
+        (cells / name).write_text((ROOT / "cells" / name).read_text())
+    monkeypatch.setattr(ch, "extract", lambda *args: None)
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    (lef / "snarl_sdfrq_1.lef").write_text("SIZE 16.8 BY 3.36 ;\n")
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    (netlists / "snarl_sdfrq_1.spice").write_text("* empty\n")
+    with pytest.raises(ch.CharacteriseError, match="no race file"):
+        ch.characterise(["snarl_sdfrq_1"], [TT], tmp_path / "out", "signoff/snarl.toml", 1,
+                        ROOT / "cells" / "library.toml", cells, lef, netlists)
 
 
 # Centres of the table cells

@@ -80,6 +80,6 @@ def test_centre_judge_fails_just_past_the_criterion():
 @pytest.mark.parametrize("corner", ["tt_1p20V_25C", "ss_1p08V_125C"])
 def test_interpolation_holds_at_every_cell_centre(corner):
     count, late = late_centres(corner)
-    # 18 races with 4 cells and 6 pulse races with 2
-    assert count == 18 * 4 + 6 * 2
+    # every race, left out of the search or not: 36 races with 4 cells and 6 pulse races with 2
+    assert count == 36 * 4 + 6 * 2
     assert not late, "\n".join(late)

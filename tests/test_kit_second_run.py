@@ -181,7 +181,10 @@ def test_kit_flop_setup_from_its_cdl_lies_between_our_failure_edge_and_our_const
     slews = [s * 1e-9 for s in ch.SLEWS_NS]
     loads = [c * 1e-12 for c in ch.LOADS_PF]
     assert slews[fl.CONSTRAINT_POINTS[0]] == CONSTRAINT_SLEW * 1e-9
-    found = [race for race in fl.races(flop) if race.kind == "setup" and race.pin == pins["D"] and race.edge == "rise"]
+    # the race with the scan pins low, from the clear, as the figures above were measured
+    found = [race for race in fl.races(flop) if race.kind == "setup" and race.pin == pins["D"] and race.edge == "rise"
+             and race.state.captured is None and not any(level for name, level in race.state.word
+                                                         if name in flop.data and name != pins["D"])]
     assert len(found) == 1, found
 
     context = fl.Context(flop, netlist, pdk, tmp_path / "setup", 1, tuple(slews), tuple(loads), fl.Server)

@@ -106,10 +106,6 @@ def test_stated_constraint_holds_with_a_10_ps_step(tmp_path, name, pin, timing_t
 
 # Constraints in the input states and histories of ordinary use
 
-STATES = pytest.mark.xfail(strict=True, reason="listed in signoff/pending as liberty:sdfrq_input_states")
-
-
-@STATES
 def test_stated_setup_of_d_falling_holds_with_si_high(tmp_path):
     # With SE low and SI high, N6 joins its stack node to the mux output, which then moves
     # more slowly than with SI low.
@@ -128,7 +124,6 @@ def test_stated_setup_of_d_falling_holds_with_si_high(tmp_path):
         f"{reference / PS:.1f} ps, {found.delay / reference - 1:.1%}"
 
 
-@STATES
 def test_stated_recovery_holds_after_a_clock_pulse_in_reset(tmp_path):
     # A clock pulse with RN low leaves the stack nodes of the master keeper charged, where
     # the operating point with the clear asserted has them at ground.
@@ -143,6 +138,28 @@ def test_stated_recovery_holds_after_a_clock_pulse_in_reset(tmp_path):
     assert found.correct, f"Q stores the wrong level at the stated {stated / PS:.1f} ps"
     assert fl.working(found.delay, reference), \
         f"recovery after a clock pulse in reset at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against " \
+        f"{reference / PS:.1f} ps, {found.delay / reference - 1:.1%}"
+
+
+HISTORIES = pytest.mark.xfail(strict=True, reason="listed in signoff/pending as liberty:sdfrq_input_states")
+
+
+@HISTORIES
+def test_stated_hold_of_d_falling_holds_after_a_0_shifted_in(tmp_path):
+    # The table's race starts from a 0 left by the clear. On a scan chain the 0 was shifted
+    # in through SI with SE high before the capture.
+    item = race("hold of D fall (SI0_SE0_RN1)")
+    shifted = (("D", True), ("SI", False), ("SE", True), ("RN", True))
+    item = replace(item, side="SI0_SE0_RN1 after SE1", state=replace(item.state, captured=shifted))
+    stated = constraint("D", "hold_rising", "fall_constraint", 0, 0)
+    bench = Bench(tmp_path / "shifted")
+    try:
+        reference, (found,) = bench.race(item, 0, 0, [stated])
+    finally:
+        bench.close()
+    assert found.correct, f"Q stores the wrong level at the stated {stated / PS:.1f} ps"
+    assert fl.working(found.delay, reference), \
+        f"hold of D fall after a 0 shifted in at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against " \
         f"{reference / PS:.1f} ps, {found.delay / reference - 1:.1%}"
 
 
@@ -219,7 +236,9 @@ BETWEEN_EDGE = pytest.mark.xfail(strict=True, reason="listed in signoff/pending 
     ("hold of D fall (SI0_SE0_RN1)", "D", "hold_rising", "fall_constraint", 0.0186, 0.0966),
     pytest.param("hold of D rise (SI0_SE0_RN1)", "D", "hold_rising", "rise_constraint", 0.0186, 0.0966,
                  marks=BETWEEN_EDGE),
-    pytest.param("setup of D rise (SI0_SE0_RN1)", "D", "setup_rising", "rise_constraint", 0.6408, 0.0186,
+    # The table of D rising now takes SI high, which stays above SI low between the points.
+    ("setup of D rise (SI0_SE0_RN1)", "D", "setup_rising", "rise_constraint", 0.6408, 0.0186),
+    pytest.param("setup of D rise (SI1_SE0_RN1)", "D", "setup_rising", "rise_constraint", 0.6408, 0.0186,
                  marks=BETWEEN_EDGE),
 ])
 def test_interpolated_constraint_holds_between_grid_points(tmp_path, name, pin, timing_type, table_name,

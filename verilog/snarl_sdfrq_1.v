@@ -42,16 +42,16 @@ module snarl_sdfrq_1 (D, SI, SE, CLK, RN, Q);
 		(posedge CLK => (Q +: (SE & SI) | (~SE & D))) = (0.3271, 0.3576);
 		(negedge RN => (Q +: 1'b0)) = (0.1914, 0.1914);
 `ifndef SYNTHESIS
-		$setuphold(posedge CLK, posedge D, 0.1880, -0.1032, notifier, , , delayed_CLK, delayed_D);
-		$setuphold(posedge CLK, negedge D, 0.1231, -0.0083, notifier, , , delayed_CLK, delayed_D);
-		$setuphold(posedge CLK, posedge SI, 0.1806, -0.0979, notifier, , , delayed_CLK, delayed_SI);
-		$setuphold(posedge CLK, negedge SI, 0.1130, -0.0031, notifier, , , delayed_CLK, delayed_SI);
-		$setuphold(posedge CLK, posedge SE, 0.1688, -0.0440, notifier, , , delayed_CLK, delayed_SE);
-		$setuphold(posedge CLK, negedge SE, 0.2104, -0.0058, notifier, , , delayed_CLK, delayed_SE);
-		$recrem(posedge RN, posedge CLK, -0.1633, 0.4676, notifier, , , delayed_RN, delayed_CLK);
+		$setuphold(posedge CLK, posedge D, 0.2002, -0.1032, notifier, , , delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, negedge D, 0.1351, -0.0083, notifier, , , delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, posedge SI, 0.1932, -0.0979, notifier, , , delayed_CLK, delayed_SI);
+		$setuphold(posedge CLK, negedge SI, 0.1262, -0.0031, notifier, , , delayed_CLK, delayed_SI);
+		$setuphold(posedge CLK, posedge SE, 0.1665, -0.0440, notifier, , , delayed_CLK, delayed_SE);
+		$setuphold(posedge CLK, negedge SE, 0.2108, -0.0058, notifier, , , delayed_CLK, delayed_SE);
+		$recrem(posedge RN, posedge CLK, -0.1612, 0.4676, notifier, , , delayed_RN, delayed_CLK);
 		$width(posedge CLK, 0.4049, 0, notifier);
 		$width(negedge CLK, 0.3566, 0, notifier);
-		$width(negedge RN, 0.4094, 0, notifier);
+		$width(negedge RN, 0.4093, 0, notifier);
 `endif
 	endspecify
 

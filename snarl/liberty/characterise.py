@@ -350,7 +350,7 @@ def _interpolate(xs, ys, x):
 # Whole library
 
 def characterise(names, corners, out: Path, config: str, workers: int, library_path="cells/library.toml",
-                 cells_dir="cells", lef_dir=Path("build/lef"), netlists=Path("build/extracted")):
+                 cells_dir="cells", lef_dir=Path("build/lef"), netlists=Path("build/extracted"), every_race=False):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CharacteriseError("PDK_ROOT is not set, so the kit's models cannot be found")
@@ -402,10 +402,26 @@ def characterise(names, corners, out: Path, config: str, workers: int, library_p
     for name, cell in sorted(flops.items()):
         started = time.monotonic()
         netlist = (netlists / f"{name}.spice").resolve()
+        race_file = Path(cells_dir) / f"{name}.races"
+        slews, loads = [s * 1e-9 for s in SLEWS_NS], [c * 1e-12 for c in LOADS_PF]
         try:
+            found = flop_module.races(flop_module.read_flop(cell))
+            planned_on = flop_module.fingerprint(netlist, slews, loads)
+            roles = None
+            if not every_race:
+                if not race_file.exists():
+                    raise CharacteriseError(f"{race_file}: no race file; python3 -m snarl.liberty {name} "
+                                            "--every-race writes it")
+                roles = flop_module.read_roles(race_file, found, [corner.name for corner in corners], planned_on)
             stored[name] = flop_module.characterise_flop(
-                cell, corners, netlist, pdk_root, out / "runs", workers,
-                [s * 1e-9 for s in SLEWS_NS], [c * 1e-12 for c in LOADS_PF], lambda folder: run_ngspice(folder))
+                cell, corners, netlist, pdk_root, out / "runs", workers, slews, loads,
+                lambda folder: run_ngspice(folder), roles=roles)
+            if every_race:
+                tables = {corner.name: stored[name][1][corner.name]["races"] for corner in corners}
+                planned, notes = flop_module.plan_roles(found, tables)
+                race_file.write_text(flop_module.roles_text(name, found, planned, notes,
+                                                            [corner.name for corner in corners], planned_on))
+                print(f"wrote {race_file}", flush=True)
         except (flop_module.FlopError, Unbracketed, Garbled, DeckError, OSError) as error:
             raise CharacteriseError(str(error)) from None
         context = stored[name][2]
@@ -606,6 +622,8 @@ def main(argv=None):
     parser.add_argument("--library", default="cells/library.toml")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--every-race", action="store_true",
+                        help="search every constraint race of a flip-flop and write its race file into the cells folder")
     args = parser.parse_args(argv)
 
     try:
@@ -622,9 +640,12 @@ def main(argv=None):
             if unknown:
                 raise CharacteriseError(f"corner {unknown[0]} is not in {args.limits}")
             corners = [corner for corner in corners if corner.name in args.corner]
+            if args.every_race:
+                raise CharacteriseError("--every-race writes the race file for every corner, so it takes no --corner")
         out = Path(args.out)
         started = time.monotonic()
-        libraries = characterise(names, corners, out, args.config, args.jobs, args.library, args.cells_dir)
+        libraries = characterise(names, corners, out, args.config, args.jobs, args.library, args.cells_dir,
+                                 every_race=args.every_race)
         print(f"characterised {len(names)} cells at {len(corners)} corners on {args.jobs} cores "
               f"in {time.monotonic() - started:.0f} s", flush=True)
         lib_dir = Path(args.lib_dir or ("build/lib" if args.all else "build/liberty/lib"))

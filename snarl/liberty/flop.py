@@ -6,11 +6,15 @@ with a window for each edge, and the leakage from a walk through the states. Set
 recovery, removal and pulse widths are searched point by point with the root finder of
 search.closing on the push-out, then at the centre of every table cell, and the probes of
 all open searches go to ngspice processes that keep the circuit loaded, one for each core
-and corner.
+and corner. A table's races run under every word of the other data pins and from several
+histories, and the cell's race file says which race each table searches, which it checks
+at the searched race's values and which it leaves out.
 """
 
+import hashlib
 import itertools
 import math
+import re
 import subprocess
 import threading
 import time
@@ -28,7 +32,7 @@ RESOLUTION = 1.6e-12
 DOUBLINGS = 10
 STEPS = 12
 # what the trials of a flop are for, as its run prints them
-PURPOSES = ("timing", "inputs", "leakage", "reference", "constraint", "re-check", "edge", "centre")
+PURPOSES = ("timing", "inputs", "leakage", "reference", "constraint", "re-check", "check", "edge", "centre")
 # the edge of failure is searched at one point of every table, at the typical corner
 EDGE_RESOLUTION = 5e-12
 EDGE_POINT = (0, 0)
@@ -430,15 +434,43 @@ def _side(word, skip=()):
     return "_".join(f"{pin}{int(level)}" for pin, level in word if pin not in skip) or "none"
 
 
+def select_pins(flop: Flop) -> set[str]:
+    """Data pins whose edges can store either level, as a mux's select pin does."""
+    found = set()
+    for pin in flop.data:
+        stakes = set()
+        for word in flop.words():
+            raised = tuple((name, True if name == pin else level) for name, level in word)
+            if not dict(word)[pin] and flop.next_state(word) != flop.next_state(raised):
+                stakes.add(flop.next_state(raised))
+        if len(stakes) == 2:
+            found.add(pin)
+    return found
+
+
+def nearest(flop: Flop, word, level: bool, fixed: dict):
+    """The data word with the fixed levels that stores level and differs from word in the
+    fewest pins, the first in order among equals."""
+    levels = dict(word)
+    candidates = [candidate for candidate in flop.words() if flop.next_state(candidate) == level
+                  and all(dict(candidate)[pin] == value for pin, value in fixed.items())]
+    if not candidates:
+        raise FlopError(f"cell {flop.cell.name}: no word with {_side(tuple(fixed.items()))} stores {int(level)}")
+    return min(candidates, key=lambda candidate: sum(dict(candidate)[pin] != levels[pin] for pin in flop.data))
+
+
 def races(flop: Flop) -> list[Race]:
-    """Every race the Liberty states, one for each level that a race can store."""
+    """Every race the Liberty states: one for each word of the other data pins under which
+    a race decides what is stored. A select pin's races run again after the level before
+    them was shifted in with the select pin at its other level, and recovery and removal
+    after a clock pulse in the clear."""
     clock, found = flop.clock, []
     clear_pin, released = flop.released[0] if len(flop.released) == 1 else (None, None)
+    select = select_pins(flop)
 
-    # setup and hold of each data pin, one side word for each level at stake
+    # setup and hold of each data pin under every side word where it decides
     for pin in flop.data:
         for kind, rising in itertools.product(("setup", "hold"), (True, False)):
-            stakes = {}
             for word in flop.words():
                 if dict(word)[pin] != (not rising):
                     continue
@@ -446,21 +478,33 @@ def races(flop: Flop) -> list[Race]:
                 if flop.next_state(word) == flop.next_state(after):
                     continue
                 stored = flop.next_state(after if kind == "setup" else word)
-                stakes.setdefault(stored, (word, after))
-            for stored, (word, after) in sorted(stakes.items()):
                 state = State(word, False, not stored)
                 edges = ((pin, rising), (clock, True)) if kind == "setup" else ((clock, True), (pin, rising))
-                found.append(Race(kind, pin, clock, "rise" if rising else "fall", _side(word, (pin,)), state,
-                                  *edges, stored, 1 if kind == "setup" else 0, kind == "setup"))
+                side = _side(word, (pin,))
+                race = Race(kind, pin, clock, "rise" if rising else "fall", side, state, *edges, stored,
+                            1 if kind == "setup" else 0, kind == "setup")
+                found.append(race)
+
+                # The level before a select pin's race may have been shifted in with the
+                # pin at its other level, which leaves other charge on the mux's stacks.
+                if pin in select:
+                    other = not dict(flop.capture(True))[pin]
+                    captured = nearest(flop, word, not stored, {pin: other})
+                    found.append(replace(race, side=f"{side} after {pin}{int(other)}",
+                                         state=replace(state, captured=captured)))
 
     # recovery and removal of the clear, and its own pulse at each clock level
     if clear_pin is not None:
         word = flop.capture(True)
         held = tuple((name, level if name != clear_pin else not released) for name, level in word)
-        found.append(Race("recovery", clear_pin, clock, "rise" if released else "fall", "capture 1",
-                          State(held, False, False), (clear_pin, released), (clock, True), True, 1, True))
-        found.append(Race("removal", clear_pin, clock, "rise" if released else "fall", "capture 1",
-                          State(held, False, False), (clock, True), (clear_pin, released), False, None, False))
+        edge = "rise" if released else "fall"
+        for pulsed in (False, True):
+            side = f"capture 1 after {clock} in the clear" if pulsed else "capture 1"
+            state = State(held, False, False, pulsed=pulsed)
+            found.append(Race("recovery", clear_pin, clock, edge, side, state, (clear_pin, released), (clock, True),
+                              True, 1, True))
+            found.append(Race("removal", clear_pin, clock, edge, side, state, (clock, True), (clear_pin, released),
+                              False, None, False))
         for level in (False, True):
             found.append(Race("pulse", clear_pin, clear_pin, "fall" if released else "rise", f"{clock}{int(level)}",
                               State(word, level, True), (clear_pin, not released), (clear_pin, released),
@@ -626,7 +670,13 @@ def worst(tables: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
         raise FlopError("the races of a constraint were searched at different points")
     rows, columns = max(i for i, _ in points) + 1, max(j for _, j in points) + 1
     stated = [[max(table[i, j].constraint.high for table in tables) for j in range(columns)] for i in range(rows)]
-    failing = [[max(table[i, j].failing for table in tables) for j in range(columns)] for i in range(rows)]
+    failing = [[None] * columns for _ in range(rows)]
+    for i, j in points:
+        # a checked race that held where it was probed saw no failure
+        seen = [table[i, j].failing for table in tables if table[i, j].failing is not None]
+        if not seen:
+            raise FlopError(f"no race of the constraint was seen failing at point ({i}, {j})")
+        failing[i][j] = max(seen)
     return stated, failing
 
 
@@ -914,31 +964,45 @@ class Probing:
                 for value, item in table.items()]
 
 
-def point_task(context: Context, corner: Corner, race: Race, i: int, j: int, start, edge=False):
+def point_task(context: Context, corner: Corner, race: Race, i: int, j: int, start, edge=False,
+               checked: float | None = None):
     """Search one grid point: the constraint with the probes' options and its upper end
-    again with the tables' options, and with edge the edge of failure as well."""
+    again with the tables' options, and with edge the edge of failure as well. With checked,
+    the value that the searched race of the group found here, the race is probed there with
+    the tables' options and searched upward only where it fails; where it holds, its
+    constraint has no lower end."""
     cell = context.flop.cell
     slews = [context.slews[k] for k in CONSTRAINT_POINTS]
+    scale = context.settle(corner)
     at = f"slew {slews[i] * 1e9:g} ns" if race.kind == "pulse" else \
         f"{race.pin} slew {slews[i] * 1e9:g} ns, {race.related} slew {slews[j] * 1e9:g} ns"
     where = f"{cell.name} {race.name} at {corner.name}, point ({i}, {j}): {at}"
     probing = Probing(context, corner, race, slews, i, j, where)
-    reference, exact_reference = yield from probing.references()
+    if checked is None or edge:
+        reference, exact_reference = yield from probing.references()
+    else:
+        exact_reference, = yield from probing.references((FINE,))
+        reference = exact_reference
     delays = {PROBE: reference, FINE: exact_reference}
+    if reference is not None:
+        scale = reference
 
     # least value at which the race holds
-    guess, width = start.guess, start.width
-    scale = reference if reference is not None else probing.settle
-    if guess is None:
-        guess, width = coarse(race, scale), 0.2 * scale
-    elif start.reference is not None and reference is not None:
-        guess *= reference / start.reference
-    if width is None:
-        width = 0.1 * scale
-    constraint = yield from probing.least(guess, width, PROBE, reference, where)
+    if checked is None:
+        guess, width = start.guess, start.width
+        if guess is None:
+            guess, width = coarse(race, scale), 0.2 * scale
+        elif start.reference is not None and reference is not None:
+            guess *= reference / start.reference
+        if width is None:
+            width = 0.1 * scale
+        constraint = yield from probing.least(guess, width, PROBE, reference, where)
+        probing.purpose = "re-check"
+    else:
+        constraint = Bracket(-math.inf, checked, 0)
+        probing.purpose = "check"
 
     # the upper end with the tables' options, and upward from there where it fails
-    probing.purpose = "re-check"
     top, = yield from probing.run([constraint.high], FINE, exact_reference)
     if not holds(top.outcome, exact_reference):
         found = yield from probing.least(constraint.high + RESOLUTION / 2, RESOLUTION / 2, FINE, exact_reference,
@@ -1096,11 +1160,18 @@ def _needs(point, before, axis, guided: bool):
 
 
 def race_task(context: Context, corner: Corner, race: Race, points, table: dict, guide: dict | None,
-              across=False, edge=False):
+              across=False, edge=False, searched: dict | None = None):
     """Search the points in order, each once the points it is guessed from are found, and
-    with edge the edge of failure at EDGE_POINT too."""
+    with edge the edge of failure at EDGE_POINT too. With searched, the table of the race
+    that the group searches, each point is checked at that race's value instead."""
     slews = [context.slews[k] for k in CONSTRAINT_POINTS]
     for point, before, axis in points:
+        if searched is not None:
+            while point not in searched:
+                yield []
+            table[point] = yield from point_task(context, corner, race, *point, Start(), edge and point == EDGE_POINT,
+                                                 searched[point].constraint.high)
+            continue
         waits = list(before) + _needs(point, before, axis, guide is not None)
         while any(other not in table for other in waits) or \
                 guide is not None and any(other not in guide for other in [point, *before[-1:]]):
@@ -1110,6 +1181,137 @@ def race_task(context: Context, corner: Corner, race: Race, points, table: dict,
                                       edge and point == EDGE_POINT)
         table[point] = found
     return table
+
+
+# Which races a table searches
+
+SEARCH, CHECK, SKIP = "search", "check", "skip"
+# A race is left out of its table where a run of every race saw it this far below the
+# table's worst value at every grid point of every corner.
+SKIP_MARGIN = 2 * RESOLUTION
+ROLE_LINE = re.compile(r"^(search|check|skip)\s+(.+?\))(?:\s+(.*))?$")
+SKIP_NOTE = re.compile(r"^(\d+\.\d) ps below at \S+ \(\d, \d\)$")
+
+
+def plan_roles(found: list[Race], tables: dict) -> tuple[dict, dict]:
+    """The role of each race from a run of every race, tables being {corner name: {race:
+    {point: Found}}}. In each group the race that is the worst at the most grid points is
+    searched (the first in order among equals), a race that came within SKIP_MARGIN of the
+    worst of the others anywhere is checked at the searched race's values, and any other is
+    left out. Returns the roles and, for each race left out, (its least distance below the
+    worst of the others, corner name, point)."""
+    groups = {}
+    for race in found:
+        groups.setdefault(race.group, []).append(race)
+    roles, notes = {}, {}
+    for members in groups.values():
+        wins = dict.fromkeys(members, 0)
+        nearest_gap = {race: (math.inf, None, None) for race in members}
+        for corner, by_race in tables.items():
+            missing = [race.name for race in members if race not in by_race]
+            if missing:
+                raise FlopError(f"the run at {corner} has no table of {missing[0]}")
+            for point in sorted(by_race[members[0]]):
+                values = {race: by_race[race][point].constraint.high for race in members}
+                top = max(values.values())
+                wins[next(race for race in members if values[race] == top)] += 1
+                for race in members:
+                    others = [values[other] for other in members if other != race]
+                    gap = max(others) - values[race] if others else -math.inf
+                    if gap < nearest_gap[race][0]:
+                        nearest_gap[race] = (gap, corner, point)
+        lead = max(members, key=lambda race: wins[race])
+        for race in members:
+            if race == lead:
+                roles[race] = SEARCH
+            elif nearest_gap[race][0] > SKIP_MARGIN:
+                roles[race], notes[race] = SKIP, nearest_gap[race]
+            else:
+                roles[race] = CHECK
+    return roles, notes
+
+
+def fingerprint(netlist: Path, slews, loads) -> str:
+    """What a race file was planned on: the extracted netlist, the slews and load of the
+    tables, and the criteria and settings of the search."""
+    settings = [CONSTRAINT_POINTS, [slews[k] for k in CONSTRAINT_POINTS], loads[0], PUSH_OUT, GLITCH, LATE,
+                RESOLUTION, EDGE_RESOLUTION, SKIP_MARGIN, SETTLE, STEP, PROBE_STEP, FINE, PROBE]
+    digest = hashlib.sha256(Path(netlist).read_bytes())
+    digest.update(repr(settings).encode())
+    return digest.hexdigest()[:16]
+
+
+def roles_text(cell: str, found: list[Race], roles: dict, notes: dict, corners, planned_on: str) -> str:
+    lines = [f"# Written by python3 -m snarl.liberty {cell} --every-race, which searched every constraint",
+             "# race at these corners. Each table searches one race and checks the others at its values,",
+             f"# except a race that stayed more than {SKIP_MARGIN * 1e12:.1f} ps below the worst of the others at every",
+             "# grid point, which is left out with its least distance.",
+             f"corners {' '.join(corners)}", f"fingerprint {planned_on}"]
+    for race in found:
+        line = f"{roles[race]:<7}{race.name}"
+        if race in notes:
+            gap, corner, (i, j) = notes[race]
+            line += f"  {gap * 1e12:.1f} ps below at {corner} ({i}, {j})"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def read_roles(path: Path, found: list[Race], corners, planned_on: str) -> dict:
+    """The role of every race from a file that roles_text wrote. The file must come from a
+    run at every corner asked for, on the same netlist and search settings, give every race
+    once with the distance of every race it leaves out, and search one race of each group."""
+    by_name = {race.name: race for race in found}
+    roles, covered, written_on = {}, None, None
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise FlopError(f"{path}: no such race file") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if line.startswith("corners "):
+            covered = set(line.split()[1:])
+            continue
+        if line.startswith("fingerprint "):
+            written_on = line.split()[1]
+            continue
+        match = ROLE_LINE.match(line)
+        if not match:
+            raise FlopError(f"{where}: cannot read {line!r}")
+        role, name, note = match.groups()
+        if name not in by_name:
+            raise FlopError(f"{where}: {name} is not a race of the cell; run --every-race again")
+        if by_name[name] in roles:
+            raise FlopError(f"{where}: {name} is given twice")
+        if role == SKIP:
+            distance = SKIP_NOTE.match(note or "")
+            if not distance or float(distance.group(1)) * 1e-12 <= SKIP_MARGIN:
+                raise FlopError(f"{where}: {name} is left out without a distance of more than "
+                                f"{SKIP_MARGIN * 1e12:.1f} ps below the others")
+        elif note:
+            raise FlopError(f"{where}: cannot read {note!r} after {name}")
+        roles[by_name[name]] = role
+    if covered is None:
+        raise FlopError(f"{path}: no corners line")
+    missing = [corner for corner in corners if corner not in covered]
+    if missing:
+        raise FlopError(f"{path}: the run of every race did not cover {missing[0]}")
+    if written_on != planned_on:
+        raise FlopError(f"{path}: written for another netlist or search settings (fingerprint {written_on}, "
+                        f"now {planned_on}); run --every-race again")
+    for race in found:
+        if race not in roles:
+            raise FlopError(f"{path}: {race.name} has no role; run --every-race again")
+    groups = {}
+    for race in found:
+        groups.setdefault(race.group, []).append(race)
+    for members in groups.values():
+        searched = [race for race in members if roles[race] == SEARCH]
+        if len(searched) != 1:
+            raise FlopError(f"{path}: {members[0].kind} of {members[0].pin} {members[0].edge} searches "
+                            f"{len(searched)} races, not one")
+    return roles
 
 
 # Long transients
@@ -1430,15 +1632,20 @@ def plain_task(context: Context, sequence: Sequence, where: str, step=LONG_STEP)
 
 
 def characterise_flop(cell: Cell, corners, netlist: Path, pdk_root: str, folder: Path, workers: int,
-                      slews, loads, run_deck, start=Server):
+                      slews, loads, run_deck, start=Server, roles: dict | None = None):
     """Every trial and search of the flop at every corner, as (flop, {corner name: results},
     context); the context counts the batches and transients. run_deck runs a batch deck in
-    a folder and returns what ngspice printed."""
+    a folder and returns what ngspice printed. roles gives each race's role from its race
+    file; without it every race is searched."""
     flop = read_flop(cell)
     context = Context(flop, netlist, pdk_root, folder, workers, tuple(slews), tuple(loads), start)
     nodes = inner_nodes(netlist, cell.name)
     found = races(flop)
-    guide = leaders(found)
+    if roles is not None:
+        found = [race for race in found if roles[race] != SKIP]
+    checked = {race for race in found if roles is not None and roles[race] == CHECK}
+    searched = {race.group: race for race in found if race not in checked}
+    guide = leaders([race for race in found if race not in checked])
     tasks, tables, walks = {}, {}, {}
     groups = {}
     for race in found:
@@ -1462,6 +1669,13 @@ def characterise_flop(cell: Cell, corners, netlist: Path, pdk_root: str, folder:
             parts = [order[:len(CONSTRAINT_POINTS)]]
             parts += [[point for point in order[len(CONSTRAINT_POINTS):] if point[0][0] == i]
                       for i in range(len(CONSTRAINT_POINTS))]
+            if race in checked:
+                lead = tables[corner.name, searched[race.group]]
+                for k, points in enumerate(part for part in parts if part):
+                    tasks["race", corner.name, race, k] = race_task(context, corner, race, points,
+                                                                    tables[corner.name, race], None,
+                                                                    edge=corner == typical, searched=lead)
+                continue
             # a race with no guide at its own corner follows itself at the first corner
             across = guide[race] is None and corner != corners[0]
             if across:
