@@ -704,7 +704,7 @@ the others at some grid point is checked. At each point it is probed once with t
 tables' options at the searched race's value, and searched upward from there only
 where it fails. A race that stayed more than 3.2 ps below the worst of the others at
 every grid point of every corner is left out, and the file gives its least
-distance. The run at commit COMMIT left out these races:
+distance. The run at commit 516b0c8 left out these races:
 
 .. list-table::
    :header-rows: 1
@@ -863,8 +863,8 @@ of its points with four times the window.
 The flip-flop's run prints its trials by purpose, with the time of each batch shared
 among its trials by their count of largest steps. The table is from a run of the
 flip-flop alone at the three corners on cores 0 and 1 (``python3 -m snarl.liberty
-snarl_sdfrq_1 -j 2``), with the race file of commit COMMIT, while other work ran
-on the other cores:
+snarl_sdfrq_1 -j 2``), with the races and roles of commit 516b0c8 before its race
+file had its fingerprint line, while other work ran on the other cores:
 
 .. list-table::
    :header-rows: 1
@@ -1137,7 +1137,7 @@ this point the kit's Liberty gives ``SCD`` the same setup as ``D``.
 
 The table was printed by ``python3 -m snarl.liberty.compare --flop
 snarl_tt_1p20V_25C.lib sg13g2_stdcell_typ_1p20V_25C.lib``, with the typical
-Liberty of commit COMMIT. Against the table of commit cfb61eb, the setups of ``D``
+Liberty of commit 516b0c8. Against the table of commit cfb61eb, the setups of ``D``
 and ``SI`` went up by 9.4 to 12.6 ps, because their tables now take the other data
 pin high, and no other figure moved.
 
