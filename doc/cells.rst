@@ -456,6 +456,12 @@ only.
      - 1.32 V
      - -40 C
 
+The Liberty covers these three corners only. The slow corner does not bound delay
+when cold, because the pass devices of ``snarl_dxor2_1`` are slowest at low
+temperature. At ss, 1.08 V and -40 C, ``snarl_dxor2_1`` and every path through it
+are far slower than the slow Liberty, and ``snarl_adder4`` fails its 4.0 ns
+max_delay there.
+
 Delay and output slew tables hold 5 input slews (0.0186, 0.0966, 0.3294, 0.6408
 and 1.263 ns) by 5 loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, times the
 cell's ``drive``). Delays are taken at 50 % of the supply and slews from 20 % to

@@ -119,7 +119,7 @@ The platform keeps the kit's technology LEF, layer map, fill and extraction rule
 
 The picture is the routing view that the flow's final report draws (`make block` copies it to build/block/snarl_adder4_routed.png), from the run at commit e4f4829. The fill shapes on every metal cover most of the picture.
 
-The figures are those that `make block` printed in the `.ci/run` of commit 075c360 below, held to 2 cores, except the flow's wall time. The Liberty of that commit moved the routing, so the density of Metal2 to Metal4 and the worst paths differ from the run at commit e4f4829, which the picture shows. signoff's routed check passes the block in DRC and LVS (268 devices match) and finds every drawn row cell but snarl_sdfrq_1 in it. Activ and GatPoly have no fill in the kit's fill rules, and Metal1 to Metal4 stay under the kit's 35 % minimum, so those density rules are listed (`block:density:*`), as are the ss slack and limit violations (`block:sta:ss:*`). The STA figure has not yet been compared with an ngspice run of the same path (`block:sta_vs_ngspice`).
+The figures are those that `make block` printed in the `.ci/run` of commit 075c360 below, held to 2 cores, except the flow's wall time. The Liberty of that commit moved the routing, so the density of Metal2 to Metal4 and the worst paths differ from the run at commit e4f4829, which the picture shows. signoff's routed check passes the block in DRC and LVS (268 devices match) and finds every drawn row cell but snarl_sdfrq_1 in it. Activ and GatPoly have no fill in the kit's fill rules, and Metal1 to Metal4 stay under the kit's 35 % minimum, so those density rules are listed (`block:density:*`), as are the ss slack and limit violations (`block:sta:ss:*`). At ss, 1.08 V and -40 C, which no Liberty covers, the block is far slower still and fails its max_delay. The STA figure has not yet been compared with an ngspice run of the same path (`block:sta_vs_ngspice`).
 
 ### Build and check times
 
