@@ -106,22 +106,26 @@ def test_stated_constraint_holds_with_a_10_ps_step(tmp_path, name, pin, timing_t
 
 # Constraints in the input states and histories of ordinary use
 
+def holds_at_stated(folder, item, stated, corner=TT):
+    """Run a race at the table's value at point (0, 0) and hold it to the criterion."""
+    bench = Bench(folder, corner=corner)
+    try:
+        reference, (found,) = bench.race(item, 0, 0, [stated])
+    finally:
+        bench.close()
+    assert found.correct, f"{item.name}: Q stores the wrong level at the stated {stated / PS:.1f} ps"
+    assert fl.working(found.delay, reference), \
+        f"{item.name} at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against {reference / PS:.1f} ps, " \
+        f"{found.delay / reference - 1:.1%}"
+
+
 def test_stated_setup_of_d_falling_holds_with_si_high(tmp_path):
     # With SE low and SI high, N6 joins its stack node to the mux output, which then moves
     # more slowly than with SI low.
     item = race("setup of D fall (SI0_SE0_RN1)")
     word = tuple((pin, True if pin == "SI" else level) for pin, level in item.state.word)
     item = replace(item, side="SI1_SE0_RN1", state=replace(item.state, word=word))
-    stated = constraint("D", "setup_rising", "fall_constraint", 0, 0)
-    bench = Bench(tmp_path / "si_high")
-    try:
-        reference, (found,) = bench.race(item, 0, 0, [stated])
-    finally:
-        bench.close()
-    assert found.correct, f"Q stores the wrong level at the stated {stated / PS:.1f} ps"
-    assert fl.working(found.delay, reference), \
-        f"setup of D fall with SI high at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against " \
-        f"{reference / PS:.1f} ps, {found.delay / reference - 1:.1%}"
+    holds_at_stated(tmp_path / "si_high", item, constraint("D", "setup_rising", "fall_constraint", 0, 0))
 
 
 def test_stated_recovery_holds_after_a_clock_pulse_in_reset(tmp_path):
@@ -129,16 +133,7 @@ def test_stated_recovery_holds_after_a_clock_pulse_in_reset(tmp_path):
     # the operating point with the clear asserted has them at ground.
     item = race("recovery of RN rise (capture 1)")
     item = replace(item, side="capture 1 after CLK in the clear", state=replace(item.state, pulsed=True))
-    stated = constraint("RN", "recovery_rising", "rise_constraint", 0, 0, SS)
-    bench = Bench(tmp_path / "pulsed", corner=SS)
-    try:
-        reference, (found,) = bench.race(item, 0, 0, [stated])
-    finally:
-        bench.close()
-    assert found.correct, f"Q stores the wrong level at the stated {stated / PS:.1f} ps"
-    assert fl.working(found.delay, reference), \
-        f"recovery after a clock pulse in reset at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against " \
-        f"{reference / PS:.1f} ps, {found.delay / reference - 1:.1%}"
+    holds_at_stated(tmp_path / "pulsed", item, constraint("RN", "recovery_rising", "rise_constraint", 0, 0, SS), SS)
 
 
 HISTORIES = pytest.mark.xfail(strict=True, reason="listed in signoff/pending as liberty:sdfrq_input_states")
@@ -151,16 +146,7 @@ def test_stated_hold_of_d_falling_holds_after_a_0_shifted_in(tmp_path):
     item = race("hold of D fall (SI0_SE0_RN1)")
     shifted = (("D", True), ("SI", False), ("SE", True), ("RN", True))
     item = replace(item, side="SI0_SE0_RN1 after SE1", state=replace(item.state, captured=shifted))
-    stated = constraint("D", "hold_rising", "fall_constraint", 0, 0)
-    bench = Bench(tmp_path / "shifted")
-    try:
-        reference, (found,) = bench.race(item, 0, 0, [stated])
-    finally:
-        bench.close()
-    assert found.correct, f"Q stores the wrong level at the stated {stated / PS:.1f} ps"
-    assert fl.working(found.delay, reference), \
-        f"hold of D fall after a 0 shifted in at {stated / PS:.1f} ps: Q {found.delay / PS:.1f} ps against " \
-        f"{reference / PS:.1f} ps, {found.delay / reference - 1:.1%}"
+    holds_at_stated(tmp_path / "shifted", item, constraint("D", "hold_rising", "fall_constraint", 0, 0))
 
 
 def test_stated_clear_pulse_clears_with_a_10_ps_step(tmp_path):
