@@ -664,7 +664,7 @@ def grid_order(pulse: bool):
 
 def worst(tables: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
     """The stated constraint and the greatest margin seen failing at every point of a group
-    of races: the greatest of the races, so that the table holds for every level at stake."""
+    of races: the greatest of the races, so that the table holds for every race of the group."""
     points = sorted(tables[0])
     if any(sorted(table) != points for table in tables):
         raise FlopError("the races of a constraint were searched at different points")
