@@ -375,7 +375,7 @@ def test_data_races_run_under_every_level_of_the_other_data_pin():
                 words = [dict(item.state.word) for item in found if (item.pin, item.kind, item.edge) == (pin, kind, edge)]
                 assert sorted(word[other] for word in words) == [False, True]
                 assert all(word["SE"] is select for word in words)
-                assert all(item.state.captured is None for item in found if item.pin == pin)
+        assert all(item.state.captured is None for item in found if item.pin == pin)
 
 
 def test_select_pin_races_run_after_a_scan_phase_too():
@@ -662,9 +662,7 @@ def test_fingerprint_follows_the_netlist_and_the_search_settings(tmp_path, monke
 
 def test_race_file_round_trips(tmp_path):
     found = fl.races(fl.read_flop(sdfrq()))
-    groups = {}
-    for item in found:
-        groups.setdefault(item.group, []).append(item)
+    groups = fl.by_group(found)
     roles = {item: fl.SEARCH if item is members[0] else fl.CHECK for members in groups.values() for item in members}
     roles[found[1]] = fl.SKIP
     notes = {found[1]: (5e-12, "tt", (1, 2))}
@@ -721,12 +719,11 @@ def test_every_race_run_at_some_corners_is_refused(capsys):
     assert "takes no --corner" in capsys.readouterr().err
 
 
-def test_characterisation_without_a_race_file_stops(tmp_path, capsys, monkeypatch):
+def test_characterisation_without_a_race_file_stops(tmp_path, monkeypatch):
     # a missing file stops the run rather than searching every race
     cells = tmp_path / "cells"
     cells.mkdir()
-    for name in ("snarl_sdfrq_1.sp",):
-        (cells / name).write_text((ROOT / "cells" / name).read_text())
+    (cells / "snarl_sdfrq_1.sp").write_text((ROOT / "cells" / "snarl_sdfrq_1.sp").read_text())
     monkeypatch.setattr(ch, "extract", lambda *args: None)
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     lef = tmp_path / "lef"

@@ -1193,6 +1193,14 @@ ROLE_LINE = re.compile(r"^(search|check|skip)\s+(.+?\))(?:\s+(.*))?$")
 SKIP_NOTE = re.compile(r"^(\d+\.\d) ps below at \S+ \(\d, \d\)$")
 
 
+def by_group(found: list[Race]) -> dict:
+    """The races of each table, in their order."""
+    groups = {}
+    for race in found:
+        groups.setdefault(race.group, []).append(race)
+    return groups
+
+
 def plan_roles(found: list[Race], tables: dict) -> tuple[dict, dict]:
     """The role of each race from a run of every race, tables being {corner name: {race:
     {point: Found}}}. In each group the race that is the worst at the most grid points is
@@ -1200,9 +1208,7 @@ def plan_roles(found: list[Race], tables: dict) -> tuple[dict, dict]:
     worst of the others anywhere is checked at the searched race's values, and any other is
     left out. Returns the roles and, for each race left out, (its least distance below the
     worst of the others, corner name, point)."""
-    groups = {}
-    for race in found:
-        groups.setdefault(race.group, []).append(race)
+    groups = by_group(found)
     roles, notes = {}, {}
     for members in groups.values():
         wins = dict.fromkeys(members, 0)
@@ -1303,9 +1309,7 @@ def read_roles(path: Path, found: list[Race], corners, planned_on: str) -> dict:
     for race in found:
         if race not in roles:
             raise FlopError(f"{path}: {race.name} has no role; run --every-race again")
-    groups = {}
-    for race in found:
-        groups.setdefault(race.group, []).append(race)
+    groups = by_group(found)
     for members in groups.values():
         searched = [race for race in members if roles[race] == SEARCH]
         if len(searched) != 1:
@@ -1647,9 +1651,7 @@ def characterise_flop(cell: Cell, corners, netlist: Path, pdk_root: str, folder:
     searched = {race.group: race for race in found if race not in checked}
     guide = leaders([race for race in found if race not in checked])
     tasks, tables, walks = {}, {}, {}
-    groups = {}
-    for race in found:
-        groups.setdefault(race.group, []).append(race)
+    groups = by_group(found)
     typical = next((corner for corner in corners if corner.process == "tt"), None)
     for corner in corners:
         quick, settle = slews[0], context.settle(corner)
