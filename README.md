@@ -127,7 +127,7 @@ The figures are those that `make block` printed in the `.ci/run` of commit 075c3
 
 The characterisation at three corners (`python3 -m snarl.liberty --all` under `taskset -c 0,1` with nothing else running, GNU time, wall clock) took 2200 s at commit a50f3b9, 1371 s of it for snarl_sdfrq_1, against budgets of 900 s and 450 s (signoff/pending, `liberty:logic_budget` and `liberty:flop_budget`). Earlier sessions measured 1982 s for the same command and 1027 s for the flip-flop alone (commits a10eb33 and 3632967), but times on this machine drift by a fifth or more between runs, so doc/cells.rst gives the cost by cell and by purpose from one run rather than a ratio. On one core at the typical corner, the combinational cells took 0.61 times the simulation time of commit 942c0c7 once the table transients took their largest step from their span. With its races under every side word and after a scan shift or a clock in reset (commit 516b0c8), snarl_sdfrq_1 alone took 1155 s on cores 0 and 1, against 1066 s for the races before, timed in turn on the same day (`python3 -m snarl.liberty snarl_sdfrq_1 -j 2`).
 
-`.ci/run` on a clean clone of commit 411029b, held to 2 cores with `taskset -c 0,1` and run with an empty HOME and `CI=true`, took 11 s to install and 2579 s for `make check` (43 min 10 s in all, against the limit of 60 minutes). Within the check, the characterisation at the typical and slow corners took 1182 s, 716 s of it for the flip-flop (as `python3 -m snarl.liberty` printed them), the block's flow 114 s (as `make block` printed it) and the unit tests 653 s (912 tests passed and eight listed misses). The builds and the two signoff runs were not timed apart. Its signoff run passed every liberty and arcs item of the 14 characterised cells at the three corners, and rebuilt on the typical and slow corners. The same command had taken 54 min 14 s at commit 075c360, when the machine ran slower (the flip-flop's 5290 transients of commit a50f3b9 took 1371 s then and 1066 s on the day of this run), so the two totals do not compare the commits. With the fast corner in CI, `.ci/run` at commit ba364f2 had taken 2510 s by the end of `make block`, 2323 s of it characterisation, with the unit tests and both signoff runs still to come, past the plan's 50 minutes, so CI leaves the fast corner out (signoff/pending, `ci:fast_corner`). The set and enable flip-flops and the studies are not built yet (`ci:two_core_budget`).
+`.ci/run` on a clean clone of commit c03af3a, held to 2 cores with `taskset -c 0,1` and run with an empty HOME and `CI=true`, took 12 s to install and 2188 s for `make check` (36 min 40 s in all, against the limit of 60 minutes). Within the check, the characterisation at the typical and slow corners took 1016 s, 634 s of it for the flip-flop (as `python3 -m snarl.liberty` printed them), the block's flow 88 s (as `make block` printed it) and the unit tests 521 s (912 tests passed and eight listed misses). The same command on commit 411029b, with the same searches, had taken 43 min 10 s an hour earlier, so times on this machine moved by a sixth within the day. The builds and the two signoff runs were not timed apart. Its signoff run passed every liberty and arcs item of the 14 characterised cells at the three corners, and rebuilt on the typical and slow corners. The same command had taken 54 min 14 s at commit 075c360, when the machine ran slower (the flip-flop's 5290 transients of commit a50f3b9 took 1371 s then and 1066 s on the day of this run), so the two totals do not compare the commits. With the fast corner in CI, `.ci/run` at commit ba364f2 had taken 2510 s by the end of `make block`, 2323 s of it characterisation, with the unit tests and both signoff runs still to come, past the plan's 50 minutes, so CI leaves the fast corner out (signoff/pending, `ci:fast_corner`). The set and enable flip-flops and the studies are not built yet (`ci:two_core_budget`).
 
 ## Tools
 
